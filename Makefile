@@ -71,16 +71,18 @@ mismatch:
 		--run "commit $(RUN_COMMIT), schematic" --out doc/mismatch.md
 
 # One signoff call a corner, because the network bench has no VDD and signoff
-# will not run a bench that ignores {vdd} over corners of different VDD.
-# Every corner runs even when one fails, and the target fails afterwards.
+# will not run a bench that ignores {vdd} over corners of different VDD. The
+# corners run side by side, one thread each, each in its own folder. Every
+# corner runs even when one fails, and the target fails afterwards.
 crossed: logic layout
 	mkdir -p build/crossed
-	status=0; \
+	status=0; pids=; \
 	for corner in $(CROSSED_CORNERS); do \
-		signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $$corner -j 2 --out build/crossed/$$corner \
-			> build/crossed/$$corner.log 2>&1 || status=1; \
-		cat build/crossed/$$corner.log; \
+		signoff sim corners/crossed.toml $(CROSSED_BENCHES) --corner $$corner -j 1 --out build/crossed/$$corner \
+			> build/crossed/$$corner.log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for corner in $(CROSSED_CORNERS); do cat build/crossed/$$corner.log; done; \
 	$(PYTHON) scripts/corners_table.py build/crossed --corners "$(CROSSED_CORNERS)" --benches "$(CROSSED_BENCHES)" \
 		--run "commit $(RUN_COMMIT), extracted array" --out build/crossed/table.md || status=1; \
 	exit $$status

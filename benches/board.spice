@@ -13,6 +13,7 @@ RVSS VSSLEAD 0 0.1
 VVDDPA VDDPABOARD 0 {vddpa}
 LVDDPA VDDPABOARD VDDPALEAD {lead}
 RVDDPA VDDPALEAD VDDPA 0.1
+CDIE VSS 0 1p   $ estimate of the die's capacitance to the board's ground plane through the package
 
 * CORE
 XCORE RFP RFN

@@ -14,74 +14,74 @@ CWCP CARP VSS 60f   $ estimate, 300 um of met2 past 33 pre-drivers
 CWCN CARN VSS 60f
 
 * PRE-DRIVERS, P SIDE
-XPDP0 CARP T0 GATEP0 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP1 CARP T1 GATEP1 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP2 CARP T2 GATEP2 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP3 CARP T3 GATEP3 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP4 CARP T4 GATEP4 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP5 CARP T5 GATEP5 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP6 CARP T6 GATEP6 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP7 CARP T7 GATEP7 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP8 CARP T8 GATEP8 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP9 CARP T9 GATEP9 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP10 CARP T10 GATEP10 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP11 CARP T11 GATEP11 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP12 CARP T12 GATEP12 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP13 CARP T13 GATEP13 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP14 CARP T14 GATEP14 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP15 CARP T15 GATEP15 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP16 CARP T16 GATEP16 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP17 CARP T17 GATEP17 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP18 CARP T18 GATEP18 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP19 CARP T19 GATEP19 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP20 CARP T20 GATEP20 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP21 CARP T21 GATEP21 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP22 CARP T22 GATEP22 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP23 CARP T23 GATEP23 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP24 CARP T24 GATEP24 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP25 CARP T25 GATEP25 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP26 CARP T26 GATEP26 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP27 CARP T27 GATEP27 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP28 CARP T28 GATEP28 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP29 CARP T29 GATEP29 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP30 CARP T30 GATEP30 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDP31 CARP B1 GATEP31 VDD VSS coira_predriver wn=1 wp=2 wout=1.4
-XPDP32 CARP B0 GATEP32 VDD VSS coira_predriver wn=0.64 wp=1.2 wout=0.72
+XPDP0 CARP T0 GATEP0 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP1 CARP T1 GATEP1 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP2 CARP T2 GATEP2 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP3 CARP T3 GATEP3 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP4 CARP T4 GATEP4 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP5 CARP T5 GATEP5 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP6 CARP T6 GATEP6 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP7 CARP T7 GATEP7 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP8 CARP T8 GATEP8 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP9 CARP T9 GATEP9 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP10 CARP T10 GATEP10 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP11 CARP T11 GATEP11 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP12 CARP T12 GATEP12 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP13 CARP T13 GATEP13 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP14 CARP T14 GATEP14 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP15 CARP T15 GATEP15 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP16 CARP T16 GATEP16 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP17 CARP T17 GATEP17 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP18 CARP T18 GATEP18 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP19 CARP T19 GATEP19 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP20 CARP T20 GATEP20 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP21 CARP T21 GATEP21 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP22 CARP T22 GATEP22 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP23 CARP T23 GATEP23 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP24 CARP T24 GATEP24 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP25 CARP T25 GATEP25 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP26 CARP T26 GATEP26 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP27 CARP T27 GATEP27 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP28 CARP T28 GATEP28 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP29 CARP T29 GATEP29 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP30 CARP T30 GATEP30 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDP31 CARP B1 GATEP31 VDD VSS coira_predriver wn=1.333 wp=3 wout=1.4
+XPDP32 CARP B0 GATEP32 VDD VSS coira_predriver wn=0.96 wp=2 wout=0.8
 
 * PRE-DRIVERS, N SIDE
-XPDN0 CARN T0 GATEN0 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN1 CARN T1 GATEN1 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN2 CARN T2 GATEN2 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN3 CARN T3 GATEN3 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN4 CARN T4 GATEN4 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN5 CARN T5 GATEN5 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN6 CARN T6 GATEN6 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN7 CARN T7 GATEN7 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN8 CARN T8 GATEN8 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN9 CARN T9 GATEN9 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN10 CARN T10 GATEN10 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN11 CARN T11 GATEN11 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN12 CARN T12 GATEN12 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN13 CARN T13 GATEN13 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN14 CARN T14 GATEN14 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN15 CARN T15 GATEN15 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN16 CARN T16 GATEN16 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN17 CARN T17 GATEN17 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN18 CARN T18 GATEN18 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN19 CARN T19 GATEN19 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN20 CARN T20 GATEN20 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN21 CARN T21 GATEN21 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN22 CARN T22 GATEN22 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN23 CARN T23 GATEN23 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN24 CARN T24 GATEN24 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN25 CARN T25 GATEN25 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN26 CARN T26 GATEN26 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN27 CARN T27 GATEN27 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN28 CARN T28 GATEN28 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN29 CARN T29 GATEN29 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN30 CARN T30 GATEN30 VDD VSS coira_predriver wn=1.5 wp=3 wout=2.8
-XPDN31 CARN B1 GATEN31 VDD VSS coira_predriver wn=1 wp=2 wout=1.4
-XPDN32 CARN B0 GATEN32 VDD VSS coira_predriver wn=0.64 wp=1.2 wout=0.72
+XPDN0 CARN T0 GATEN0 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN1 CARN T1 GATEN1 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN2 CARN T2 GATEN2 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN3 CARN T3 GATEN3 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN4 CARN T4 GATEN4 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN5 CARN T5 GATEN5 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN6 CARN T6 GATEN6 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN7 CARN T7 GATEN7 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN8 CARN T8 GATEN8 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN9 CARN T9 GATEN9 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN10 CARN T10 GATEN10 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN11 CARN T11 GATEN11 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN12 CARN T12 GATEN12 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN13 CARN T13 GATEN13 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN14 CARN T14 GATEN14 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN15 CARN T15 GATEN15 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN16 CARN T16 GATEN16 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN17 CARN T17 GATEN17 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN18 CARN T18 GATEN18 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN19 CARN T19 GATEN19 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN20 CARN T20 GATEN20 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN21 CARN T21 GATEN21 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN22 CARN T22 GATEN22 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN23 CARN T23 GATEN23 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN24 CARN T24 GATEN24 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN25 CARN T25 GATEN25 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN26 CARN T26 GATEN26 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN27 CARN T27 GATEN27 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN28 CARN T28 GATEN28 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN29 CARN T29 GATEN29 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN30 CARN T30 GATEN30 VDD VSS coira_predriver wn=2 wp=4.5 wout=2.8
+XPDN31 CARN B1 GATEN31 VDD VSS coira_predriver wn=1.333 wp=3 wout=1.4
+XPDN32 CARN B0 GATEN32 VDD VSS coira_predriver wn=0.96 wp=2 wout=0.8
 
 * GATE LINES
 CWGP0 GATEP0 VSS 3f   $ estimate, 20 um of met1

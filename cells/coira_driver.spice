@@ -4,47 +4,53 @@
 * output high, NOR output low), so no cross-coupled pair ever fights and a
 * running carrier draws nothing from VDD.
 *
-* The pfets are three times the nfets' width and 0.18 um long. At ss and
-* -40 C the kit's pfet gives about 80 uA/um against the nfet's 360, and a
-* ratio of 2 left the rising edges too slow to reach the rail at 2.44 GHz.
-* At 0.15 um the pfet leaks about 40 nA/um at ff and 85 C, 300 times more.
+* Each pull-up is sized to match its pull-down at ss and -40 C, where the
+* kit's pfet gives about 80 uA/um against the nfet's 360: a pfet about 4.5
+* times the nfet, counting a series pair as half its width. With the ratio
+* of 3 used before, every rising edge was slower than the falling one, the
+* high half periods of S1 and S3 shrank to 35% of a period, and the chain
+* stopped switching below 1.55 V at ss and -40 C. On the die the drooping
+* supply then set off a 305 MHz limit cycle of the VDD and ground leads. The
+* carrier lines now still swing within 0.05 V of both rails at 1.5 V there
+* with an ideal supply (driver bench, schematic).
+* The pfets are 0.18 um long. At 0.15 um the pfet leaks about 40 nA/um at ff
+* and 85 C, 300 times more.
 
 .subckt coira_driver RFP RFN SLEEP SLEEP_B CARP CARN VDD VSS
 
 * FIRST STAGE, P PATH
-* Large enough that the second stage sees a fan-out of 3. The 50 ohm source
-* drives about 15 fF here.
-XMN1P S1P RFP NANDMID VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMN2P NANDMID SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMP1P S1P RFP VDD VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.18 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMP2P S1P SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.18 ad=1.3 as=1.3 pd=9.58 ps=9.58
+* The second stage is 33 um of gate. The 50 ohm source drives about 45 fF
+* here and about 60 fF on the N path, a time constant of 3 ps at most.
+XMN1P S1P RFP NANDMID VSS sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.16
+XMN2P NANDMID SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.16
+XMP1P S1P RFP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+XMP2P S1P SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
 
 * FIRST STAGE, N PATH
-XMP1N S1N RFN NORMID VDD sky130_fd_pr__pfet_01v8 W=9 L=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58   $ series pair, twice the NAND's p width
-XMP2N NORMID SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.18 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XMN1N S1N RFN VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08
-XMN2N S1N SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=2.25 L=0.15 ad=0.65 as=0.65 pd=5.08 ps=5.08
+XMP1N S1N RFN NORMID VDD sky130_fd_pr__pfet_01v8 W=36 L=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74   $ series pair, 18 um a device in effect, against 4.5 um of nfet
+XMP2N NORMID SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+XMN1N S1N RFN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMN2N S1N SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
 
 * SECOND STAGE
-XMN3P S2P S1P VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3P S2P S1P VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-XMN3N S2N S1N VSS VSS sky130_fd_pr__nfet_01v8 W=4 L=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMP3N S2N S1N VDD VDD sky130_fd_pr__pfet_01v8 W=12 L=0.18 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+XMN3P S2P S1P VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP3P S2P S1P VDD VDD sky130_fd_pr__pfet_01v8 W=27 L=0.18 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
+XMN3N S2N S1N VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMP3N S2N S1N VDD VDD sky130_fd_pr__pfet_01v8 W=27 L=0.18 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
 
 * THIRD STAGE
-XMN4P S3P S2P VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XMP4P S3P S2P VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.18 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
-XMN4N S3N S2N VSS VSS sky130_fd_pr__nfet_01v8 W=12 L=0.15 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74
-XMP4N S3N S2N VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.18 nf=6 ad=5.22 as=6.96 pd=37.74 ps=50.32
+XMN4P S3P S2P VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP4P S3P S2P VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.18 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+XMN4N S3N S2N VSS VSS sky130_fd_pr__nfet_01v8 W=16 L=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+XMP4N S3N S2N VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.18 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * OUTPUT STAGE
-* Drives 33 pre-driver inputs and about 60 fF of carrier line on each side,
-* about 280 fF. The chain was scaled up by half after the ss corners showed
-* gate edges of 150 ps and both sides of the array on together.
+* Drives 33 pre-driver inputs (about 230 um of gate) and about 60 fF of
+* carrier line on each side. Each stage before it has a fan-out near 3.
 XMN5P CARP S3P VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMP5P CARP S3P VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.18 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+XMP5P CARP S3P VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.18 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
 XMN5N CARN S3N VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-XMP5N CARN S3N VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.18 nf=12 ad=13.92 as=16.24 pd=99.48 ps=116.06
+XMP5N CARN S3N VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.18 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
 
 * CROSS-COUPLING
 * A quarter to a fifth of each stage, enough to pull the paths into
