@@ -75,7 +75,8 @@ def document(figures, netlists, revision):
         "",
         "We ran the pa bench at tt and ss_hot with every package lead (VDD, VDDPA and the core ground) at 0.25, 0.5 "
         f"and 0.75 nH, and with a capacitor of -10%, 0 or +10% of the {cap} drain capacitance added from each drain "
-        f"to die ground. The output network is tuned on 0.5 nH and {cap}. The -10% points use a negative capacitor, "
+        f"to die ground. The output network sits on the die and is tuned on {cap} and on no lead. The -10% points use "
+        "a negative capacitor, "
         "which ngspice integrates in a transient as long as the drain's net capacitance stays positive.",
         "",
         f"Figures are from `make leads` at commit {revision}, {date.today().isoformat()}, on the "

@@ -164,10 +164,13 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
      - Network ac bench in the board's arrangement, pa at every corner on
        the extracted array (CI), and ``make leads`` (pa at tt and ss_hot
        over leads of 0.25 to 0.75 nH and drain capacitance within 10%,
-       doc/leads.md): run. Moving the bypass to die ground brought supply
-       and ground resonances that break ss_cold at code 127 (+9.16 dBm);
-       a drain-supply snubber removed one of them, and the rows stand on
-       the pending list.
+       doc/leads.md): run. Moving the bypass to die ground brought a
+       resonance of the bypass with the leads near f0/2, now damped by a
+       drain-supply snubber, and showed that the driver chain had no
+       margin at ss and -40 C: with the VDD and ground leads it fell into
+       a 305 MHz limit cycle at code 127 (+9.16 dBm). The chain and the
+       pre-drivers were resized (design failure note *Supply and ground
+       resonances at ss_cold*).
    * - D2
      - major
      - VCAS was one ideal node, while the drains push 23 to 28 mA of 2f0
