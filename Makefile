@@ -34,13 +34,15 @@ cell network:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # The pa bench at tt and ss_hot over package leads of 0.25 to 0.75 nH and drain
-# capacitance within 10%, recorded in doc/leads.md. Ten runs, two at a time.
+# capacitance within 10%, recorded in doc/leads.md. Ten runs, two and then
+# four at a time.
 # A run that gives no figure still lets the table be written, and then the
 # table's script fails.
 leads: logic
 	-signoff sim $(CONFIG) pa --corner tt,ss_hot -j 2 --out build/leads/nominal
-	-signoff sim $(CONFIG) pa --corner tt,ss_hot --at lead=0.25n,0.75n --at cdrain_shift=-0.1,0.1 -j 2 --out build/leads/sweep
-	$(PYTHON) benches/leads_table.py build/leads/nominal/spec/values.csv build/leads/sweep/spec/values.csv --output doc/leads.md
+	-signoff sim $(CONFIG) pa --corner tt,ss_hot --at lead=0.25n,0.75n --at cdrain_shift=-0.1,0.1 -j 4 --out build/leads/sweep
+	$(PYTHON) benches/leads_table.py build/leads/nominal/spec/values.csv build/leads/sweep/spec/values.csv --output doc/leads.md \
+		--blocks "the unit array extracted from its layout, the other blocks on their schematics"
 
 # The unit array's GDS, its extraction with each thermometer cell's fingers
 # merged, and its picture. A layout that does not match its schematic gets no

@@ -68,7 +68,7 @@ def shift_words(shift):
     return "nominal" if value == 0 else f"{100 * value:+.0f}%"
 
 
-def document(figures, netlists, revision):
+def document(figures, netlists, revision, blocks=None):
     cap = tuned_drain_cap()
     lines = [
         "# Package leads and drain capacitance",
@@ -80,8 +80,9 @@ def document(figures, netlists, revision):
         "which ngspice integrates in a transient as long as the drain's net capacitance stays positive.",
         "",
         f"Figures are from `make leads` at commit {revision}, {date.today().isoformat()}, on the "
-        f"{' and '.join(sorted(netlists))} with the kit's models. This file is written by benches/leads_table.py "
-        "from those runs.",
+        f"{' and '.join(sorted(netlists))} as signoff labels the runs"
+        + (f" ({blocks})" if blocks else "")
+        + ", with the kit's models. This file is written by benches/leads_table.py from those runs.",
         "",
         "| corner | leads (nH) | drain capacitance | " + " | ".join(title for _, title in ROWS) + " |",
         "|---|---|---|" + "---|" * len(ROWS),
@@ -107,13 +108,14 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Table of the pa bench over package leads and drain capacitance.")
     parser.add_argument("values", nargs="+", help="spec/values.csv of each signoff sim run")
     parser.add_argument("--output", required=True)
+    parser.add_argument("--blocks", help="what each block was simulated as, in words")
     args = parser.parse_args(argv)
 
     try:
         figures, netlists = read_values(args.values)
         if not netlists:
             raise TableError("no figures in " + ", ".join(args.values))
-        text, missing = document(figures, netlists, commit())
+        text, missing = document(figures, netlists, commit(), args.blocks)
     except TableError as error:
         print(f"leads_table: {error}", file=sys.stderr)
         return 1

@@ -63,3 +63,10 @@ def test_missing_values_fail(tmp_path):
     result = run(tmp_path / "none.csv", "--output", output)
     assert result.returncode == 1
     assert not output.exists()
+
+
+def test_blocks_are_named(tmp_path):
+    output = tmp_path / "leads.md"
+    result = run(values_file(tmp_path / "values.csv"), "--output", output, "--blocks", "the array extracted")
+    assert result.returncode == 0, result.stderr
+    assert "schematic as signoff labels the runs (the array extracted)" in output.read_text()

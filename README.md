@@ -61,8 +61,8 @@ We carry the segmented current-mode class-D^-1 polar PA of *A Highly Linear Dual
 
 | block | file | notes |
 |---|---|---|
-| driver chain | cells/coira_driver.spice | Four tapered stages, back-to-back inverters between the paths after each stage. In sleep the first stage (NAND on the P path, NOR on the N path) parks the paths in opposite states. |
-| AND pre-driver | cells/coira_predriver.spice | NAND and inverter, one per cell and side, the inverter sized with the cell's gate. |
+| driver chain | cells/coira_driver.spice | Four tapered stages, back-to-back inverters between the paths after each stage, each pull-up matched to its pull-down at ss and -40 C. In sleep the first stage (NAND on the P path, NOR on the N path) parks the paths in opposite states. |
+| AND pre-driver | cells/coira_predriver.spice | NAND and inverter, one per cell and side, the inverter sized with the cell's gate. Its pfet ratio sets the output at ss_hot against the supply power at tt. |
 | unit cells | cells/coira_cell.spice | Switch of 3.375 um and cascode of 9 um per unit weight, the width that the trade map chose (doc/trade.md). |
 | unit array | cells/coira_array.spice, layout/coira_array.py | 33 separate cells a side in a common-centroid order, the 0.40 pF MIM across the drains and 5.6 pF of VCAS decoupling along the mirror axis. Drawn by a klayout.db script and rated for 100 mA of stuck carrier a side (doc/layout.md). |
 | cascode bias | cells/coira_bias.spice | res_high_po ladder tapped at 0.947 VDD, 380 ohm at the tap, 74 pF on VCAS, a precharge ladder of the same ratio, and a pull-down that grounds VCAS in sleep. |
@@ -92,7 +92,7 @@ The carrier must run whenever EN is high and a code is set. A carrier stuck high
 
 ## Verification
 
-The benches are plain ngspice decks that `signoff` runs at each corner with the kit's models. Every whole-circuit bench includes benches/board.spice, which holds the supplies, the core, the output network and the load. Each supply and the core ground reach the die through 0.5 nH and 0.1 ohm (the parameter `lead`), and the output pad reaches the 50 ohm load through an estimated bond wire of 1 nH and 0.15 ohm. The carrier sources and the logic refer to die ground, and drain and VCAS voltages are taken against it. The logic runs in the benches through ngspice's d_cosim with Icarus, with 100 ps edges and 1 kohm of output resistance. Every run simulates the unit array as extracted from its layout, with each thermometer cell's fingers merged back into one device (layout/merge_fingers.py). Output power, efficiency and phase come from `benches/measure.py`, which takes the fundamental over whole carrier periods and accepts a run only once its last two windows agree within 0.05 dB and VCAS moves less than 0.1%.
+The benches are plain ngspice decks that `signoff` runs at each corner with the kit's models. Every whole-circuit bench includes benches/board.spice, which holds the supplies, the core, the output network and the load. Each supply and the core ground reach the die through 0.5 nH and 0.1 ohm (the parameter `lead`), 1 pF from die ground to the board's ground stands for the package (without it the die's potential had no capacitance to the board, and a run stopped with a time step too small), and the output pad reaches the 50 ohm load through an estimated bond wire of 1 nH and 0.15 ohm. The carrier sources and the logic refer to die ground, and drain and VCAS voltages are taken against it. The logic runs in the benches through ngspice's d_cosim with Icarus, with 100 ps edges and 1 kohm of output resistance. Every run simulates the unit array as extracted from its layout, with each thermometer cell's fingers merged back into one device (layout/merge_fingers.py). Output power, efficiency and phase come from `benches/measure.py`, which takes the fundamental over whole carrier periods and accepts a run only once its last two windows agree within 0.05 dB and VCAS moves less than 0.1%.
 
 | bench | what it does |
 |---|---|

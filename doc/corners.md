@@ -16,70 +16,55 @@ No res and cap corner is named for ff_cold, so it takes the one of the signed-of
 
 ## Results
 
-One run of each bench at each corner from `make crossed` at commit 1b39720, schematic with estimated wire loads, no mismatch. The whole target took 59 minutes on two cores and 112 CPU minutes. The limits are the specification's, and the bench column names the block.
+One run of each bench at each corner from `make crossed` at commit c34e259, with the unit array extracted from its layout and the other blocks on their schematics with estimated wire loads, no mismatch. The seven corners ran side by side, one thread each, and the target took 29 minutes of wall time while other runs shared the eight cores. The limits are the specification's, and the bench column names the block.
 
 | figure | specification | ss_cold_lowrc | ff_hot_lowsupply | ff_cold | sf | fs | tt_cold | tt_hot |
 |---|---|---|---|---|---|---|---|---|
-| driver: CARP duty cycle (%) | | 54.74 | 52.92 | 52.40 | 52.12 | 53.26 | 52.15 | 53.38 |
-| driver: CARN duty cycle (%) | | 52.35 | 50.36 | 47.81 | 49.40 | 50.07 | 49.64 | 49.70 |
-| driver: CARP delay from the source (ps) | | 315.9 | 249.0 | 173.1 | 243.4 | 232.7 | 229.4 | 242.5 |
-| driver: CARN delay from the source (ps) | | 316.2 | 250.6 | 174.6 | 245.2 | 234.8 | 231.3 | 244.6 |
-| cell: unit current (mA) | | 0.355 | 0.405 | 0.845 | 0.604 | 0.431 | 0.585 | 0.468 |
-| cell: VCAS (V) | | 1.531 | 1.536 | 1.877 | 1.705 | 1.706 | 1.706 | 1.706 |
-| cell: switch drain (V) | | 0.099 | 0.135 | 0.165 | 0.170 | 0.127 | 0.134 | 0.159 |
-| wake: VCAS within 1% (us) | 2 or less | 0.138 | 0.151 | 0.134 | 0.143 | 0.142 | 0.142 | 0.143 |
-| network: differential load (ohm) | | 169.5 | 157.7 | 169.5 | 165.0 | 165.0 | 165.0 | 165.0 |
-| network: load phase (deg) | | 8.2 | -8.7 | 8.2 | -0.1 | -0.1 | -0.1 | -0.1 |
-| network: efficiency (%) | | 84.45 | 84.52 | 84.45 | 84.50 | 84.50 | 84.50 | 84.50 |
-| network: loaded Q | | 1.99 | 2.11 | 1.99 | 2.05 | 2.05 | 2.05 | 2.05 |
-| network: even-mode resonance (GHz) | | 4.900 | 4.862 | 4.900 | 4.879 | 4.879 | 4.879 | 4.879 |
-| sleep: both supplies (uA) | 5 or less, at ff_hot | 0.0054 | 0.100 | 0.0070 | 0.0056 | 0.0033 | 0.0058 | 0.0188 |
-| pa: output at code 127 (dBm) | +12 or more | 13.70 | 13.97 | 16.38 | 15.49 | 14.75 | 15.73 | 14.71 |
-| pa: drain efficiency (%) | 25 or more | 49.3 | 45.6 | 56.5 | 51.0 | 48.6 | 53.7 | 47.1 |
-| pa: phase shift, code 127 to 16 (deg) | 20 or less | 3.8 | 7.1 | 9.1 | 15.3 | 10.4 | 18.2 | 10.6 |
-| pa: supply power (mW) | 120 or less, at tt | 73.8 | 84.0 | 121.1 | 105.5 | 98.1 | 105.7 | 99.7 |
-| pa: VDDPA power (mW) | | 47.5 | 54.6 | 76.9 | 69.3 | 61.4 | 69.6 | 62.8 |
-| pa: VDD power (mW) | | 26.2 | 29.4 | 44.2 | 36.2 | 36.6 | 36.1 | 37.0 |
-| pa: output step, code 127 over 16 (dB) | 10 to 24 | 14.68 | 14.26 | 10.08 | 12.10 | 14.19 | 12.42 | 13.49 |
-| pa: lowest drain voltage (V) | | 0.20 | 0.26 | 0.07 | 0.14 | 0.23 | 0.10 | 0.24 |
-| pa: even-mode 2f0 amplitude (V) | | 0.53 | 0.69 | 1.03 | 0.95 | 0.80 | 0.97 | 0.81 |
-| pa: VCAS ripple, peak to peak (%) | | 0.70 | 1.05 | 1.76 | 1.57 | 1.14 | 1.50 | 1.25 |
-| pa: VCAS drift between windows (%) | | 0.013 | 0.021 | 0.015 | 0.024 | 0.017 | 0.019 | 0.025 |
-| pa: highest thin-switch drain (V) | | 0.78 | 1.14 | 1.01 | 1.21 | 1.01 | 0.97 | 1.22 |
-
-For comparison, the driver bench at the signed-off corners (commit 1b39720, schematic) gives a CARP duty cycle of 52.76% at tt, 54.74% at ss_cold, 55.83% at ss_hot and 52.72% at ff_hot, with CARN at 49.77, 52.35, 50.34 and 49.60%. The delay from the source is 237 ps at tt, 316 ps at ss_cold, 309 ps at ss_hot and 195 ps at ff_hot. The cell bench at the same commit gives a unit current of 0.516 mA at tt, 0.357 mA at ss_cold, 0.300 mA at ss_hot and 0.666 mA at ff_hot.
+| driver: CARP duty cycle (%) |  | 49.42 | 51.47 | 51.10 | 50.43 | 51.87 | 50.43 | 51.79 |
+| driver: CARN duty cycle (%) |  | 51.64 | 51.51 | 49.85 | 50.11 | 50.77 | 50.02 | 50.74 |
+| driver: CARP delay from the source (ps) |  | 267.1 | 216.0 | 144.2 | 208.4 | 202.0 | 195.0 | 210.7 |
+| driver: CARN delay from the source (ps) |  | 273.5 | 220.7 | 147.8 | 213.0 | 207.0 | 199.7 | 215.6 |
+| cell: unit current (mA) |  | 0.402 | 0.460 | 0.944 | 0.683 | 0.487 | 0.657 | 0.531 |
+| cell: VCAS (V) |  | 1.531 | 1.536 | 1.877 | 1.705 | 1.706 | 1.706 | 1.706 |
+| cell: switch drain (V) |  | 0.100 | 0.133 | 0.168 | 0.170 | 0.127 | 0.137 | 0.157 |
+| wake: VCAS within 1% (us) | 2 or less | 0.140 | 0.154 | 0.136 | 0.146 | 0.144 | 0.144 | 0.146 |
+| network: differential load (ohm) |  | 142.0 | 131.1 | 142.0 | 140.0 | 140.0 | 140.0 | 140.0 |
+| network: load phase (deg) |  | 11.9 | -12.1 | 11.9 | 0.0 | 0.0 | 0.0 | 0.0 |
+| network: efficiency (%) |  | 83.67 | 83.71 | 83.67 | 83.77 | 83.77 | 83.77 | 83.77 |
+| network: loaded Q |  | 2.41 | 2.58 | 2.41 | 2.50 | 2.50 | 2.50 | 2.50 |
+| network: even-mode resonance (GHz) |  | 4.893 | 4.861 | 4.893 | 4.878 | 4.878 | 4.877 | 4.880 |
+| sleep: both supplies (uA) | 5 or less, at ff_hot | 0.0040 | 0.112 | -0.0002 | -0.0049 | 0.0025 | 0.0023 | 0.026 |
+| pa: output at code 127 (dBm) | +12 or more | 14.12 | 14.50 | 16.92 | 15.97 | 15.24 | 16.11 | 15.27 |
+| pa: drain efficiency (%) | 25 or more | 51.5 | 47.0 | 57.9 | 54.3 | 52.0 | 57.2 | 50.3 |
+| pa: phase shift, code 127 to 16 (deg) | 20 or less | 4.4 | 7.7 | 14.8 | 11.6 | 8.3 | 10.5 | 10.2 |
+| pa: supply power (mW) | 120 or less, at tt | 86.3 | 99.8 | 144.4 | 121.3 | 113.1 | 119.0 | 116.7 |
+| pa: VDDPA power (mW) |  | 50.1 | 60.0 | 84.9 | 72.8 | 64.2 | 71.3 | 66.9 |
+| pa: VDD power (mW) |  | 36.2 | 39.8 | 59.5 | 48.5 | 48.9 | 47.7 | 49.7 |
+| pa: output step, code 127 over 16 (dB) | 10 to 24 | 14.90 | 14.58 | 10.18 | 12.20 | 14.33 | 12.52 | 13.67 |
+| pa: lowest drain voltage (V) |  | 0.23 | 0.24 | 0.06 | 0.14 | 0.20 | 0.12 | 0.21 |
+| pa: even-mode 2f0 amplitude (V) |  | 0.41 | 0.60 | 0.99 | 0.83 | 0.64 | 0.79 | 0.71 |
+| pa: VCAS ripple behind the routing, peak to peak (%) |  | 1.01 | 3.36 | 3.55 | 3.50 | 2.50 | 2.70 | 3.28 |
+| pa: VDD ripple at the die, peak to peak (mV) |  | 7.9 | 9.7 | 16.1 | 11.9 | 11.7 | 12.6 | 11.2 |
+| pa: highest thin-switch drain (V) |  | 0.80 | 1.16 | 1.24 | 1.25 | 1.04 | 1.01 | 1.25 |
+| pa: second harmonic at the load (dBc) |  | -34.5 | -48.4 | -52.1 | -46.3 | -47.0 | -44.2 | -47.8 |
+| pa: third harmonic at the load (dBc) |  | -17.1 | -34.7 | -20.4 | -29.3 | -28.1 | -28.9 | -32.5 |
 
 ## Findings
 
-No block stops working at a crossed corner, and every row that the specification sets at every corner is met on the schematic. Two rows come close, and both at corners that the signed-off set does not contain.
+No block stops working at a crossed corner, and every row that the specification sets at every corner is met. The output is +14.12 dBm or more, the drain efficiency 46.9% or more, the phase shift 14.8 deg or less, the wake 0.154 us or less and the sleep current 0.112 uA or less.
 
-- **Output step at ff_cold, 10.08 dB against at least 10 dB.** The unit current is 0.845 mA at ff_cold, the highest of any corner we have run. It is 1.27 times the 0.666 mA of ff_hot, from which only the temperature differs, and 2.82 times the 0.300 mA of ss_hot. The design review (case R5) counts the spread as ff_hot over ss_cold, 1.87, and the spread over the specification's ranges is half as wide again. We think the cause is that the cascode runs with a large overdrive (VCAS at 1.88 V), where its current follows the mobility, which rises as the temperature falls, more than the threshold. At code 127 the drains already reach 0.07 V, so the output there is held by VDDPA, while the output at code 16 keeps rising with the unit current. The signed-off fast corner is hot, so CI never sees this case. The margin is 0.08 dB, and we have not run this corner with mismatch or on an extracted array.
-- **Phase shift at tt_cold, 18.2 deg against at most 20 deg.** This is the largest phase shift of any corner run so far (14.1 deg at tt in the results of the COIRA overview, commit 21c8942, and 15.3 deg at sf here). At tt_cold the drains at code 127 come down to 0.10 V, into the range where the drain capacitance grows fastest, while code 16 still swings little. We think this widens the swing-dependent capacitance between the two codes. ff_cold reaches 0.07 V with 9.1 deg, which fits the same reading only because its code 16 already swings harder (a step of 10.1 dB). We have not separated the drain capacitance from the change of the carrier-path delay with code, so the cause is not shown.
-- **Supply power at ff_cold, 121.1 mW.** The specification sets its 120 mW limit at the typical corner only, so this is no miss. signoff judges the row at every corner that `--corner` names and reports it as missed.
-- **VCAS ripple** is above our 1% budget at six of the seven corners, up to 1.76% at ff_cold, as at tt and ff_hot. It is not a row of the specification and already stands as an open item.
-- **Carrier duty cycle.** CARP is high for 52.1 to 54.7% of the period at the crossed corners and CARN for 47.8 to 52.3%. CARP's high half is the longer by 2.4 to 4.6 points at every corner, sf and fs included, so we think it comes from the first stage (a NAND on the P path, a NOR on the N path) more than from the balance of n and p devices. sf and fs move the two duty cycles by 0.7 points at most from tt. At ss_cold_lowrc both are above 50%, so CARP and CARN are high together for about 7% of a period (29 ps). The chain's delay is longer than half a period at every crossed corner but ff_cold.
-- **Network.** Only the capacitor corner moves it: the differential load is 157.7 to 169.5 ohm and its phase moves by 8.7 deg either way. Temperature does not enter, since the inductors and their resistors are ideal elements in the bench.
-- **Sleep and wake** hold with a wide margin at every crossed corner (0.10 uA at most, 0.151 us at most).
+- **Output step at ff_cold, 10.18 dB against at least 10 dB**, the closest margin of any row. The unit current is 0.944 mA at ff_cold, 2.35 times the 0.402 mA of ss_cold_lowrc. We think the cause is the one the earlier runs showed: the cascode runs with a large overdrive (VCAS at 1.88 V), where its current follows the mobility, which rises as the temperature falls, more than the threshold. At code 127 the drains reach 0.057 V, so the output there is held by VDDPA, while the output at code 16 keeps rising with the unit current. The signed-off fast corner is hot, so CI never sees this case, and this corner has not been run with mismatch.
+- **Supply power at ff_cold (144.4 mW) and sf (121.3 mW).** The specification sets its 120 mW limit at the typical corner only, so neither is a miss; signoff judges the row at every corner that `--corner` names and reports both as missed. sf runs at the typical supplies and temperature, and its fast nfets raise the unit current (0.683 mA, against 0.488 mA at fs), and with it the drain-supply power.
+- **Carrier duty cycle.** With each pull-up matched to its pull-down at ss and -40 C, CARP is high for 49.4 to 51.9% of the period and CARN for 49.9 to 51.6%, against 52.1 to 54.7% and 47.8 to 52.3% before. The chain's delay from the source is 144 to 274 ps.
+- **VCAS ripple** behind the drawn routing is 1.0 to 3.5%, above our 1% budget at every crossed corner but ss_cold_lowrc. It is not a row of the specification and already stands as an open item.
+- **Third harmonic at ss_cold_lowrc, -17.1 dBc**, the highest of any corner. It is a design check with no row.
+- **Network.** Only the capacitor corner moves it: the differential load is 131.1 to 142.0 ohm and its phase moves by 12 deg either way. Temperature does not enter, since the inductors and their resistors are ideal elements in the bench.
+- **Sleep.** The sleep currents at ff_cold and sf are negative by up to 4.9 nA. We read them as the bench's numerical error at currents near zero; we have not checked that further.
 
 ## Running
 
-`make crossed` calls signoff once for each corner, with at most two ngspice processes at a time, and then tabulates every figure into build/crossed/table.md. The network bench has no VDD, and signoff refuses to run a bench that never uses {vdd} over corners of different VDD in one call. The target ran every bench at every corner and ended with status 1, for two reasons, both from signoff's reading of the figures and neither a failed run:
+`make crossed` calls signoff once for each corner, all corners side by side with one ngspice process each, and then tabulates every figure into build/crossed/table.md. The network bench has no VDD, and signoff refuses to run a bench that never uses {vdd} over corners of different VDD in one call. The target ran every bench at every corner and ended with status 1, because signoff reports the supply-power row as missed at ff_cold and sf (see above); no run failed.
 
-- At fs, signoff would not read the sleep current of 0.0033 uA as a figure in uA ("seems not to be printed in uA"). The bench prints it in uA. At these leakage levels only `as_printed = ["current_ua"]` on the sleep bench would let it through.
-- At ff_cold, signoff reports the supply-power row as missed (see above).
+## Earlier runs
 
-## The final design at the two closest crossings
-
-The design then changed: the network moved onto the die, the cells grew 1.125 times wider under a 140 ohm load, and the array was drawn and extracted. We reran the pa bench at ff_cold and tt_cold on that design (`signoff sim corners/crossed.toml pa --corner ff_cold,tt_cold`, design of commit b4f2b97, extracted array). The other crossed corners and the other blocks' benches were not rerun.
-
-| figure | specification | ff_cold | tt_cold |
-|---|---|---|---|
-| output at code 127 (dBm) | +12 or more | 16.90 | 16.14 |
-| drain efficiency (%) | 25 or more | 58.1 | 57.1 |
-| phase shift, code 127 to 16 (deg) | 20 or less | 14.5 | 10.3 |
-| output step, code 127 over 16 (dB) | 10 to 24 | 10.24 | 12.56 |
-| supply power (mW) | 120 or less, at tt | 135.4 | 112.6 |
-| lowest drain voltage (V) | | 0.07 | 0.12 |
-| VCAS ripple, peak to peak (%) | | 3.3 | 2.6 |
-
-The step at ff_cold keeps a margin of 0.24 dB, and the phase shift at tt_cold fell to 10.3 deg. The signed-off ss_cold corner fails on this design (the README and the pending list), so ss_cold_lowrc, its crossing with low res and cap, would be expected to fail the same way; it was not rerun.
+The first run of `make crossed` (commit 1b39720, schematic, the network on the board's ground and a driver chain with pfets three times its nfets) found no failing block either. Its closest figures were a step of 10.08 dB at ff_cold and a phase shift of 18.2 deg at tt_cold. The pa bench of the design of commit b4f2b97 (network on the die, extracted array, the same chain) gave 10.24 dB at ff_cold and 10.3 deg at tt_cold; on that design the signed-off ss_cold corner failed, for the cause in the design failure note *Supply and ground resonances at ss_cold*, and the other crossings were not rerun on it.

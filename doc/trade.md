@@ -26,4 +26,4 @@ The worst phase shift is the largest of the three corners. Every point meets the
 - Only 140 ohm at 1.125 meets both budgets (+0.12 dB and +0.06 dB of margin). It is the point with the most even margin, and we took it. Its supply power at tt is 108.5 mW, and wider cells add about 6 mW at tt per step of 0.125.
 - The margins are thin. A load under 140 ohm would gain a little more, but the loaded Q of the network reaches 2.5 at 140 ohm with the drawn drain capacitance, and the phase shift grows with the cell width.
 
-The design was then finished at this point: the buses widened for the stuck carrier, a snubber added on the drain supply and the network retuned on the new drain capacitance. The signed-off figures of that design are in the README (+13.03 dBm at ss_hot and 11.67 dB at ff_hot, commit b4f2b97).
+The design was then finished at this point: the buses widened for the stuck carrier, a snubber added on the drain supply and the network retuned on the new drain capacitance. That design gave +13.03 dBm at ss_hot and 11.67 dB at ff_hot (`signoff run`, commit b4f2b97). The driver chain and the pre-drivers were then rebalanced for ss_cold (design failure note *Supply and ground resonances at ss_cold*), which moved the point to +12.94 dBm at ss_hot and 11.63 dB at ff_hot (pa bench, commit c34e259, extracted array), below the plan's +13 dBm by 0.06 dB. The pre-drivers' inverter ratio sets that output against the supply power at tt (117.7 mW of the specification's 120), as the pre-driver's comment records. The signed-off figures are in the README.
