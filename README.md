@@ -45,8 +45,8 @@ The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml`
 | record | what it shows | note |
 |---|---|---|
 | trade map | output at ss_hot against step at ff_hot over load and cell width, extracted | doc/trade.md |
-| crossed corners | each block's shortest bench at the crossings of the specification's ranges, and the pa bench of the final design at ff_cold (step 10.24 dB) and tt_cold (phase shift 10.3 deg) | doc/corners.md |
-| package leads | output, efficiency and phase over leads of 0.25 to 0.75 nH and drain capacitance within 10%, recorded on the schematic at commit 8672f86 (165 ohm load, cells of today's width over 1.125) and not yet rerun on the final design | doc/leads.md |
+| crossed corners | each block's shortest bench at seven crossings of the specification's ranges, extracted array, `make crossed` at commit c34e259: no block fails and every row holds; the closest is the step at ff_cold, 10.18 dB | doc/corners.md |
+| package leads | output, efficiency and phase at tt and ss_hot over leads of 0.25 to 0.75 nH and drain capacitance within 10%, extracted array: +12.70 dBm at worst (ss_hot, 0.25 nH, +10%). The runs started at commit c34e259; the table names 8c07a30, which changes no circuit or bench deck | doc/leads.md |
 | unit-cell mismatch | sigma of the weight-4, weight-2 and weight-1 cells' currents over 20 seeds | doc/mismatch.md |
 | stuck carrier | DC current per side and the density in every drawn part | doc/layout.md |
 | layout | floorplan, buses, capacitance | doc/layout.md |
