@@ -12,35 +12,35 @@ CODE[6:0], EN, CLK 20 MHz ──► decoder and wake sequencer ─┘      BIAS_
 
 ## Results
 
-All figures below come from `signoff run signoff/coira.toml` at commit b4f2b97, with every analog block on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads, and the logic in d_cosim. The verdict is SIGNOFF OPEN. Every row is met at tt, ss_hot and ff_hot; at ss_cold the output and the drain efficiency are missed, and both rows stand on the pending list with their cause (the design failure note *Supply and ground resonances at ss_cold*).
+All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone at commit 8c07a30, with every analog block on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads, and the logic in d_cosim. signoff labels these rows "met on the schematic", since three blocks have no layout. The verdict is SIGNOFF OPEN: every row that has a bench is met at every corner, and what stays open is the model, the logic bench and the flow (the pending list).
 
 | figure | tt | ss_cold | ss_hot | ff_hot | specification |
 |---|---|---|---|---|---|
-| output at code 127 (dBm), extracted | 15.65 | **9.16** | 13.03 | 16.27 | +12 or more |
-| drain efficiency at code 127 (%), extracted | 53.7 | **8.9** | 40.4 | 52.4 | 25 or more |
-| phase shift, code 127 to 16 (deg), extracted | 10.1 | 19.2 | 3.8 | 13.3 | 20 or less |
-| supply power at code 127 (mW) | 110.0 | 114.5 | 80.8 | 134.1 | 120 or less, at tt |
-| output step, code 127 over code 16 (dB) | 13.2 | 10.4 | 16.0 | 11.7 | 10 to 24 |
+| output at code 127 (dBm), extracted | 15.67 | 14.26 | 12.94 | 16.31 | +12 or more |
+| drain efficiency at code 127 (%), extracted | 53.5 | 49.9 | 41.6 | 52.0 | 25 or more |
+| phase shift, code 127 to 16 (deg), extracted | 10.6 | 4.9 | 5.0 | 13.8 | 20 or less |
+| supply power at code 127 (mW) | 117.7 | 89.5 | 84.9 | 144.7 | 120 or less, at tt |
+| output step, code 127 over code 16 (dB) | 13.2 | 15.5 | 15.8 | 11.6 | 10 to 24 |
 | wake, VCAS within 1% (us) | 0.145 | 0.155 | 0.156 | 0.137 | 2 or less |
-| sleep current, both supplies (uA) | | | | 0.168 | 5 or less, at ff_hot |
+| sleep current, both supplies (uA) | | | | 0.202 | 5 or less, at ff_hot |
 
 Design checks from the same run (extracted array):
 
 | check | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VDDPA power (mW) | 68.5 | 92.7 | 49.7 | 80.9 |
-| VDD power (mW) | 41.5 | 21.8 | 31.1 | 53.3 |
-| lowest drain voltage (V) | 0.18 | 0.19 | 0.37 | 0.13 |
-| even-mode 2f0 amplitude (V) | 0.73 | 0.31 | 0.34 | 0.90 |
-| second harmonic at the load (dBc) | -38.7 | -45.7 | -25.4 | -37.6 |
-| third harmonic at the load (dBc) | -30.5 | -33.3 | -28.6 | -22.5 |
-| VCAS ripple behind the routing, peak to peak (%) | 2.8 | 2.9 | 1.8 | 3.8 |
-| VDD ripple at the die, peak to peak (mV) | 10.2 | 171.7 | 8.3 | 12.6 |
-| highest thin-switch drain (V) | 1.14 | 0.82 | 1.06 | 1.38 |
+| VDDPA power (mW) | 68.9 | 53.4 | 47.2 | 82.2 |
+| VDD power (mW) | 48.8 | 36.1 | 37.6 | 62.5 |
+| lowest drain voltage (V) | 0.17 | 0.24 | 0.33 | 0.12 |
+| even-mode 2f0 amplitude (V) | 0.75 | 0.36 | 0.23 | 0.94 |
+| second harmonic at the load (dBc) | -48.7 | -37.0 | -41.2 | -48.5 |
+| third harmonic at the load (dBc) | -30.8 | -25.9 | -25.4 | -22.0 |
+| VCAS ripple behind the routing, peak to peak (%) | 3.0 | 1.3 | 1.3 | 4.2 |
+| VDD ripple at the die, peak to peak (mV) | 12.0 | 8.4 | 7.9 | 14.6 |
+| highest thin-switch drain (V) | 1.14 | 0.81 | 1.06 | 1.39 |
 
-The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot. ss_hot now gives +13.03 dBm and ff_hot 11.67 dB, from the trade map of load and cell width (doc/trade.md). The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
+The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot. The trade map of load and cell width (doc/trade.md) chose the point that met both, and the driver chain was then rebalanced so that ss_cold works (the design failure note *Supply and ground resonances at ss_cold*). ss_hot now gives +12.94 dBm, 0.06 dB under the plan's margin and 0.94 dB over the specification, and ff_hot 11.63 dB. The pre-drivers' inverter sets that output against the supply power at tt, which stands at 117.7 mW of the specification's 120. The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
 
-The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` at commit b4f2b97, which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
+The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` (the same `.ci/run`, commit 8c07a30), which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
 
 | record | what it shows | note |
 |---|---|---|
@@ -88,7 +88,7 @@ Every pfet is 0.18 um long: at 0.15 um the kit's pfet leaks about 40 nA/um at ff
 
 EN rises and opens the clock gate. Two flops synchronise EN, then BIAS_EN connects the ladder and PRECHARGE is high for four clocks. READY rises 12 clocks after BIAS_EN, and codes are held at zero until then. When EN falls, the codes, BIAS_EN and READY clear at once and SLEEP rises, with no clock edge needed, so CLK may stop with EN.
 
-The carrier must run whenever EN is high and a code is set. A carrier stuck high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot (`make carrier-stuck` on the design of commit b4f2b97, extracted array). Every drawn part of the array carries that within the kit's DC figures, the worst at 93% of its rating.
+The carrier must run whenever EN is high and a code is set. A carrier stuck high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot (`make carrier-stuck` on the design of commit b4f2b97, extracted array; not rerun since the driver chain and the pre-drivers were resized). Every drawn part of the array carries that within the kit's DC figures, the worst at 93% of its rating.
 
 ## Verification
 
@@ -106,7 +106,7 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | array | DC current of one side of the drawn unit array over the 128 codes, counting steps that do not rise, with the smallest step in LSB (the bench of signoff/unit_array.toml). |
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
 
-The whole `make check` (tests, layout, both sign-off runs with their planted faults) took 18.7 minutes of wall time in a fresh clone with an empty HOME on 8 cores (`.ci/run` at commit 2a83953, which gave the same figures as above). One pa run on the extracted array took about 12 CPU minutes (ff_cold, design of commit b4f2b97), against 6.9 for the schematic at tt at commit 53a1ab4, because the extracted array brings 599 wiring capacitors and its own internal nodes. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier) are make targets outside CI.
+The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 20.0 minutes of wall time in a fresh clone with an empty HOME on 8 cores (commit 8c07a30); the sign-off run of coira took 13.2 minutes of it for its rows and 3.8 for its planted fault. One pa run on the extracted array took about 12 CPU minutes (ff_cold, design of commit b4f2b97), against 6.9 for the schematic at tt at commit 53a1ab4, because the extracted array brings 599 wiring capacitors and its own internal nodes. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier) are make targets outside CI.
 
 ## Tools
 
