@@ -46,7 +46,8 @@ XMP4N S3N S2N VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.18 nf=8 ad=10.44 as=13.05
 
 * OUTPUT STAGE
 * Drives 33 pre-driver inputs (about 230 um of gate) and about 60 fF of
-* carrier line on each side. Each stage before it has a fan-out near 3.
+* carrier line on each side, a fan-out of about 1.6. The stages before it
+* drive 1.2 (first), 2.7 (second) and 2.1 (third) times their own gate width.
 XMN5P CARP S3P VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMP5P CARP S3P VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.18 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
 XMN5N CARN S3N VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
