@@ -79,7 +79,7 @@ those after it simulate the extracted array.
 - Cause, as first read: the drain-supply bypass now returns to die ground, so it resonates with the VDDPA and ground leads near 1.1 GHz, close to f0/2, and at code 127 the array pumped that resonance. The VDD and ground leads also resonate with the 166 pF of VDD decoupling near 400 MHz at a Q of about 12, and at ss_cold a 305 MHz oscillation there modulated the drivers.
 - Trials: a 7 ohm snubber with 40 pF across the drain supply removed the divide-by-two, and stays in the design. A trial snubber on VDD, a second 166 pF bank behind 2.5 ohm or 1.5 ohm of poly, held the 305 MHz oscillation to 10 mV and gave +11.4 dBm, but the output still carried sidebands at f0 - f0/8 and the run did not settle. Two more trials, each with the VDD snubber and the pre-drivers' NAND widened 1.125 and 1.25 times, did not settle either. None of these three is in the design.
 - Cause, found: the driver chain had no margin at ss and -40 C. A debug copy of the pa bench that saved the chain's nodes showed an eight-period cycle at 305 MHz (f0/8): the die VDD fell from 1.70 to 1.53 V, CARP stopped reaching ground, both sides' gates stayed high for three periods with the drains collapsed, and VDD recovered. The driver bench with an ideal supply at ss_cold then showed the chain alone failing below 1.55 V: every stage's pfet was three times its nfet against the 4.5 that balances the two at ss and -40 C, so every rising edge was slow, the high half periods of the first and third stages shrank to 35% of a period, and the third stage no longer reached the rail. The supply resonance was not the cause but the loop through which the failing chain kept itself failing. The old bench's die-ground bounce at 2f0 had hidden it.
-- Fix: each pull-up of the driver chain matched to its pull-down at ss and -40 C (pfets about 4.5 times the nfets, a series pair counted at half its width), stages 2 and 3 enlarged so that no stage drives more than 2.7 times its own gate width, and the pre-drivers' NAND widened to 2 um nfets and 4.5 um pfets for weight 4. With an ideal supply at ss_cold, the driver bench of the final design swings the carrier lines within 0.05 V of both rails at 1.5 V, and the weight-4 gates from 0.08 and 0.12 V to 1.56 and 1.59 V; at 1.45 V the N path stops switching. Before, the chain stopped below 1.55 V. The pre-drivers' inverter pfet, 3.5 times its nfet, trades the output at ss_hot against the supply power at tt: a ratio of 4 (with a NAND of 2.25 and 5 um) took the supply power at tt to 122.2 mW, over the specification's 120, and a ratio of 3 left +12.61 dBm at ss_hot, against +12.94 dBm and 117.7 mW with 3.5 (pa bench, extracted array, before the die capacitance of the next note). With a ratio of 3 the pa bench at ss_cold gave +13.82 dBm at 48.7% with 7.6 mV of VDD ripple (extracted array, with the die capacitance of the next note); the signed-off figures of the design as it stands are in the README.
+- Fix: each pull-up of the driver chain matched to its pull-down at ss and -40 C (pfets about 4.5 times the nfets, a series pair counted at half its width), stages 2 and 3 enlarged so that no stage drives more than 2.7 times its own gate width, and the pre-drivers' NAND widened to 2 um nfets and 4.5 um pfets for weight 4. With an ideal supply at ss_cold, the driver bench on the schematic of commit c34e259 swings the carrier lines within 0.05 V of both rails at 1.5 V, and the weight-4 gates from 0.08 and 0.12 V to 1.56 and 1.59 V; at 1.45 V the N path stops switching. Before, the chain stopped below 1.55 V. The pre-drivers' inverter pfet, 3.5 times its nfet, trades the output at ss_hot against the supply power at tt: a ratio of 4 (with a NAND of 2.25 and 5 um) took the supply power at tt to 122.2 mW, over the specification's 120, and a ratio of 3 left +12.61 dBm at ss_hot, against +12.94 dBm and 117.7 mW with 3.5 (pa bench, extracted array, uncommitted trials before commit c34e259 and before the die capacitance of the next note). With a ratio of 3 the pa bench at ss_cold gave +13.82 dBm at 48.7% with 7.6 mV of VDD ripple (extracted array, an uncommitted trial with the die capacitance of the next note); the signed-off figures of the design as it stands are in the README.
 
 ### Time step too small with the die's potential left floating
 - Seen: after the driver chain was resized, the pa bench at ss_cold stopped at 776 ns with "Timestep too small ... trouble with node vddlead", under Gear integration, at the same time in two runs. The data up to the stop showed the die's VSS jumping by volts against the board's ground between successive points while every voltage on the die, taken against die VSS, stayed where it was.
