@@ -10,9 +10,9 @@ KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MISMATCH_SEEDS := 20
 CROSSED_CORNERS := ss_cold_lowrc ff_hot_lowsupply ff_cold sf fs tt_cold tt_hot
 CROSSED_BENCHES := driver cell wake network sleep pa
-RUN_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- cells benches signoff corners scripts), with uncommitted changes)
+RUN_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- cells benches signoff corners scripts model rtl layout), with uncommitted changes)
 
-.PHONY: all check logic pa wake sleep cell network leads layout layout-png trade carrier-stuck mismatch crossed test signoff pending lock clean
+.PHONY: all check logic pa wake sleep cell network model agree leads layout layout-png trade carrier-stuck mismatch crossed mim-doubled plots test signoff pending lock clean
 
 all: check
 
@@ -32,6 +32,14 @@ pa wake sleep: logic
 
 cell network:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The model's characterisation and its table at one corner, without
+# mismatch, and the model against the whole circuit (tt only).
+model:
+	signoff sim $(CONFIG) model --corner $(CORNER) --samples 0
+
+agree: logic layout
+	signoff sim $(CONFIG) agree --corner tt
 
 # The pa bench at tt and ss_hot over package leads of 0.25 to 0.75 nH and drain
 # capacitance within 10%, recorded in doc/leads.md. Ten runs, two and then
@@ -66,6 +74,33 @@ trade:
 # of each side and its density in the drawn buses, recorded in doc/.
 carrier-stuck: logic layout
 	signoff sim records/records.toml carrier_stuck --corner ff_hot --out build/records/carrier_stuck
+
+# The tuning MIM doubled and the network retuned to the same load, against
+# the design as drawn: pa and model at tt on each, into doc/mim_doubled.md.
+# Four runs side by side, about 15 minutes.
+mim-doubled:
+	$(PYTHON) scripts/mim_doubled.py --run "commit $(RUN_COMMIT)" --table doc/mim_doubled.md
+
+# Datasheet plots at tt. The evm run's own characterisation gives the model
+# table. Give AGREE_POINTS, the agree bench's agree_points.txt, to add the
+# transistor points.
+AGREE_POINTS ?=
+PLOTS_RUN = commit $(RUN_COMMIT)
+
+plots: logic layout
+	signoff sim $(CONFIG) pa --corner tt --out build/plots/pa
+	signoff sim $(CONFIG) wake --corner tt --out build/plots/wake
+	signoff sim $(CONFIG) evm --corner tt --out build/plots/evm
+	$(PYTHON) scripts/plots/model_table.py build/plots/evm/spec/evm/tt/characterise/coira_pa.table \
+		$(if $(AGREE_POINTS),--points $(AGREE_POINTS)) \
+		--run "characterised in the evm bench at tt, extracted array, other blocks on schematics, $(PLOTS_RUN)"
+	$(PYTHON) scripts/plots/pa_waveforms.py build/plots/pa/spec/pa/tt/pa_code127.txt \
+		--run "pa bench at tt, extracted array, other blocks on schematics, $(PLOTS_RUN)"
+	$(PYTHON) scripts/plots/wake.py build/plots/wake/spec/wake/tt \
+		--run "wake bench at tt, extracted array, other blocks on schematics, $(PLOTS_RUN)"
+	$(PYTHON) scripts/plots/constellation.py build/plots/evm/spec/evm/tt/evm_constellation.txt \
+		--run "evm bench at tt, model characterised in the same run, $(PLOTS_RUN)"
+	$(KLAYOUT_PYTHON) layout/plot_layout.py
 
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner tt --samples $(MISMATCH_SEEDS) -j 2 --out build/mismatch

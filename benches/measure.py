@@ -129,7 +129,11 @@ def crossing(time, values, index):
 # PA
 
 def pa_code(path, periods, f0, load):
-    record = read(path, PA_COLUMNS)
+    return pa_record(read(path, PA_COLUMNS), periods, f0, load)
+
+
+def pa_record(record, periods, f0, load):
+    path = record.path
     earlier, last = windows(record, periods, f0)
 
     out = [fourier(window, window["out"], f0) for window in (earlier, last)]

@@ -1,0 +1,136 @@
+#!/usr/bin/env python3
+"""The model against the whole circuit on transistors at codes 16, 64 and 127."""
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+import measure  # noqa: E402
+import model_bench  # noqa: E402
+
+CODES = (16, 64, 127)
+RECORD_ENDS = {16: 809e-9, 64: 859e-9, 127: 909e-9}   # each code's window ends here, as in benches/agree.spice
+
+
+class AgreeError(Exception):
+    pass
+
+
+# FIGURES
+
+def errors(transistors, model):
+    """Worst gain error in dB and phase error in degrees over the codes, and each code's pair."""
+    if sorted(transistors) != sorted(model):
+        raise AgreeError("the model and the transistors cover different codes")
+    rows = []
+    for code in sorted(transistors):
+        amplitude_t, phase_t = transistors[code]
+        amplitude_m, phase_m = model[code]
+        if amplitude_t <= 0 or amplitude_m <= 0:
+            raise AgreeError(f"code {code}: no output")
+        rows.append((code, 20 * np.log10(amplitude_m / amplitude_t), measure.wrap_degrees(phase_m - phase_t)))
+    gain = max(abs(row[1]) for row in rows)
+    phase = max(abs(row[2]) for row in rows)
+    return gain, phase, rows
+
+
+# TRANSISTORS
+
+def whole_circuit(folder):
+    header = os.environ.get("SIGNOFF_HEADER")
+    netlist = os.environ.get("SIGNOFF_NETLIST")
+    if not header or not netlist:
+        raise AgreeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    body = rooted(ROOT / "benches" / "agree.spice", folder)
+    title, rest = body.split("\n", 1)
+    deck = folder / "agree_run.spice"
+    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n.control\nset num_threads=1\n.endc\n{rest}")
+    with open(folder / "agree_run.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise AgreeError(f"ngspice failed, see {folder / 'agree_run.log'}")
+    return read_codes(folder / "agree.txt")
+
+
+def rooted(path, folder):
+    """A deck's text with $ROOT spelled out, in it and in the project files that it includes.
+
+    ngspice expands $ROOT in an include's path but not inside a model's
+    string, such as the path of the logic's compiled Icarus file, so every
+    included project file is copied into the run folder with $ROOT replaced.
+    """
+    text = path.read_text().replace("$ROOT", str(ROOT))
+    lines = []
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(str(ROOT)):
+            included = Path(fields[1])
+            copy = folder.resolve() / f"{included.parent.name}_{included.name}"
+            copy.write_text(rooted(included, folder))
+            line = f".include {copy}"
+        lines.append(line)
+    return "\n".join(lines) + "\n"
+
+
+def read_codes(path):
+    record = measure.read(path, (*measure.PA_COLUMNS, "swdrain_p0"))
+    figures = {}
+    for code, end in RECORD_ENDS.items():
+        if record.time[-1] < end * (1 - 1e-6):
+            raise AgreeError(f"{path}: ends at {record.time[-1] * 1e9:.1f} ns, before code {code}'s window")
+        start = end - 2.5 * measure.PA_PERIODS / measure.F0
+        code_record = record.clip(start, end)
+        code_record.path = f"{path} (code {code})"
+        result = measure.pa_record(code_record, measure.PA_PERIODS, measure.F0, measure.LOAD)
+        figures[code] = (np.sqrt(2 * measure.LOAD * result["pout_w"]), result["phase_deg"])
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Model against transistors at codes 16, 64 and 127.")
+    parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
+    parser.add_argument("--table", help="a model table already made at this corner (for a rerun)")
+    parser.add_argument("--record", help="a whole-circuit record already made (for a rerun)")
+    args = parser.parse_args(argv)
+    if not args.out:
+        print("agree: no --out and no SIGNOFF_DIR", file=sys.stderr)
+        return 1
+    folder = Path(args.out)
+    folder.mkdir(parents=True, exist_ok=True)
+    try:
+        table = Path(args.table) if args.table else None
+        if table is None:
+            characterise = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), "--out", str(folder)])
+            if characterise.returncode != 0:
+                raise AgreeError("characterisation failed")
+            table = folder / "coira_pa.table"
+        rows = model_bench.run_model(table.resolve(), folder)
+        model = {code: (rows[code, 0], rows[code, 1]) for code in CODES}
+        transistors = read_codes(Path(args.record)) if args.record else whole_circuit(folder)
+        gain, phase, pairs = errors(transistors, model)
+    except (AgreeError, model_bench.BenchError, measure.MeasureError, OSError) as error:
+        print(f"agree: {error}", file=sys.stderr)
+        return 1
+
+    with open(folder / "agree_points.txt", "w") as handle:
+        handle.write("# Whole circuit on transistors, as run by benches/agree.py\n")
+        handle.write("code amplitude_v phase_deg\n")
+        for code in CODES:
+            handle.write(f"{code} {transistors[code][0]:.6f} {transistors[code][1]:.4f}\n")
+    for code, gain_db, phase_deg in pairs:
+        print(f"transistor_amplitude_{code}_v = {transistors[code][0]:.5f}")
+        print(f"model_amplitude_{code}_v = {model[code][0]:.5f}")
+        print(f"transistor_phase_{code}_deg = {transistors[code][1]:.3f}")
+        print(f"model_phase_{code}_deg = {model[code][1]:.3f}")
+    print(f"gain_error_db = {gain:.4f}")
+    print(f"phase_error_deg = {phase:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

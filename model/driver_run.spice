@@ -1,0 +1,42 @@
+COIRA model characterisation: carrier at the pre-drivers, code 127
+
+.include @HEADER@
+.include @NETLIST@
+.include @ROOT@/cells/coira_core.spice
+
+.param f0=2.44e9
+
+* SUPPLIES
+* Ideal at the die. The drains sit at VDDPA.
+VVDD VDD 0 {vdd}
+VDRAINP DRAINP 0 {vddpa}
+VDRAINN DRAINN 0 {vddpa}
+
+* CARRIER
+* As in the pa bench: 0 to VDD from 50 ohm on each side, 30 ps edges.
+VRFP RFPSRC 0 PULSE(0 {vdd} 0 30p 30p {0.5/f0-30p} {1/f0})
+VRFN RFNSRC 0 PULSE({vdd} 0 0 30p 30p {0.5/f0-30p} {1/f0})
+RRFP RFPSRC RFP 50
+RRFN RFNSRC RFN 50
+
+* CODE 127, AWAKE
+VHIGH HIGH 0 {vdd}
+VLOW LOW 0 0
+XCORE RFP RFN
++ HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
++ HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
++ HIGH HIGH HIGH LOW LOW HIGH DRAINP DRAINN VDD 0 coira_core
+
+.control
+set num_threads=1
+save v(rfpsrc) v(rfnsrc) v(xcore.carp) v(xcore.carn) i(vvdd)
+tran 1p 1.22951n
+let source = v(rfpsrc) - v(rfnsrc)
+let carp = v(xcore.carp)
+let carn = v(xcore.carn)
+let ivdd = -i(vvdd)
+set wr_singlescale
+set wr_vecnames
+wrdata carrier.txt source carp carn ivdd
+.endc
+.end

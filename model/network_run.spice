@@ -1,0 +1,46 @@
+COIRA model characterisation: the output network in both modes
+
+.include @HEADER@
+.include @ROOT@/benches/network.spice
+
+.param lead=0.5n
+
+* DRIVES
+* 1 A into each drain, so that voltages read as impedances. The array, MIM
+* included, is not here: its current is in the cell runs.
+idrivep 0 drainp dc 0 ac 1
+idriven 0 drainn dc 0 ac 1 180
+
+* NETWORK, PACKAGE AND LOAD
+* As in the board include, with the supplies as ac ground.
+xnetwork drainp drainn vddpa out 0 coira_network
+lbond out bond 1n
+rbond bond load 0.15
+rload load 0 50
+lvddpa 0 vddpalead {lead}
+rvddpa vddpalead vddpa 0.1
+
+.control
+set num_threads=1
+
+* DIFFERENTIAL AT F0
+ac lin 1 2.44e9 2.44e9
+let zdiff_half = v(drainp)
+let transfer = v(load)/(v(drainp) - v(drainn))
+print real(zdiff_half) imag(zdiff_half) real(transfer) imag(transfer)
+
+* EVEN MODE AT 2F0
+alter @idriven[acphase] = 0
+ac lin 1 4.88e9 4.88e9
+let zeven = v(drainp)
+print real(zeven) imag(zeven)
+
+* DC PATH FROM VDDPA
+* 1 A sunk by each drain at once.
+alter idrivep dc = -1
+alter idriven dc = -1
+op
+let rdc_side = -v(drainp)
+print rdc_side
+.endc
+.end

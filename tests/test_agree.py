@@ -1,0 +1,73 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import agree  # noqa: E402
+
+
+def test_errors_are_the_worst_code_in_either_order():
+    transistors = {16: (0.42, -127.8), 64: (1.30, -133.0), 127: (1.92, -138.4)}
+    model = {16: (0.42 * 10 ** (0.2 / 20), -127.0), 64: (1.30 * 10 ** (-0.4 / 20), -134.0), 127: (1.92, -136.0)}
+    gain, phase, rows = agree.errors(transistors, model)
+    assert gain == pytest.approx(0.4, abs=1e-9)
+    assert phase == pytest.approx(2.4, abs=1e-9)
+    swapped_gain, swapped_phase, _ = agree.errors(model, transistors)
+    assert swapped_gain == pytest.approx(gain) and swapped_phase == pytest.approx(phase)
+    assert [row[0] for row in rows] == [16, 64, 127]
+
+
+def test_phase_error_wraps_across_180_degrees():
+    gain, phase, _ = agree.errors({127: (1.0, 179.0)}, {127: (1.0, -179.0)})
+    assert phase == pytest.approx(2.0)
+    assert gain == pytest.approx(0.0)
+
+
+def test_errors_refuse_missing_codes_or_no_output():
+    with pytest.raises(agree.AgreeError):
+        agree.errors({16: (1.0, 0.0)}, {16: (1.0, 0.0), 64: (1.0, 0.0)})
+    with pytest.raises(agree.AgreeError):
+        agree.errors({16: (0.0, 0.0)}, {16: (1.0, 0.0)})
+
+
+def carrier_record(path, amplitudes, phases, end=909e-9):
+    # A settled sine at the load for each code's window, the carrier a square wave
+    f0 = 2.44e9
+    time = np.arange(740e-9, end + 1e-12, 5e-12)
+    out = np.zeros_like(time)
+    starts = {16: 760e-9, 64: 810e-9, 127: 860e-9}
+    for code, start in starts.items():
+        inside = (time >= start) & (time < start + 50e-9)
+        out[inside] = amplitudes[code] * np.cos(2 * np.pi * f0 * time[inside] + np.radians(phases[code]))
+    carrier = 1.8 * np.sign(np.cos(2 * np.pi * f0 * time))
+    columns = {"out": out, "carrier": carrier, "drainp": 1.5 + 0 * time, "drainn": 1.5 + 0 * time,
+               "vcas": 1.7 + 0 * time, "ivddpa": 0.05 + 0 * time, "ivdd": 0.03 + 0 * time,
+               "vddpa_v": 1.5 + 0 * time, "vdd_v": 1.8 + 0 * time, "vdd_die": 1.8 + 0 * time,
+               "swdrain_p0": 0.5 + 0 * time}
+    names = list(columns)
+    with open(path, "w") as handle:
+        handle.write("time " + " ".join(names) + "\n")
+        for index, moment in enumerate(time):
+            handle.write(f"{moment:.6e} " + " ".join(f"{columns[name][index]:.6e}" for name in names) + "\n")
+
+
+def test_read_codes_takes_each_codes_own_window(tmp_path):
+    path = tmp_path / "agree.txt"
+    carrier_record(path, {16: 0.4, 64: 1.3, 127: 1.9}, {16: -30.0, 64: -40.0, 127: -50.0})
+    figures = agree.read_codes(path)
+    assert figures[16][0] == pytest.approx(0.4, rel=1e-3)
+    assert figures[64][0] == pytest.approx(1.3, rel=1e-3)
+    assert figures[127][0] == pytest.approx(1.9, rel=1e-3)
+    assert figures[64][1] - figures[16][1] == pytest.approx(-10.0, abs=0.05)
+    assert figures[127][1] - figures[16][1] == pytest.approx(-20.0, abs=0.05)
+
+
+def test_read_codes_refuses_a_record_that_stops_early(tmp_path):
+    path = tmp_path / "agree.txt"
+    carrier_record(path, {16: 0.4, 64: 1.3, 127: 1.9}, {16: 0.0, 64: 0.0, 127: 0.0}, end=880e-9)
+    with pytest.raises(agree.AgreeError):
+        agree.read_codes(path)

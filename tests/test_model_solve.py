@@ -1,0 +1,187 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
+
+import array_solve  # noqa: E402
+import characterise  # noqa: E402
+
+
+# CODES
+
+def test_selected_cells_follow_the_thermometer_and_binary_lines():
+    assert array_solve.selected(0) == []
+    assert array_solve.selected(3) == [31, 32]
+    assert array_solve.selected(4) == [0]
+    assert array_solve.selected(6) == [0, 31]
+    assert array_solve.selected(127) == list(range(33))
+    weights = [array_solve.weight_of(index) for index in array_solve.selected(127)]
+    assert sum(weights) == 127
+
+
+def test_shares_sum_each_sides_scale_factors():
+    scale = np.ones((2, 33))
+    scale[0, 0] = 1.1
+    scale[1, 31] = 0.9
+    share = array_solve.shares(scale, 6)
+    assert share[4, "p"] == (1, pytest.approx(1.1))
+    assert share[2, "n"] == (1, pytest.approx(0.9))
+    assert (1, "p") not in share
+
+
+# INTERPOLATION AND ROOTS
+
+def test_trilinear_is_exact_on_a_linear_function_and_holds_at_the_edges():
+    x, y, z = np.array([0.0, 1.0, 3.0]), np.array([0.0, 2.0]), np.array([0.0, 0.5])
+    grid = np.add.outer(np.add.outer(2 * x, -y), 4 * z)
+    assert array_solve.trilinear(x, y, z, grid, 2.0, 1.0, 0.25) == pytest.approx(4 - 1 + 1)
+    assert array_solve.trilinear(x, y, z, grid, 5.0, 1.0, 0.25) == pytest.approx(6 - 1 + 1)
+    values = array_solve.trilinear(x, y, z, grid, np.array([0.5, 2.0]), np.array([0.0, 2.0]), np.array([0.0, 0.5]))
+    assert values == pytest.approx([1.0, 4.0])
+
+
+def test_falling_crossings_keep_only_falls_in_order():
+    steps = np.arange(6.0)
+    excess = np.array([1.0, -1.0, 1.0, 3.0, -1.0, -2.0])
+    assert array_solve.falling_crossings(steps, excess) == pytest.approx([0.5, 3.75])
+
+
+def test_bisect_finds_the_root_and_refuses_a_wrong_bracket():
+    assert array_solve.bisect(lambda v: 2.0 - v, 0.0, 5.0) == pytest.approx(2.0, abs=1e-4)
+    with pytest.raises(array_solve.SolveError):
+        array_solve.bisect(lambda v: v - 2.0, 0.0, 5.0)
+
+
+# MISMATCH
+
+def test_cell_scales_divide_by_the_single_cell_of_each_weight_and_side():
+    p_side = np.full(33, 2.0e-3)
+    n_side = np.full(33, 2.0e-3)
+    p_side[31], n_side[31], p_side[32], n_side[32] = 1.0e-3, 1.1e-3, 0.5e-3, 0.5e-3
+    p_side[3] = 2.2e-3
+    single = {(4, "p"): 2.0e-3, (4, "n"): 2.0e-3, (2, "p"): 1.0e-3, (2, "n"): 1.0e-3,
+              (1, "p"): 0.5e-3, (1, "n"): 0.5e-3}
+    scale = array_solve.cell_scales(p_side, n_side, single)
+    assert scale[0, 3] == pytest.approx(1.1)
+    assert scale[1, 31] == pytest.approx(1.1)
+    assert scale[0, 32] == pytest.approx(1.0)
+
+
+def test_cell_scales_refuse_a_dead_or_doubled_cell():
+    single = {(w, s): 1e-3 for w in (4, 2, 1) for s in ("p", "n")}
+    currents = np.full(33, 1e-3)
+    currents[5] = 2.5e-3
+    with pytest.raises(array_solve.SolveError):
+        array_solve.cell_scales(currents, np.full(33, 1e-3), single)
+    single[2, "n"] = 0.0
+    with pytest.raises(array_solve.SolveError):
+        array_solve.cell_scales(np.full(33, 1e-3), np.full(33, 1e-3), single)
+
+
+# WAKE
+
+def wake_record(tau_precharge=5e-9, tau_ladder=30e-9, kick=0.01, final=1.7):
+    time = np.arange(0, 700e-9, 0.5e-9)
+    vcas = np.zeros_like(time)
+    on = time >= 10.1e-9
+    vcas[on] = (final - kick) * (1 - np.exp(-(time[on] - 10.1e-9) / tau_precharge))
+    after = time >= 210.1e-9
+    vcas[after] = final - kick * np.exp(-(time[after] - 210.1e-9) / tau_ladder)
+    sleep = time >= 500.1e-9
+    vcas[sleep] = final * np.exp(-(time[sleep] - 500.1e-9) / 20e-9)
+    ivdd = np.where(sleep, 20e-9, 1e-3)
+    return time, vcas, ivdd, np.full_like(time, 0.1e-6)
+
+
+def test_wake_constants_of_a_known_record():
+    result = array_solve.wake_constants(*wake_record())
+    assert result["vcas_v"] == pytest.approx(1.7, rel=1e-3)
+    assert result["precharge_tau_ns"] == pytest.approx(5.0, rel=0.1)
+    assert result["wake_tau_ns"] == pytest.approx(30.0, rel=0.05)
+    assert result["sleep_tau_ns"] == pytest.approx(20.0, rel=0.05)
+    assert result["ivdd_sleep_ua"] == pytest.approx(0.02, rel=1e-3)
+
+
+def test_wake_constants_tell_a_slow_ladder_from_a_fast_one():
+    slow = array_solve.wake_constants(*wake_record(tau_ladder=60e-9))
+    fast = array_solve.wake_constants(*wake_record(tau_ladder=15e-9))
+    assert slow["wake_tau_ns"] == pytest.approx(2 * 30.0, rel=0.05)
+    assert fast["wake_tau_ns"] == pytest.approx(15.0, rel=0.05)
+
+
+def test_wake_constants_fail_when_vcas_never_rises():
+    time, vcas, ivdd, ivddpa = wake_record()
+    with pytest.raises(array_solve.SolveError):
+        array_solve.wake_constants(time, 0 * vcas, ivdd, ivddpa)
+
+
+# NETLIST AND RECORDS
+
+EXTRACTED = """* extracted
+.subckt coira_array DRAINP DRAINN GATEP0 GATEP31 GATEP32 VCAS VSS
+X1 DRAINP VCAS xp0.mid VSS sky130_fd_pr__nfet_g5v0d10v5 ad=5 pd=38 w=36 l=0.5
+X2 xp0.mid GATEP0 VSS VSS sky130_fd_pr__nfet_01v8 ad=3 pd=15 w=13.5 l=0.15
+X3 DRAINP VCAS xp31.mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5
+X4 xp31.mid GATEP31 VSS VSS sky130_fd_pr__nfet_01v8 w=3.375 l=0.15
+X5 DRAINP VCAS xp32.mid VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.5 l=0.5
+X6 xp32.mid GATEP32 VSS VSS sky130_fd_pr__nfet_01v8 w=3.375 l=0.15
+X7 DRAINP DRAINN sky130_fd_pr__cap_mim_m3_1 l=14 w=14
+Cw0 DRAINN DRAINP 1.9e-14
+Cw1 DRAINP VSS 5e-14
+Cw2 DRAINP xp0.mid 1e-16
+Cw3 DRAINP GATEP0 2e-16
+Cw4 VCAS VSS 1e-12
+.ends
+"""
+
+
+def test_single_cells_are_picked_by_their_inner_node():
+    text = characterise.single_cell_subckts(EXTRACTED)
+    cell4 = text.split(".subckt char_cell4")[1].split(".ends")[0]
+    assert "X1 DRAIN VCAS MID VSS" in cell4 and "X2 MID GATE VSS VSS" in cell4
+    assert "X3" not in cell4
+    assert "Cw2 DRAIN MID" in cell4 and "Cw3 DRAIN GATE" in cell4
+    assert "X4 MID GATE VSS VSS" in text.split(".subckt char_cell2")[1].split(".ends")[0]
+
+
+def test_bus_lines_keep_the_drain_capacitors_and_the_mim_only():
+    lines = characterise.bus_lines(EXTRACTED).splitlines()
+    assert "X7_bus BUSP BUSN sky130_fd_pr__cap_mim_m3_1 l=14 w=14" in lines
+    assert "Cw0_bus BUSN BUSP 1.9e-14" in lines
+    assert "Cw1_bus BUSP 0 5e-14" in lines
+    assert not any(line.startswith(("Cw2", "Cw3", "Cw4")) for line in lines)
+
+
+def test_bus_lines_refuse_an_array_without_its_mim():
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.bus_lines(EXTRACTED.replace("X7 DRAINP DRAINN", "X7 VCAS VSS"))
+
+
+def test_array_dc_currents_subtract_the_idle_point(tmp_path):
+    rows = [" v-sweep ip in"]
+    for point in range(67):
+        p_on = 2e-3 + point * 1e-6 if 1 <= point <= 33 else 0.0
+        n_on = 1e-3 if point >= 34 else 0.0
+        rows.append(f"{point} {1e-9 + p_on} {2e-9 + n_on}")
+    path = tmp_path / "array_dc.txt"
+    path.write_text("\n".join(rows) + "\n")
+    p_side, n_side = characterise.array_dc_currents(path)
+    assert p_side[0] == pytest.approx(2.001e-3)
+    assert p_side[32] == pytest.approx(2.033e-3)
+    assert n_side == pytest.approx(np.full(33, 1e-3))
+    path.write_text("\n".join(rows[:-1]) + "\n")
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.array_dc_currents(path)
+
+
+def test_simplified_waveform_stays_within_its_tolerance():
+    time = np.linspace(0, 1, 1001)
+    values = np.clip(10 * np.sin(2 * np.pi * time), -1, 1)
+    keep = characterise.simplified(time, values, 0.01)
+    assert len(keep) < 100
+    assert np.max(np.abs(np.interp(time, time[keep], values[keep]) - values)) <= 0.01
