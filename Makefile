@@ -12,7 +12,7 @@ CROSSED_CORNERS := ss_cold_lowrc ff_hot_lowsupply ff_cold sf fs tt_cold tt_hot
 CROSSED_BENCHES := driver cell wake network sleep pa
 RUN_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- cells benches signoff corners scripts model rtl layout), with uncommitted changes)
 
-.PHONY: all check logic pa wake sleep cell network model agree leads layout layout-png trade carrier-stuck mismatch crossed mim-doubled plots test signoff pending lock clean
+.PHONY: all check logic logic-cells flow pa wake sleep cell network model agree leads layout layout-png trade carrier-stuck mismatch crossed mim-doubled plots test signoff pending lock clean
 
 all: check
 
@@ -26,9 +26,23 @@ build/logic/coira_logic.vvp: $(wildcard rtl/*.sv)
 	mkdir -p build/logic
 	iverilog -g2012 -s coira_logic -o $@ $^
 
+# The logic synthesized to the kit's standard cells, as a SPICE subcircuit
+# for the sleep bench.
+logic-cells: build/logic/coira_logic_cells.spice
+
+build/logic/coira_logic_cells.spice: $(wildcard rtl/*.sv) flow/logic_netlist.py
+	$(PYTHON) flow/logic_netlist.py --out $@
+
 # One bench at one corner, e.g. make pa CORNER=ss_cold.
-pa wake sleep: logic
+pa wake: logic
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+sleep: logic-cells
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# The stock OpenROAD flow on the logic, in build/flow.
+flow:
+	sh flow/run.sh
 
 cell network:
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -111,7 +125,7 @@ mismatch:
 # will not run a bench that ignores {vdd} over corners of different VDD. The
 # corners run side by side, one thread each, each in its own folder. Every
 # corner runs even when one fails, and the target fails afterwards.
-crossed: logic layout
+crossed: logic logic-cells layout
 	mkdir -p build/crossed
 	status=0; pids=; \
 	for corner in $(CROSSED_CORNERS); do \
@@ -129,7 +143,7 @@ test:
 
 # Both configurations run, even when the first fails, and either failure fails
 # the target.
-signoff: logic layout
+signoff: logic logic-cells layout
 	status=0; \
 	signoff run signoff/unit_array.toml || status=1; \
 	signoff run $(CONFIG) || status=1; \

@@ -1,7 +1,7 @@
 COIRA sleep current with the clock and the carrier running
 
 .include $ROOT/benches/board.spice
-.include $ROOT/benches/coira_logic_cosim.spice
+.include $ROOT/build/logic/coira_logic_cells.spice
 
 .param vdd=1.8 vddpa=1.5
 
@@ -13,24 +13,36 @@ RRFP RFPSRC RFP 50
 RRFN RFNSRC RFN 50
 
 * LOGIC
-* EN low with the amplitude clock running and code 127 at the pins.
-VCLK CLK VSS PULSE(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
+* EN low with the amplitude clock running and code 127 at the pins. The logic
+* is its synthesized netlist of kit cells (make logic-cells), fed from the
+* die's VDD through VLOGIC, which measures its share.
+* Each clock edge draws charge through the leads, and the supply rings for
+* tens of nanoseconds, so the current is steady only over whole clock periods.
+* measure.py takes its two windows as 122 carrier periods, exactly one clock
+* period each (--periods 122 in the bench's post).
+VCLK CLK VSS PULSE(0 {vdd} 5n 0.2n 0.2n 24.8n 50n)
 VRST RST_N VSS {vdd}
 VEN EN VSS 0
 VCODE CODE VSS {vdd}
+VLOGIC VDD VDDLOGIC 0
 XLOGIC CLK RST_N EN CODE CODE CODE CODE CODE CODE CODE
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
-+ B0 B1 BIAS_EN PRECHARGE SLEEP SLEEP_B READY VDD VSS coira_logic_cosim
++ B0 B1 BIAS_EN PRECHARGE SLEEP SLEEP_B READY VDDLOGIC VSS coira_logic
 
-* TIME STEP
+* TIME STEP AND SOLVER
 * Truncation error sets the step, as in the pa bench. The currents are
 * averaged over whole carrier periods, so no fixed step is needed.
-.options trtol=1
+* KLU, because with the logic's transistors in, Sparse 1.3 did not finish
+* 100 ns at ff_hot within 30 minutes, and KLU took 13.
+.options trtol=1 klu
 
 .control
-save i(vvdd) i(vvddpa)
-tran 1n 100n
+save i(vvdd) i(vvddpa) i(vlogic)
+tran 1n 150n
+meas tran logic_mean avg i(vlogic) from=100n to=150n
+let logic_ua = 1e6 * logic_mean
+print logic_ua
 let ivdd = -i(vvdd)
 let ivddpa = -i(vvddpa)
 set wr_singlescale

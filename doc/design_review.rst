@@ -54,8 +54,10 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        code 127 and saturates 3.9 dB below the transistors.
      - Unit-cell characterisation uses drain waveforms of the array's shape,
        never below ground.
-     - Agreement bench at codes 64 and 127: not built yet (pending, with the
-       model).
+     - The model's cell runs drive each cell's drain with a sine plus an
+       even-mode 2f0 term on a grid of swings and terms, and the even-mode
+       term is solved from the network. Agreement bench at tt, codes 16, 64
+       and 127, against the extracted whole circuit: runs (doc/model.md).
    * - R5
      - major
      - The unit current rises 2.4 to 3 times from ss_cold to ff_hot, so at
@@ -75,8 +77,9 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        160 ohm for 10 deg). The MIM stays for the differential tuning apart
        from the 2f0 resonance.
      - pa bench printing phase_shift_deg at every corner: runs. The recorded
-       run with the MIM doubled and the network retuned: not built yet
-       (pending).
+       run with the MIM doubled and the network retuned (``make
+       mim-doubled``, doc/mim_doubled.md): the phase shift stays at 10.6 deg
+       on transistors at tt.
    * - R7
      - major
      - VCAS decoupling of 20 times Cgd lets the in-phase 2f0 term ripple VCAS
@@ -86,15 +89,17 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        VCAS moves less than 0.1% between its last two windows.
      - pa bench printing vcas_ripple_pct and vcas_drift_pct at every corner,
        with the code stepping from 16 to 127 while the carrier runs; wake
-       bench at every corner: run. The ripple is 1.4% at tt and 1.8% at
-       ff_hot, above the 1% budget (pending).
+       bench at every corner: run. Behind the drawn routing's resistance the
+       ripple is 3.0% at tt and 4.2% at ff_hot, above the 1% budget
+       (pending).
    * - R8
      - major
      - The model's phase starts at the pre-drivers while the transistors'
        phase is taken at the carrier source, about 90 deg earlier.
      - The model adds the carrier-path delay from a driver-chain run at the
        same corner, and both phases are taken against the carrier source.
-     - Agreement bench at tt: not built yet (pending).
+     - Agreement bench at tt: runs. The driver run of the model's
+       characterisation gives the carrier at the pre-drivers with its delay.
    * - R9
      - major
      - Codes pass only after READY, so every whole-circuit run first wakes
@@ -110,8 +115,9 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        drain bus at ff_hot.
      - Drain buses sized for 70 mA in the layout. The README states that
        the carrier must run whenever EN is high.
-     - pa variant with the carrier held high: not built yet (pending, with
-       the layout).
+     - pa variant with the carrier held high (``make carrier-stuck``,
+       recorded in doc/layout.md): 92.7 mA a side at ff_hot, every drawn
+       part within the kit's DC figures.
    * - R11
      - minor
      - The power and efficiency budgets used different switching

@@ -26,7 +26,9 @@ module coira_wake #(
   logic                              sync_first;
   logic [$clog2(LAST_COUNT + 1)-1:0] count;
 
-  assign wake_request = EN & RST_N;
+  // always_comb runs once at time zero, after the flops below wait on it, so
+  // a clear held from time zero reaches them in simulation as it does in silicon.
+  always_comb wake_request = EN & RST_N;
 
   // EN SYNCHRONISER
   // The first stage samples the gate's latched enable instead of a constant
