@@ -297,7 +297,11 @@ def solve_codes(cells, network, driver, scale, vddpa):
     for code in range(1, 128):
         # Each code starts from the last one's mean drop
         drain, even, drop, total = solve_code(cells, network, scale, code, vddpa, drop)
-        load = network["transfer"] * 2 * drain
+        # The carrier arrives earlier at lower codes, where fewer pre-drivers
+        # are selected: the delay is taken linear in the code between the
+        # driver runs at codes 0 and 127.
+        early = (driver["carrier_delay_ps"] - driver["carrier_delay_code0_ps"]) * (127 - code) / 127 * 1e-12
+        load = network["transfer"] * 2 * drain * np.exp(1j * OMEGA * early)
         supply = predriver_supply(code)
         rows.append({
             "code": code,

@@ -172,8 +172,17 @@ def driver_results(folder):
         "start": start,
         "source_phasor": source * np.exp(2j * np.pi * F0 * start),
         "carrier_delay_ps": (delay % PERIOD) * 1e12,
+        "carrier_delay_code0_ps": carrier_delay(folder / "carrier_code0.txt") * 1e12,
         "ivdd_127_ma": measure.mean(window, window["ivdd"]) * 1e3,
     }
+
+
+def carrier_delay(path):
+    """Delay of CARP's fundamental from the source's, over the run's last period."""
+    record = measure.read(path, ("source", "carp"))
+    last = record.clip((DRIVER_PERIODS - 1) * PERIOD, DRIVER_PERIODS * PERIOD)
+    ratio = measure.fourier(last, last["carp"], F0) / measure.fourier(last, last["source"], F0)
+    return (-np.angle(ratio) / (2 * np.pi * F0)) % PERIOD
 
 
 def simplified(time, values, tolerance):
@@ -398,6 +407,7 @@ def write_table(path, env, driver, network, wake, table, scale):
              f"vddpa_v {env['vddpa']}",
              f"carrier_hz {F0}",
              f"carrier_delay_ps {driver['carrier_delay_ps']:.3f}",
+             f"carrier_delay_code0_ps {driver['carrier_delay_code0_ps']:.3f}",
              f"vcas_v {wake['vcas_v']:.5f}",
              f"precharge_tau_ns {wake['precharge_tau_ns']:.4f}",
              f"wake_tau_ns {wake['wake_tau_ns']:.4f}",

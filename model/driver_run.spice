@@ -1,4 +1,4 @@
-COIRA model characterisation: carrier at the pre-drivers, code 127
+COIRA model characterisation: carrier at the pre-drivers, codes 127 and 0
 
 .include @HEADER@
 .include @NETLIST@
@@ -19,13 +19,16 @@ VRFN RFNSRC 0 PULSE({vdd} 0 0 30p 30p {0.5/f0-30p} {1/f0})
 RRFP RFPSRC RFP 50
 RRFN RFNSRC RFN 50
 
-* CODE 127, AWAKE
+* CODE 127, THEN CODE 0, AWAKE
+* The selected pre-drivers load the carrier a little more, so the run is made
+* at both ends of the code range.
 VHIGH HIGH 0 {vdd}
 VLOW LOW 0 0
+VCODE CODE 0 {vdd}
 XCORE RFP RFN
-+ HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
-+ HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
-+ HIGH HIGH HIGH LOW LOW HIGH DRAINP DRAINN VDD 0 coira_core
++ CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE
++ CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE
++ CODE CODE HIGH LOW LOW HIGH DRAINP DRAINN VDD 0 coira_core
 
 .control
 set num_threads=1
@@ -38,5 +41,13 @@ let ivdd = -i(vvdd)
 set wr_singlescale
 set wr_vecnames
 wrdata carrier.txt source carp carn ivdd
+destroy all
+alter vcode dc = 0
+tran 1p 1.22951n
+let source = v(rfpsrc) - v(rfnsrc)
+let carp = v(xcore.carp)
+let carn = v(xcore.carn)
+let ivdd = -i(vvdd)
+wrdata carrier_code0.txt source carp carn ivdd
 .endc
 .end
