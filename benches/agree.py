@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The model against the whole circuit on transistors at codes 16, 64 and 127."""
 import argparse
 import os
 import subprocess
@@ -103,12 +102,7 @@ def main(argv=None):
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        table = Path(args.table) if args.table else None
-        if table is None:
-            characterise = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), "--out", str(folder)])
-            if characterise.returncode != 0:
-                raise AgreeError("characterisation failed")
-            table = folder / "coira_pa.table"
+        table = model_bench.model_table(args.table, folder)
         rows = model_bench.run_model(table.resolve(), folder)
         model = {code: (rows[code, 0], rows[code, 1]) for code in CODES}
         transistors = read_codes(Path(args.record)) if args.record else whole_circuit(folder)

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The model over every code: monotonicity, INL and the smallest step."""
 import argparse
 import os
 import re
@@ -104,6 +103,16 @@ def run_model(table, folder):
     return parse_codes(run.stdout)
 
 
+def model_table(table, folder):
+    """The given table, or one that the block runs make in the folder at the run's corner and seed."""
+    if table:
+        return Path(table)
+    characterise = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), "--out", str(folder)])
+    if characterise.returncode != 0:
+        raise BenchError("characterisation failed")
+    return folder / "coira_pa.table"
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="The model over every code.")
     parser.add_argument("--table", help="a model table; without it, the block runs make one at the corner")
@@ -115,12 +124,7 @@ def main(argv=None):
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     try:
-        table = Path(args.table) if args.table else None
-        if table is None:
-            characterise = subprocess.run([sys.executable, str(ROOT / "model" / "characterise.py"), "--out", str(folder)])
-            if characterise.returncode != 0:
-                raise BenchError("characterisation failed")
-            table = folder / "coira_pa.table"
+        table = model_table(args.table, folder)
         rows = run_model(table.resolve(), folder)
         supplies = table_supplies(table)
     except (BenchError, OSError, subprocess.TimeoutExpired) as error:

@@ -28,9 +28,11 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
      - The clock is gated inside the logic by a latch-based gate that EN
        opens directly, so no flop toggles in sleep. Sleep budget of 2.5 uA
        analog and 1 uA logic.
-     - Sleep bench at ff_hot with the clock running: runs. The logic's own
-       current needs its synthesized netlist as kit cells in that bench:
-       not built yet (pending).
+     - Sleep bench at ff_hot with the clock running and the logic as its
+       synthesized netlist of kit cells: runs, and prints the logic's share.
+       The routed netlist's extra buffers are not in it (pending). The flow
+       builds its clock tree on the gated clock only, since buffers on the
+       free-running CLK drew about 19 uA (doc/failures.md).
    * - R2
      - major
      - One SLEEP_B gating both driver paths parks them at the same level, so
@@ -129,8 +131,8 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
      - A 40 ns slack target can only be a setup figure. The synchroniser's
        hold slack is about 0.1 ns.
      - Setup and hold targets are stated apart.
-     - Slack report of the OpenROAD flow at both corners: not built yet
-       (pending).
+     - The flow bench prints the worst of setup and hold at the slow and
+       fast corners, routed, with a 5% derate: runs. Hold sets both.
    * - S1
      - major
      - A duty-cycled chip drops EN and stops CLK and the carrier together.
@@ -141,7 +143,8 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        entered with no clock edge. CLK need not run after EN falls.
      - A d_cosim run of the logic with the clock stopped as EN falls showed
        every code line, BIAS_EN and READY low within 0.5 ns; that run was
-       not kept. The logic bench must check it: not built yet (pending).
+       not kept. The logic bench checks it, with the clock stopped as EN
+       falls: runs.
    * - S2
      - major
      - The benches left the core ground ideal. The even-mode 2f0 current

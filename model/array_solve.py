@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""The array's output at each code, from the cell runs and the network's impedances."""
 import numpy as np
 
 F0 = 2.44e9

@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""Block runs at one corner and seed, and the per-code table of the COIRA model.
-
-Runs inside a signoff command bench: the decks include $SIGNOFF_HEADER and
-$SIGNOFF_NETLIST, and every file goes to the run folder.
-"""
 import argparse
 import os
 import re

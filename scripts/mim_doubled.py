@@ -1,9 +1,4 @@
 #!/usr/bin/env python3
-"""The array with its tuning MIM doubled and the network retuned to the same load, against the design as drawn.
-
-Each design is a copy of the project under --out, drawn and extracted; the pa
-bench and the model bench run on each at tt.
-"""
 import argparse
 import re
 import shutil

@@ -86,3 +86,28 @@ those after it simulate the extracted array.
 - Cause: nothing on the bench held the die's potential to the board but the inductance of the three leads and the bond wire. With no capacitance from any die node to the board's ground, the die's common potential was a mode with no capacitance, which the integrator could not follow.
 - Fix: the board include puts 1 pF, an estimate of the die's capacitance to the board's ground plane through the package, between die VSS and board ground. The same run then went through.
 
+
+### Logic outputs unknown after reset in Icarus
+- Seen: the reset test gave 152 unknown output bits (38 in each of its four cases); with EN low, pulsing or holding RST_N left READY at x for good.
+- Cause: the wake flops were cleared only by a falling edge of EN & RST_N, and the sequencer only by a falling edge of its own AWAKE. With EN low from time zero no edge came, in simulation, although in silicon the clears are levels.
+- Fix: the clear is an always_comb of EN & RST_N, which runs once at time zero after the flops wait on it. The reset test gives 0.
+
+### Clock tree of 19 uA in sleep
+- Seen: the stock flow put eight clkbuf_16 on the free-running CLK, root buffers and delay buffers that balance the clock gate's latch. In SPICE at ff_hot and 20 MHz one clkbuf_16 draws 2.38 uA, about 19 uA in all against the 5 uA limit.
+- Cause: the flow builds the clock tree from the clock port, ahead of the gate, where the clock never stops.
+- Fix: flow/pre_cts.tcl builds the tree on the gated clock only, and CLK drives just the latch and the AND gate.
+
+### Sleep current that never settled with the logic on transistors
+- Seen: sleep bench at ff_hot with the synthesized logic, 100 ns: the total current moved by 0.062 uA between windows against 0.05, and with ngspice's default solver the run passed 30 minutes.
+- Cause: each clock edge draws charge through the leads and the supply rings for some 20 ns, so windows of 20 carrier periods caught different parts of a clock period.
+- Fix: 150 ns, windows of 122 carrier periods (one clock period each), and KLU. The windows agree within 0.009 uA.
+
+### The model's output jumped 12 LSB between codes 96 and 97
+- Seen: model table at tt: the even-mode 2f0 term went from 0.22 to 0.61 V between codes 96 and 97, and the amplitude by 12 LSB. At code 64 the model gave 0.23 V where the whole circuit on transistors gave 0.43 V, and 0.41 dB less output.
+- Cause: the solve split the cells' 2f0 current into a part along the even-mode term and a capacitance across it. The quadrature 2f0 current that the fundamental drives through the drains' nonlinear capacitance was read as capacitance, which swung the even-mode resonance, so the returned term crossed the assumed one three times.
+- Fix: the 2f0 current is its value with no even-mode term plus a secant admittance to the term. The solve then has one crossing at every code, and code 64 gives 0.49 V (agree bench at tt).
+
+### The model's output phase 2.3 degrees off at every code
+- Seen: the network's transfer from the drains to the load, in the model, was 0.555 at -16.6 degrees, while the transistors' ratio of load to drain voltage was 0.546 at -18.9 degrees at all three codes of the agree bench.
+- Cause: the model's network run tied die ground to the board's, so the load current returned with no lead in its path.
+- Fix: the network run uses the board's arrangement, with die ground behind its own lead. Its transfer is now 0.546 at -18.8 degrees.
