@@ -12,7 +12,7 @@ CODE[6:0], EN, CLK 20 MHz ──► decoder and wake sequencer ─┘      BIAS_
 
 ## Results
 
-All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone at commit 8c07a30, with every analog block on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads, and the logic in d_cosim. signoff labels these rows "met on the schematic", since three blocks have no layout. The verdict is SIGNOFF OPEN: every row that has a bench is met at every corner, and what stays open is the model, the logic bench and the flow (the pending list).
+All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone at commit 0a9c6a1. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa and wake benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The verdict is SIGNOFF PASS: every row of the specification is met at its corners and seeds, and all three planted faults are caught. The stretch row inl is missed and printed. The pending list holds three items of our own (the VCAS ripple budget, the missed stretch row, and the routed logic that the sleep bench leaves out).
 
 | figure | tt | ss_cold | ss_hot | ff_hot | specification |
 |---|---|---|---|---|---|
@@ -22,9 +22,15 @@ All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run`
 | supply power at code 127 (mW) | 117.7 | 89.5 | 84.9 | 144.7 | 120 or less, at tt |
 | output step, code 127 over code 16 (dB) | 13.2 | 15.5 | 15.8 | 11.6 | 10 to 24 |
 | wake, VCAS within 1% (us) | 0.145 | 0.155 | 0.156 | 0.137 | 2 or less |
-| sleep current, both supplies (uA) | | | | 0.202 | 5 or less, at ff_hot |
+| sleep current, both supplies, logic as kit cells (uA) | | | | 0.394 | 5 or less, at ff_hot |
+| model: codes that fail to rise, 20 mismatch seeds | 0 in every seed | | | | 0 |
+| model against the extracted whole circuit, codes 16, 64 and 127: gain (dB), phase (deg) | 0.34, 1.98 | | | | 0.5, 3 |
+| model: INL before predistortion (LSB), stretch | 28.0 | 12.2 | 11.0 | 36.4 | 1 or less (missed) |
+| model: EVM of 64-QAM with predistortion (%), stretch | 0.21 | 0.18 | 0.16 | 0.23 | 4 or less |
+| logic bench: failed or missing checks; reset test: unknown outputs | 0; 0 | | | | 0; 0 |
+| flow: route violations; worst slack at the slow and fast corners (ns) | 0; 0.297, 0.110 | | | | 0; 0 or more |
 
-Design checks from the same run (extracted array):
+Design checks from the same run (extracted array, the model's rows from the model bench at each corner without mismatch):
 
 | check | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
@@ -37,10 +43,17 @@ Design checks from the same run (extracted array):
 | VCAS ripple behind the routing, peak to peak (%) | 3.0 | 1.3 | 1.3 | 4.2 |
 | VDD ripple at the die, peak to peak (mV) | 12.0 | 8.4 | 7.9 | 14.6 |
 | highest thin-switch drain (V) | 1.14 | 0.81 | 1.06 | 1.39 |
+| model: output at code 127 (dBm) | 15.53 | 14.22 | 12.70 | 16.06 |
+| model: phase shift, code 127 to 16 (deg) | 8.6 | 2.9 | 0.8 | 11.1 |
+| model: step, code 127 over 16 (dB) | 13.4 | 15.7 | 16.0 | 11.6 |
+| model: supply power at code 127 (mW) | 118.6 | 92.0 | 86.4 | 143.8 |
+| model: EVM without predistortion (%) | 8.0 | 3.6 | 3.7 | 11.1 |
+
+Over the 20 mismatch seeds the model's smallest step is 0.279 to 0.290 LSB, at the top codes, where the output compresses. The sleep current holds 0.194 uA of the logic, averaged over a clock period. The flow's setup slack is 11.97 ns at the slow corner and 13.87 ns at the fast one, and its hold slack sets both worst figures.
 
 The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot. The trade map of load and cell width (doc/trade.md) chose the point that met both, and the driver chain was then rebalanced so that ss_cold works (the design failure note *Supply and ground resonances at ss_cold*). ss_hot now gives +12.94 dBm, 0.06 dB under the plan's margin and 0.94 dB over the specification, and ff_hot 11.63 dB. The pre-drivers' inverter sets that output against the supply power at tt, which stands at 117.7 mW of the specification's 120. The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
 
-The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` (the same `.ci/run`, commit 8c07a30), which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
+The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` (the same `.ci/run`, commit 0a9c6a1), which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
 
 | record | what it shows | note |
 |---|---|---|
@@ -50,6 +63,9 @@ The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml`
 | unit-cell mismatch | sigma of the weight-4, weight-2 and weight-1 cells' currents over 20 seeds | doc/mismatch.md |
 | stuck carrier | DC current per side and the density in every drawn part | doc/layout.md |
 | layout | floorplan, buses, capacitance | doc/layout.md |
+| MIM doubled | the tuning MIM doubled and the network retuned to 140 ohm, pa and model at tt, extracted array, `make mim-doubled` at commit a2662c4: the phase shift stays at 10.6 deg on transistors, and the output falls by 0.07 dB | doc/mim_doubled.md |
+| model | the real-number model, its block runs and equations, and how far it agrees with the transistors | doc/model.md |
+| datasheet | what COIRA does for an IP user, with its plots | doc/datasheet.md |
 
 ## Design
 
@@ -68,6 +84,8 @@ We carry the segmented current-mode class-D^-1 polar PA of *A Highly Linear Dual
 | cascode bias | cells/coira_bias.spice | res_high_po ladder tapped at 0.947 VDD, 380 ohm at the tap, 74 pF on VCAS, a precharge ladder of the same ratio, and a pull-down that grounds VCAS in sleep. |
 | core | cells/coira_core.spice | The level above, with 166 pF of VDD decoupling in 1 um fingers and the drawn VCAS routing's 0.70 ohm between the bias and the array. |
 | logic | rtl/coira_logic.sv, rtl/coira_decoder.sv, rtl/coira_wake.sv, rtl/coira_clock_gate.sv | Code registered on the 20 MHz clock, decoded to T0..T30, B0 and B1, and the wake sequencer. |
+| model | model/coira_pa.sv, model/characterise.py, model/array_solve.py | The real-number SystemVerilog model of the whole IP, logic included, and the block runs and solve that write its per-code table at each corner and seed (doc/model.md). |
+| flow | flow/ | The kit's stock OpenROAD flow (sky130hd) on the logic at 20 MHz, with slow and fast corners and a 5% derate. The clock tree is built on the gated clock only, because buffers on the free-running CLK would draw about 19 uA in sleep at ff_hot. |
 | output network | benches/network.spice | On the die and returned to die ground: coupled inductors of Q 12 and kit MIM capacitors, 140 ohm differential at 2.44 GHz. The feed, the leakage of the primary halves and the bypass resonate the drains at 4.88 GHz with no package lead in the loop, and a 7 ohm snubber damps the resonance of the bypass with the leads near f0/2. The output pad reaches the load through an estimated 1 nH bond wire. At tt the network ac bench gives 140.0 ohm, a loaded Q of 2.50 and 83.8% efficiency, with an even-mode resonance at 4.88 GHz (`make network`, commit b4f2b97, ideal inductors and kit MIM models). |
 
 Every pfet is 0.18 um long: at 0.15 um the kit's pfet leaks about 40 nA/um at ff and 85 C.
@@ -98,7 +116,12 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 |---|---|
 | pa | Wakes with the carrier parked, runs code 16 for one clock and code 127 for the next, and writes each record as its code ends. Gear integration. |
 | wake | EN rises at t = 0 with the whole array loading VCAS, no carrier. |
-| sleep | EN low with the clock and the carrier running, 100 ns, currents from both supplies. |
+| sleep | EN low with the clock and the carrier running, 150 ns, currents from both supplies over windows of one clock period. The logic runs as its synthesized netlist of kit standard cells (Yosys, `make logic-cells`) on the die's VDD, so its leakage and the clock's charge are in the current, and it prints the logic's share apart (logic_ua). The ff_hot run takes about 20 minutes. |
+| model | The model's block runs at the corner and seed (doc/model.md), then the SystemVerilog model in Icarus over every code: nonmonotonic_codes, min_step_lsb, inl_lsb, and the model's output, step, phase shift, drain efficiency and supply power. 20 mismatch seeds at tt for the monotonic row, and every corner for inl. About 3.5 CPU minutes a run. |
+| agree | The whole circuit with the extracted array at codes 16, 64 and 127 (one clock each after the wake), and the model characterised on the same netlist, at tt. |
+| evm | 64-QAM at 1 MSym/s through the model in Icarus at 10x oversampling, with and without a static predistortion table made from the model's own table, at every corner. |
+| logic | The self-checking Icarus testbench around the model (every code decoded and registered, codes held at zero until READY, the wake sequence's timing, EN falling with CLK stopped, EN toggling in the wake; a check that never ran counts as failed) and the reset test (every output bit X or Z after RST_N asserted before any clock edge, in four cases). |
+| flow | The stock OpenROAD flow on the logic, then the routed slack at the slow and fast corners with a 5% derate: route violations and the worst of setup and hold at each corner. |
 | cell | DC unit current of one weight-4 cell at the corner (design check). |
 | network | ac bench of the output network in the board's arrangement, with 0.85 pF from each drain to die ground in place of the array (design check). |
 | driver | Duty cycle of the carrier at CARP and CARN and its delay from the source, with the whole core as the load at code 127 and ideal supplies at the die (design check). |
@@ -106,11 +129,11 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | array | DC current of one side of the drawn unit array over the 128 codes, counting steps that do not rise, with the smallest step in LSB (the bench of signoff/unit_array.toml). |
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
 
-The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 20.0 minutes of wall time in a fresh clone with an empty HOME on 8 cores (commit 8c07a30); the sign-off run of coira took 13.2 minutes of it for its rows and 3.8 for its planted fault. One pa run on the extracted array took about 12 CPU minutes (ff_cold, design of commit b4f2b97), against 6.9 for the schematic at tt at commit 53a1ab4, because the extracted array brings 599 wiring capacitors and its own internal nodes. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier) are make targets outside CI.
+The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 79.9 minutes of wall time in a fresh clone with an empty HOME on 8 cores (commit 0a9c6a1). For its first 45 minutes another CI run of the previous commit shared the machine. The sign-off run of coira took 42 minutes for its rows and 34 for its three planted faults. That is well over the 30 minutes aimed at. The longest parts are the sleep bench with the logic on transistors (about 20 minutes at ff_hot, and again under the ladder fault), the agreement bench (about 18 CPU minutes for the whole circuit and 3.5 for its characterisation), the model bench's 20 mismatch seeds and the binary-weight fault's 20 (about 3.5 CPU minutes each), and the pa bench (about 13 CPU minutes a corner). The commits after 0a9c6a1 change docs, plots and comments, and let the model and agreement benches share the function that makes the table. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier) are make targets outside CI.
 
 ## Tools
 
-The project needs `signoff`, the sign-off tool of this workplace. Only a last line of SIGNOFF PASS is signed off. Until every item is built, `signoff run signoff/coira.toml` ends in SIGNOFF OPEN, and `signoff/pending` lists every item that is still open with its reason. Besides it: ngspice 45 with d_cosim, Icarus Verilog, Magic, Netgen, KLayout with its Python module, Python 3 with numpy and pytest (matplotlib for the trade plot), and the sky130A kit under `$PDK_ROOT`.
+The project needs `signoff`, the sign-off tool of this workplace. Only a last line of SIGNOFF PASS is signed off. `signoff/pending` lists every item of our own that is still open, with its reason, and CI prints it after the sign-off runs. Besides it: ngspice 45 with d_cosim, Icarus Verilog, Yosys with read_slang, OpenROAD with the OpenROAD-flow-scripts under `$FLOW_HOME`, Magic, Netgen, KLayout with its Python module, Python 3 with numpy and pytest (matplotlib for the trade map and `make plots`, `python3 -m pip install matplotlib`), and the sky130A kit under `$PDK_ROOT`.
 
 Set-up commands:
 
@@ -124,6 +147,12 @@ make carrier-stuck   # pa at ff_hot with the carrier stuck high, current density
 make mismatch        # unit-cell mismatch over 20 seeds, rewrites doc/mismatch.md
 make crossed         # every block's shortest bench at the crossed corners, outside CI
 make layout-png      # doc/layout.png
+make model CORNER=ss_hot   # the model's block runs and table at one corner, no mismatch
+make agree           # the model against the whole circuit at codes 16, 64 and 127, tt
+make mim-doubled     # the tuning MIM doubled and the network retuned, pa and model at tt, into doc/mim_doubled.md
+make plots           # the datasheet's plots at tt (pa, wake and evm runs, then the generators)
+make logic-cells     # the logic synthesized to kit cells, as SPICE, for the sleep bench
+make flow            # the stock OpenROAD flow on the logic, in build/flow
 python3 benches/tune_network.py --resistance 140 --drain-cap 0.85p --output build/network_140.spice
 ```
 

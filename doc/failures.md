@@ -111,3 +111,8 @@ those after it simulate the extracted array.
 - Seen: the network's transfer from the drains to the load, in the model, was 0.555 at -16.6 degrees, while the transistors' ratio of load to drain voltage was 0.546 at -18.9 degrees at all three codes of the agree bench.
 - Cause: the model's network run tied die ground to the board's, so the load current returned with no lead in its path.
 - Fix: the network run uses the board's arrangement, with die ground behind its own lead. Its transfer is now 0.546 at -18.8 degrees.
+
+### The model's phase 3.05 degrees off at code 16
+- Seen: the CI run of commit a987251 failed agree_phase at tt, 3.05 degrees against at most 3, at code 16. The model lagged the transistors by 3.05 degrees at code 16, 2.36 at code 64 and 0.00 at code 127.
+- Cause: the model took the carrier's delay from a driver run at code 127 for every code. A driver run at code 0 gave 1.40 ps less, because a pre-driver whose code line is low loads the carrier less.
+- Fix: the driver run is made at codes 0 and 127, and each code's phase is advanced by the delay that it saves, linear in the code. The CI run of commit 0a9c6a1 gave 1.98 degrees. The rest of the difference at low codes has not been found (doc/model.md).

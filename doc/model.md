@@ -24,6 +24,7 @@ The array's output at each code solves the drain's fundamental V and its even-mo
 - Even mode: the cells' 2f0 current is I0 + Y V2. I0, its value with no even-mode term, comes from the fundamental through the drains' nonlinear capacitance, and Y is the secant admittance to V2. Then V2 = -Ze I0 / (1 + Ze Y), with Ze the network's even-mode impedance per drain at 2f0.
 - Mean: each drain sits below VDDPA by the network's DC resistance times a side's DC current.
 - Output: the load's voltage is the network's transfer H times the differential drain voltage 2V. Its phase is taken against the carrier source, so the driver chain's delay is in it.
+- Carrier delay: the selected pre-drivers load the carrier a little more, so the carrier reaches them 1.4 ps later at code 127 than at code 0 (driver runs at tt). The cell runs use the carrier of code 127, and each code's phase is advanced by the delay that it saves, taken linear in the code.
 - Mismatch: each array cell's contribution is scaled by its DC current over that of the single cell whose curves it takes.
 
 The even-mode term is taken along the half-sine direction. Where the returned term crosses the assumed one more than once, the highest crossing where it falls through is kept, and the swing is the highest crossing of the returned swing with the assumed one.
@@ -36,7 +37,7 @@ All runs are plain ngspice decks in model/, filled in by characterise.py. Each i
 
 | run | deck | what it gives |
 |---|---|---|
-| driver | driver_run.spice | The core at code 127 with ideal supplies and the drains at VDDPA, three carrier periods. The last period of CARP and CARN, the carrier's delay from the 50 ohm source, and the VDD current at code 127. |
+| driver | driver_run.spice | The core at code 127, then at code 0, with ideal supplies and the drains at VDDPA, three carrier periods each. The last period of CARP and CARN at code 127, the carrier's delay from the 50 ohm source at both codes, and the VDD current at code 127. |
 | network | network_run.spice | ac runs of the output network in the board's arrangement (leads, bond wire, load, die ground) with no array. Z at f0, Ze at 2f0, H, and the DC resistance from VDDPA. |
 | wake | wake_run.spice | The core with the carrier parked, BIAS_EN and PRECHARGE as the logic drives them. Final VCAS, the precharge and ladder time constants, the pull-down, and both supplies' sleep currents. |
 | cells | cells_run.spice | A copy of array cells 0, 31 and 32 (weights 4, 2 and 1) with their own wiring, on each side, each driven by its own pre-driver from the driver run's CARP or CARN, selected and not selected. Beside them the drain buses' capacitance and the MIM, from the netlist. The drains follow mean - V cos(wt + a) + V2 cos(2wt + 2a), with the trough where the selected weight-4 cell's current peaks, on a grid of 11 swings up to 1.5 VDDPA, 5 even-mode terms up to 0.8 VDDPA and 2 mean drops (110 transients of three periods, the last one measured). One more run at the smallest swing, with every pre-driver, finds the alignment a and the pre-drivers' supply currents. |
@@ -63,4 +64,4 @@ Key and value lines, then a line starting with `code`, then 128 rows of code, am
 - The conductive part of a cell's current is held at the carrier's phase when the drain turns. The cell runs put the drain's trough where the current peaks, and the network turns the drain away from that by up to about 10 degrees over the codes.
 - The N side's cells are the P side's copies, driven by CARN. The driver run holds VDD ideal at the die, so the droop of VDD and the bounce of die ground at high codes are not in the carrier's delay.
 - The wake is first order, and the VCAS ripple at 2f0 is not modelled.
-- The transistors have been run at codes 16, 64 and 127 only. At code 16 the model's differential drain voltage lagged the transistors' by 3.0 degrees and was 0.33 dB low, and at code 127 it agreed within 0.1 degree and 0.2 dB (agree bench at tt, commit a2662c4, extracted array, from a whole-circuit record of commit 3962f6f, which has the same circuit). We have not found the cause of the difference at low codes. The network's transfer H agrees with the transistors' ratio of load to drain voltage within 0.2 degree at all three codes.
+- The transistors have been run at codes 16, 64 and 127 only. In the CI run of commit 0a9c6a1 at tt the model's output was 0.34, 0.16 and 0.14 dB below the transistors' at those codes, and its phase 1.98 and 1.75 degrees behind at codes 16 and 64 and equal at code 127. The model's phase shift from code 127 to 16 is 2 to 4 degrees smaller than the transistors' at every corner. We have not found what the model misses at the lower codes. The network's transfer H agrees with the transistors' ratio of load to drain voltage within 0.2 degree at all three codes, so the difference lies in the drains.

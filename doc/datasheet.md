@@ -1,0 +1,107 @@
+# COIRA datasheet
+
+COIRA is a 7-bit digital polar power-amplifier driver for the 2.4 GHz transmitter of a duty-cycled sensor chip, on SKY130. A phase-modulated square-wave carrier drives a differential chain of tapered inverters. A 7-bit amplitude code, registered on a 20 MHz clock, selects how many of 127 unit currents switch that carrier into an on-die transformer network: 31 thermometer cells of weight 4 for the five MSBs and binary cells of weight 2 and 1 for the two LSBs. Each cell is a current-mode (inverse) class-D switch, an nfet_01v8 under a g5v0d10v5 cascode, so each drain forms a half sine near pi times the drain supply. COIRA delivers +12 dBm or more into 50 ohm at every corner and wakes from sleep in under 1 us.
+
+```
+RFP, RFN ──► driver chain ──► CARP, CARN ──► 33 AND pre-drivers ──► 33 unit cells ──► DRAINP, DRAINN ──► output network ──► 50 ohm
+(50 ohm, 30 ps edges)                              ▲ T0..T30, B0, B1           ▲ VCAS          (on die)      ▲ VDDPA through feed L
+CODE[6:0], EN, CLK 20 MHz ──► decoder and wake sequencer ─┘      BIAS_EN, PRECHARGE ──► bias ladder
+```
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| RFP, RFN | in | Differential carrier, 0 to VDD, from 50 ohm with 30 ps edges |
+| CODE[6:0] | in | Amplitude code, registered on the rising edge of CLK |
+| CLK | in | 20 MHz amplitude clock |
+| EN | in | Wake when high, sleep when low |
+| RST_N | in | Reset, active low |
+| READY | out | High once the bias has settled and codes pass |
+| OUT | out | Output pad of the on-die network, to the 50 ohm load through a bond wire |
+| VDD | supply | Drivers, bias and logic |
+| VDDPA | supply | Drain supply, to the network's centre tap |
+| VSS | supply | Die ground |
+
+## Operating conditions
+
+| quantity | min | typ | max | unit |
+|---|---|---|---|---|
+| VDD | 1.62 | 1.8 | 1.98 | V |
+| VDDPA | 1.425 | 1.5 | 1.575 | V |
+| temperature | -40 | 27 | 85 | C |
+| carrier frequency | | 2.44 | | GHz |
+| amplitude clock | | 20 | | MHz |
+| load, through the on-die network and a bond wire of about 1 nH | | 50 | | ohm |
+| package leads of each supply and of die ground | 0.25 | 0.5 | 0.75 | nH |
+
+Each corner of the sign-off pairs the process with its supplies and temperature: tt (1.8 V, 1.5 V, 27 C), ss_cold and ss_hot (1.62 V, 1.425 V, -40 and 85 C, slow resistors and capacitors), and ff_hot (1.98 V, 1.575 V, 85 C, fast resistors and capacitors).
+
+## Sequences
+
+- Wake. EN rises and opens the logic's clock gate. Two flops synchronise EN, then BIAS_EN connects the bias ladder and PRECHARGE pulls VCAS through a low-resistance path for four clocks. READY rises 12 clocks after BIAS_EN, 0.71 us after EN at 20 MHz, and codes are held at zero until then. VCAS is within 1% of its final value about 0.15 us after EN, well before READY.
+- Transmit. Each code is registered on CLK, decoded to T0..T30, B0 and B1, and gates the carrier in the pre-drivers. The output follows the code from the clock edge that registers it.
+- Sleep. When EN falls, every code line, BIAS_EN and READY clear and SLEEP rises at once, with no clock edge needed, so CLK and the carrier may stop with EN. The carrier is parked, the ladder is disconnected from VDD and VCAS is pulled to ground. No flop toggles in sleep.
+- The carrier must run whenever EN is high and a code is set. A carrier stopped high at code 127 puts about 93 mA of DC into one drain bus at ff_hot, which the drawn buses carry within the kit's DC ratings.
+
+## Results
+
+Every figure below comes from `signoff run signoff/coira.toml` in the clean-clone CI run of commit 0a9c6a1. Transistor figures have every analog block on transistors, with the unit array extracted from its layout (capacitance only) and the driver, pre-drivers and bias on their schematics with estimated wire loads. Model figures come from the real-number model, characterised in the same run at the same corner (doc/model.md).
+
+| figure | tt | ss_cold | ss_hot | ff_hot | limit | run |
+|---|---|---|---|---|---|---|
+| output at code 127 (dBm) | 15.67 | 14.26 | 12.94 | 16.31 | +12 or more | pa bench, transistors, extracted array |
+| drain efficiency at code 127 (%) | 53.5 | 49.9 | 41.6 | 52.0 | 25 or more | pa bench, transistors, extracted array |
+| phase shift, code 127 to 16 (deg) | 10.6 | 4.9 | 5.0 | 13.8 | 20 or less | pa bench, transistors, extracted array |
+| step, code 127 over 16 (dB) | 13.2 | 15.5 | 15.8 | 11.6 | 10 to 24 | pa bench, transistors, extracted array |
+| supply power at code 127 (mW) | 117.7 | 89.5 | 84.9 | 144.7 | 120 or less at tt | pa bench, transistors, extracted array |
+| third harmonic at the load (dBc) | -30.8 | -25.9 | -25.4 | -22.0 |  | pa bench, transistors, extracted array |
+| VCAS within 1%, from EN (us) | 0.145 | 0.155 | 0.156 | 0.137 | 2 or less | wake bench, transistors, extracted array |
+| sleep current, both supplies (uA) | | | | 0.394 | 5 or less at ff_hot | sleep bench, transistors, logic as its synthesized kit cells |
+| codes that fail to rise, 20 mismatch seeds | 0 | | | | 0 | model bench, model |
+| INL before predistortion (LSB) | 28.0 | 12.2 | 11.0 | 36.4 | 1 or less, stretch, missed | model bench, model |
+| EVM, 64-QAM at 1 MSym/s, with predistortion (%) | 0.21 | 0.18 | 0.16 | 0.23 | 4 or less, stretch | evm bench, model |
+| EVM without predistortion (%) | 8.0 | 3.6 | 3.7 | 11.1 | | evm bench, model |
+| model against transistors, codes 16, 64, 127: gain (dB), phase (deg) | 0.34, 1.98 | | | | 0.5, 3 | agree bench, model and extracted transistors |
+| logic: failed checks, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic bench, Icarus |
+| logic routed: violations; slack slow, fast (ns) | 0; 0.297, 0.110 | | | | 0; 0 or more | flow bench, stock OpenROAD flow, sky130hd |
+
+The output compresses toward code 127, so the amplitude is far from a straight line in the code (the INL row). A static predistortion table, made from the model's own table at the corner, inverts the amplitude and pre-rotates the AM-PM, and brings the EVM under 0.3% at every corner. The model's phase shift from code 127 to 16 is 2 to 4 degrees smaller than the transistors' at every corner (8.6 against 10.6 degrees at tt), so a predistortion table made from the model leaves some of the transistors' AM-PM in place.
+
+
+## Changes from the 65 nm original
+
+COIRA carries the segmented current-mode class-D^-1 polar PA of *A Highly Linear Dual-Band Mixed-Mode Polar Power Amplifier in CMOS with An Ultra-Compact Output Network* (Park, Hu, Wang and Wang, Section II) to SKY130 with three changes.
+
+- A single band. The dual-band transformer needs EM models, which this flow does not have, so the network is one band of coupled inductors of Q 12 and kit MIM capacitors, tuned to 140 ohm differential at 2.44 GHz.
+- The cascode is a g5v0d10v5 device over an nfet_01v8 switch. Each drain peaks near pi times the drain supply, 4.95 V at 1.575 V, which only the thick-oxide device can stand. The thin switch's drain stays under 1.4 V at ff_hot.
+- A fixed cap_mim_m3_1 across the drains replaces varactor phase correction.
+
+The fixed MIM (0.40 pF, 14 by 14 um) sets the differential tuning apart from the even-mode resonance at 2f0, which the feed inductance and the primary halves' leakage form with the drains' capacitance to ground. It does not lower AM-PM. At a drain tuned to a real impedance the phase moves by atan(omega R dC) with the swing-dependent part dC of the drain capacitance, whatever fixed capacitance sits beside it. The recorded run `make mim-doubled` shows this: with the MIM doubled and the network retuned to the same 140 ohm, the phase shift from code 127 to code 16 stays at 10.6 degrees on transistors, and the output falls by 0.07 dB. The model predicts the same direction.
+
+| figure, tt | as drawn, transistors | as drawn, model | MIM doubled, transistors | MIM doubled, model |
+|---|---|---|---|---|
+| output at code 127 (dBm) | 15.67 | 15.53 | 15.60 | 15.48 |
+| drain efficiency at code 127 (%) | 53.53 | 51.06 | 52.45 | 49.34 |
+| phase shift, code 127 to 16 (deg) | 10.58 | 7.56 | 10.59 | 7.12 |
+| step, code 127 over 16 (dB) | 13.19 | 13.39 | 13.22 | 13.58 |
+
+From `make mim-doubled` on commit a2662c4, whose copies also held the reset change to rtl/coira_wake.sv that commit 9f48118 added: pa bench (transistors, extracted array, other blocks on schematics) and model bench at tt on each design, drawn and extracted (doc/mim_doubled.md). The doubled MIM is drawn at 19.86 by 19.86 um, and the network is retuned to 140 ohm with 0.85 pF a drain, which needed both windings scaled by 0.72 and left a loaded Q of 3.4 against 2.5.
+
+## Plots
+
+Each plot's title names its run and whether it comes from the model or the transistors. `make plots` makes them all at tt, each by a committed generator under scripts/plots/ (the layout by layout/plot_layout.py).
+
+![Output amplitude and phase against code](model_table.png)
+
+![Drain and output waveforms at code 127](pa_waveforms.png)
+
+![Wake of VCAS](wake.png)
+
+![64-QAM constellation through the model](constellation.png)
+
+![Unit array layout](layout.png)
+
+## Noise
+
+ngspice has no periodic noise analysis, and its devices are silent in transient, so the output noise of this clocked circuit could only be estimated from a .noise run. No noise figure is given here.
