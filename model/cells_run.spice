@@ -43,8 +43,10 @@ VMBUSN DRAINN BUSN 0
 @BUS@
 
 * SINGLE CELLS
-* On each side, each driven by its own pre-driver, selected or not, with the
-* core's gate wire estimate, and each on its own VDD source so that its
+* On each side, a selected cell of each weight driven by its own pre-driver,
+* and one not selected, with the core's gate wire estimate. The cells not
+* selected have their pre-drivers in the alignment run only, and their gates
+* at ground in the grid. Each pre-driver has its own VDD source so that its
 * current reads apart.
 @SINGLE_CELLS@
 

@@ -116,3 +116,8 @@ those after it simulate the extracted array.
 - Seen: the CI run of commit a987251 failed agree_phase at tt, 3.05 degrees against at most 3, at code 16. The model lagged the transistors by 3.05 degrees at code 16, 2.36 at code 64 and 0.00 at code 127.
 - Cause: the model took the carrier's delay from a driver run at code 127 for every code. A driver run at code 0 gave 1.40 ps less, because a pre-driver whose code line is low loads the carrier less.
 - Fix: the driver run is made at codes 0 and 127, and each code's phase is advanced by the delay that it saves, linear in the code. The CI run of commit 0a9c6a1 gave 1.98 degrees. The rest of the difference at low codes has not been found (doc/model.md).
+
+### The agreement bench's whole circuit never woke
+- Seen: the first run of the agree bench gave VCAS at 14 nV at 700 ns and no output, and ngspice printed "$root/build/logic/coira_logic.vvp: Unable to open input file".
+- Cause: the bench writes its own deck, and ngspice expands $ROOT in an include's path but not inside the d_cosim model's string, which it also lowercased.
+- Fix: benches/agree.py copies each included project file into the run folder with $ROOT spelled out.
