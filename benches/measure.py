@@ -9,6 +9,8 @@ import numpy as np
 F0 = 2.44e9  # carrier, Hz
 LOAD = 50.0  # ohm
 PA_PERIODS = 8
+SUBHARMONIC_PERIODS = 32
+SUBHARMONIC_LIMIT_DBC = -40.0
 SLEEP_PERIODS = 20
 PA_COLUMNS = ("out", "carrier", "drainp", "drainn", "vcas", "ivddpa", "ivdd", "vddpa_v", "vdd_v", "vdd_die")
 
@@ -121,6 +123,15 @@ def require_settled(path, moves):
     raise MeasureError(f"{path}: not settled, {figures}")
 
 
+def require_whole_periods(record, periods, f0):
+    length = periods / f0
+    stop = record.time[-1]
+    if record.time[0] > stop - length:
+        span = (stop - record.time[0]) * 1e9
+        raise MeasureError(f"{record.path}: record spans {span:.3f} ns, shorter than {periods} periods")
+    return record.clip(stop - length, stop)
+
+
 def crossing(time, values, index):
     fraction = values[index] / (values[index] - values[index + 1])
     return time[index] + fraction * (time[index + 1] - time[index])
@@ -130,6 +141,13 @@ def crossing(time, values, index):
 
 def pa_code(path, periods, f0, load):
     return pa_record(read(path, PA_COLUMNS), periods, f0, load)
+
+
+def subharmonic_dbc(window, values, f0):
+    """Largest component at k f0/8 (k = 1 to 15, not 8) against the fundamental."""
+    fundamental = abs(fourier(window, values, f0))
+    largest = max(abs(fourier(window, values, k * f0 / 8)) for k in range(1, 16) if k != 8)
+    return decibels(max(largest, 1e-15 * fundamental) / fundamental)
 
 
 def pa_record(record, periods, f0, load):
@@ -143,6 +161,15 @@ def pa_record(record, periods, f0, load):
         ("out fundamental", decibels(abs(out[1]) / abs(out[0])), 0.05, "dB"),
         ("vcas mean", 100 * drift, 0.1, "%"),
     ])
+
+    # A divide-by-two or a limit cycle of the driver can hold the fundamental
+    # steady over both windows, so the last 32 periods are searched at every
+    # multiple of f0/8 on the load and across the drains.
+    tail = require_whole_periods(record, SUBHARMONIC_PERIODS, f0)
+    subharmonic = max(subharmonic_dbc(tail, tail["out"], f0),
+                      subharmonic_dbc(tail, tail["drainp"] - tail["drainn"], f0))
+    if subharmonic > SUBHARMONIC_LIMIT_DBC:
+        raise MeasureError(f"{path}: subharmonic at {subharmonic:.1f} dBc (limit {SUBHARMONIC_LIMIT_DBC:.0f} dBc)")
 
     switches = [name for name in record.columns if name.startswith("swdrain")]
     if not switches:
@@ -161,7 +188,12 @@ def pa_record(record, periods, f0, load):
         "vcas_ripple_pct": 100 * np.ptp(last["vcas"]) / vcas[1],
         "vcas_drift_pct": 100 * abs(drift),
         "vdd_ripple_mv": 1e3 * np.ptp(last["vdd_die"]),
-        "switch_drain_max_v": max(window[name].max() for window in (earlier, last) for name in switches),
+        "subharmonic_dbc": subharmonic,
+        # Stress over the whole record: carrier start and code steps ring
+        # harder than the settled windows.
+        "switch_drain_max_v": max(record[name].max() for name in switches),
+        "drain_max_v": max(record["drainp"].max(), record["drainn"].max()),
+        "vdd_die_max_v": record["vdd_die"].max(),
     }
 
 
@@ -182,6 +214,9 @@ def measure_pa(directory, periods=PA_PERIODS, f0=F0, load=LOAD):
         "vcas_drift_pct": max(full["vcas_drift_pct"], step["vcas_drift_pct"]),
         "vdd_ripple_mv": max(full["vdd_ripple_mv"], step["vdd_ripple_mv"]),
         "switch_drain_max_v": max(full["switch_drain_max_v"], step["switch_drain_max_v"]),
+        "drain_max_v": max(full["drain_max_v"], step["drain_max_v"]),
+        "vdd_die_max_v": max(full["vdd_die_max_v"], step["vdd_die_max_v"]),
+        "subharmonic_dbc": max(full["subharmonic_dbc"], step["subharmonic_dbc"]),
         "h2_dbc": full["h2_dbc"],
         "h3_dbc": full["h3_dbc"],
     }

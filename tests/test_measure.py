@@ -24,13 +24,14 @@ VDDPA = 1.5
 VCAS = 0.6
 EDGE = 30e-12
 CARRIER_CENTER = PERIOD / 4 + EDGE / 2  # middle of the high half period
-PA_RECORD_PERIODS = 24
-STARTUP_PERIODS = 4  # swdrain spike, ahead of both windows
+PA_RECORD_PERIODS = 40
+STARTUP_PERIODS = 4  # spikes go here, ahead of every window
 SAMPLING_SEED = 2440
 
 PA_FIGURES = [
     "pout_dbm", "drain_eff_pct", "phase_shift_deg", "supply_mw", "vddpa_mw", "vdd_mw", "step_db",
-    "drain_min_v", "even_2f0_v", "vcas_ripple_pct", "vcas_drift_pct", "vdd_ripple_mv", "switch_drain_max_v", "h2_dbc", "h3_dbc",
+    "drain_min_v", "even_2f0_v", "vcas_ripple_pct", "vcas_drift_pct", "vdd_ripple_mv", "switch_drain_max_v",
+    "drain_max_v", "vdd_die_max_v", "subharmonic_dbc", "h2_dbc", "h3_dbc",
 ]
 
 
@@ -58,11 +59,15 @@ def carrier(time):
 
 def write_pa(directory, code, amplitude=1.25, phase_deg=30.0, growth=0.0, swing=(0.9, 0.9), even=0.0,
              vcas_ripple=0.0, vcas_slope=0.0, ivddpa=0.03, ivdd=0.002, switch=(1.2, 1.3), periods=PA_RECORD_PERIODS,
-             harmonics=(0.0, 0.0), vdd_ripple=0.0):
+             harmonics=(0.0, 0.0), vdd_ripple=0.0, spikes=None, subharmonic=(0, 0.0)):
     time = sample_times(periods * PERIOD, 0.5e-12, 3e-12)
     cycles = time / PERIOD
     angle = OMEGA * (time - CARRIER_CENTER)
     constant = np.ones_like(time)
+    # subharmonic: (k, amplitude) of a tone at k f0/8, on the load and in
+    # antiphase on the drains
+    order, level = subharmonic
+    tone = level * np.cos(order / 8 * angle + 0.3)
 
     # extra column first, the rest in reverse order
     columns = {
@@ -74,15 +79,20 @@ def write_pa(directory, code, amplitude=1.25, phase_deg=30.0, growth=0.0, swing=
         "ivdd": ivdd * constant,
         "ivddpa": ivddpa * constant,
         "vcas": VCAS * (1 + vcas_slope * cycles + vcas_ripple * np.sin(angle)),
-        "drainn": VDDPA - swing[1] * np.cos(angle) + even * np.cos(2 * angle),
-        "drainp": VDDPA + swing[0] * np.cos(angle) + even * np.cos(2 * angle),
+        "drainn": VDDPA - swing[1] * np.cos(angle) + even * np.cos(2 * angle) - tone,
+        "drainp": VDDPA + swing[0] * np.cos(angle) + even * np.cos(2 * angle) + tone,
         "carrier": carrier(time),
         "out": amplitude * (1 + growth * cycles) * (np.cos(angle + np.radians(phase_deg))
                                                     + harmonics[0] * np.cos(2 * angle + 1.0)
-                                                    + harmonics[1] * np.sin(3 * angle + 0.5)),
+                                                    + harmonics[1] * np.sin(3 * angle + 0.5)) + tone,
     }
     for index, level in enumerate(switch):
-        columns[f"swdrain{index}"] = np.where(cycles < STARTUP_PERIODS, 3.0, level)
+        columns[f"swdrain{index}"] = level * constant
+    # spikes: {column: peak}, one sample each, ahead of every window
+    for name, peak in (spikes or {}).items():
+        startup = np.nonzero(cycles < STARTUP_PERIODS)[0]
+        columns[name] = columns[name].copy()
+        columns[name][startup[len(startup) // 2]] = peak
     write_wrdata(directory / f"pa_code{code}.txt", columns)
 
 
@@ -200,6 +210,55 @@ def test_switch_drain_takes_highest_column_and_file(tmp_path, switch_full, switc
     assert measure.measure_pa(tmp_path)["switch_drain_max_v"] == pytest.approx(1.6, abs=1e-9)
 
 
+# STRESS OVER THE WHOLE RECORD
+
+@pytest.mark.parametrize("coded", [127, 16])
+def test_spikes_before_the_windows_set_the_maxima(tmp_path, coded):
+    spikes = {"swdrain1": 1.75, "drainp": 5.3, "vdd_die": 2.03}
+    for code in (127, 16):
+        write_pa(tmp_path, code, amplitude=1.25 if code == 127 else 0.5, spikes=spikes if code == coded else None)
+    figures = measure.measure_pa(tmp_path)
+    assert figures["switch_drain_max_v"] == pytest.approx(1.75, abs=1e-9)
+    assert figures["drain_max_v"] == pytest.approx(5.3, abs=1e-9)
+    assert figures["vdd_die_max_v"] == pytest.approx(2.03, abs=1e-9)
+    assert figures["vdd_ripple_mv"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("swing", [(0.9, 1.3), (1.3, 0.9)])
+def test_drain_max_takes_higher_drain(tmp_path, swing):
+    write_pa(tmp_path, 127, swing=swing)
+    write_pa(tmp_path, 16, amplitude=0.5)
+    assert measure.measure_pa(tmp_path)["drain_max_v"] == pytest.approx(VDDPA + 1.3, abs=2e-3)
+
+
+# SUBHARMONICS
+
+def test_clean_record_passes_with_no_subharmonic(tmp_path):
+    write_pa(tmp_path, 127)
+    write_pa(tmp_path, 16, amplitude=0.5)
+    assert measure.measure_pa(tmp_path)["subharmonic_dbc"] < -100
+
+
+@pytest.mark.parametrize("order", [1, 2, 3, 4, 9])
+def test_small_subharmonic_is_measured(tmp_path, order):
+    write_pa(tmp_path, 127, amplitude=1.25, swing=(1.25, 1.25), subharmonic=(order, 0.002))
+    write_pa(tmp_path, 16, amplitude=0.5, swing=(0.5, 0.5))
+    expected = 20 * np.log10(0.002 / 1.25)
+    assert measure.measure_pa(tmp_path)["subharmonic_dbc"] == pytest.approx(expected, abs=0.1)
+
+
+@pytest.mark.parametrize("code", [127, 16])
+def test_divide_by_two_record_is_refused(tmp_path, code):
+    for written in (127, 16):
+        amplitude = 1.25 if written == 127 else 0.5
+        write_pa(tmp_path, written, amplitude=amplitude, swing=(amplitude, amplitude),
+                 subharmonic=(4, 0.4 * amplitude) if written == code else (0, 0.0))
+    result = run("pa", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert f"pa_code{code}.txt" in result.stderr and "subharmonic at -8.0 dBc" in result.stderr
+
+
 # COMMAND LINE
 
 def test_command_line_prints_every_figure(tmp_path):
@@ -232,6 +291,7 @@ BROKEN_PA = {
     "growing": (lambda directory: write_pa(directory, 127, growth=0.003), "not settled"),
     "drifting": (lambda directory: write_pa(directory, 127, vcas_slope=5e-4), "not settled"),
     "short": (lambda directory: write_pa(directory, 127, periods=12), "shorter than two windows"),
+    "short_of_subharmonic_span": (lambda directory: write_pa(directory, 127, periods=24), "shorter than 32 periods"),
 }
 
 
