@@ -82,7 +82,8 @@ def read_codes(path):
     for code, end in RECORD_ENDS.items():
         if record.time[-1] < end * (1 - 1e-6):
             raise AgreeError(f"{path}: ends at {record.time[-1] * 1e9:.1f} ns, before code {code}'s window")
-        start = end - 2.5 * measure.PA_PERIODS / measure.F0
+        # enough for the settling windows and the subharmonic search
+        start = end - (measure.SUBHARMONIC_PERIODS + 1) / measure.F0
         code_record = record.clip(start, end)
         code_record.path = f"{path} (code {code})"
         result = measure.pa_record(code_record, measure.PA_PERIODS, measure.F0, measure.LOAD)
