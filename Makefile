@@ -12,7 +12,7 @@ CROSSED_CORNERS := ss_cold_lowrc ff_hot_lowsupply ff_cold sf fs tt_cold tt_hot
 CROSSED_BENCHES := driver cell wake network sleep pa
 RUN_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- cells benches signoff corners scripts model rtl layout), with uncommitted changes)
 
-.PHONY: all check logic logic-cells flow pa wake sleep cell network model agree leads layout layout-png trade carrier-stuck mismatch crossed mim-doubled plots test signoff pending lock clean
+.PHONY: all check logic logic-cells flow pa wake sleep cell network model agree leads layout layout-png trade carrier-stuck vswr band mismatch crossed mim-doubled plots test signoff pending lock clean
 
 all: check
 
@@ -89,6 +89,39 @@ trade:
 carrier-stuck: logic layout
 	signoff sim records/records.toml carrier_stuck --corner ff_hot --out build/records/carrier_stuck
 
+# Code 127 into a load of VSWR 3:1 at eight phases of its reflection, at the
+# corners of highest and lowest swing, into doc/vswr.md. 16 runs, eight at a
+# time. As with leads, every run is made before the table fails on one that
+# gave no figure.
+VSWR_PHASES := 0 45 90 135 180 225 270 315
+VSWR_CORNERS := ff_hot ss_cold
+comma := ,
+empty :=
+space := $(empty) $(empty)
+
+vswr: logic layout
+	-signoff sim records/records.toml vswr --corner $(subst $(space),$(comma),$(VSWR_CORNERS)) \
+		--at load_phase=$(subst $(space),$(comma),$(VSWR_PHASES)) -j 8 --out build/records/vswr
+	$(PYTHON) scripts/records_table.py build/records/vswr/spec/vswr --corners "$(VSWR_CORNERS)" \
+		--parameter load_phase --values "$(foreach phase,$(VSWR_PHASES),$(phase).0)" \
+		--columns "pout_dbm:output (dBm):2,drain_eff_pct:drain efficiency (%):1,settled:settled:0,subharmonic_dbc:largest k f0/8 (dBc):1,drain_max_v:drain (V):2,cascode_gate_drain_max_v:cascode gate to drain (V):2,cascode_drain_source_max_v:cascode drain to source (V):2,switch_drain_max_v:thin-switch drain (V):3,vdd_die_max_v:die VDD (V):3" \
+		--title "code 127 into a load of VSWR 3:1, maxima over the whole record, extracted array" \
+		--run "make vswr at commit $(RUN_COMMIT)" --out doc/vswr.md
+
+# The pa bench at the band's edges and centre, at ss_hot and ff_hot, into
+# doc/band.md. Six runs side by side.
+BAND_CORNERS := ss_hot ff_hot
+BAND_CARRIERS := 2400000000.0 2440000000.0 2483500000.0
+
+band: logic layout
+	-signoff sim records/records.toml pa --corner $(subst $(space),$(comma),$(BAND_CORNERS)) \
+		--at f0=$(subst $(space),$(comma),$(BAND_CARRIERS)) -j 6 --out build/records/band
+	$(PYTHON) scripts/records_table.py build/records/band/spec/pa --corners "$(BAND_CORNERS)" \
+		--parameter f0 --values "$(BAND_CARRIERS)" \
+		--columns "pout_dbm:output (dBm):2,drain_eff_pct:drain efficiency (%):1,total_eff_pct:efficiency from both supplies (%):1,phase_shift_deg:phase shift 127 to 16 (deg):1,step_db:step 127 over 16 (dB):1,supply_mw:supply (mW):1" \
+		--title "pa bench at the band's edges and centre, f0 in Hz, extracted array" \
+		--run "make band at commit $(RUN_COMMIT)" --out doc/band.md
+
 # The tuning MIM doubled and the network retuned to the same load, against
 # the design as drawn: pa and model at tt on each, into doc/mim_doubled.md.
 # Four runs side by side, about 15 minutes.
@@ -114,6 +147,8 @@ plots: logic layout
 		--run "wake bench at tt, extracted array, other blocks on schematics, $(PLOTS_RUN)"
 	$(PYTHON) scripts/plots/constellation.py build/plots/evm/spec/evm/tt/evm_constellation.txt \
 		--run "evm bench at tt, model characterised in the same run, $(PLOTS_RUN)"
+	$(PYTHON) scripts/plots/efficiency.py build/plots/evm/spec/evm/tt/characterise/coira_pa.table build/plots/pa/spec/pa/tt \
+		--run "model characterised in the evm bench at tt, points from the pa bench at tt, extracted array, other blocks on schematics, $(PLOTS_RUN)"
 	$(KLAYOUT_PYTHON) layout/plot_layout.py
 
 mismatch:

@@ -51,7 +51,7 @@ def commit():
     return f"{head} with uncommitted changes" if dirty else head
 
 
-def tuned_drain_cap(board=Path(__file__).resolve().parent / "board.spice"):
+def tuned_drain_cap(board=Path(__file__).resolve().parent / "board_unloaded.spice"):
     """The drain capacitance that the network is tuned on, as the board include gives it."""
     import re
     try:

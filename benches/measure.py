@@ -203,6 +203,7 @@ def measure_pa(directory, periods=PA_PERIODS, f0=F0, load=LOAD):
     return {
         "pout_dbm": dbm(full["pout_w"]),
         "drain_eff_pct": 100 * full["pout_w"] / full["vddpa_w"],
+        "total_eff_pct": 100 * full["pout_w"] / (full["vddpa_w"] + full["vdd_w"]),
         "phase_shift_deg": abs(wrap_degrees(step["phase_deg"] - full["phase_deg"])),
         "supply_mw": 1e3 * (full["vddpa_w"] + full["vdd_w"]),
         "vddpa_mw": 1e3 * full["vddpa_w"],
@@ -269,7 +270,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from settled ngspice transients written by wrdata.")
     parser.add_argument("kind", choices=("pa", "wake", "sleep"))
     parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
-    parser.add_argument("--f0", type=float, default=F0, help="carrier frequency in Hz")
+    # A sweep of the bench's f0 (signoff sim --at f0=...) reaches the post as SIGNOFF_F0.
+    parser.add_argument("--f0", type=float, default=float(os.environ.get("SIGNOFF_F0", F0)), help="carrier frequency in Hz")
     parser.add_argument("--load", type=float, default=LOAD, help="load resistance in ohm")
     parser.add_argument("--periods", type=int, help=f"carrier periods per window (pa {PA_PERIODS}, sleep {SLEEP_PERIODS})")
     args = parser.parse_args(argv)

@@ -29,7 +29,7 @@ STARTUP_PERIODS = 4  # spikes go here, ahead of every window
 SAMPLING_SEED = 2440
 
 PA_FIGURES = [
-    "pout_dbm", "drain_eff_pct", "phase_shift_deg", "supply_mw", "vddpa_mw", "vdd_mw", "step_db",
+    "pout_dbm", "drain_eff_pct", "total_eff_pct", "phase_shift_deg", "supply_mw", "vddpa_mw", "vdd_mw", "step_db",
     "drain_min_v", "even_2f0_v", "vcas_ripple_pct", "vcas_drift_pct", "vdd_ripple_mv", "switch_drain_max_v",
     "drain_max_v", "vdd_die_max_v", "subharmonic_dbc", "h2_dbc", "h3_dbc",
 ]
@@ -50,19 +50,20 @@ def write_wrdata(path, columns):
     np.savetxt(path, table, fmt="%.15e", header=" ".join(names), comments="")
 
 
-def carrier(time):
-    phase = time % PERIOD
+def carrier(time, period=PERIOD):
+    phase = time % period
     rise = np.clip(phase / EDGE, 0, 1)
-    fall = np.clip((phase - PERIOD / 2) / EDGE, 0, 1)
+    fall = np.clip((phase - period / 2) / EDGE, 0, 1)
     return VDD * (rise - fall)
 
 
 def write_pa(directory, code, amplitude=1.25, phase_deg=30.0, growth=0.0, swing=(0.9, 0.9), even=0.0,
              vcas_ripple=0.0, vcas_slope=0.0, ivddpa=0.03, ivdd=0.002, switch=(1.2, 1.3), periods=PA_RECORD_PERIODS,
-             harmonics=(0.0, 0.0), vdd_ripple=0.0, spikes=None, subharmonic=(0, 0.0)):
-    time = sample_times(periods * PERIOD, 0.5e-12, 3e-12)
-    cycles = time / PERIOD
-    angle = OMEGA * (time - CARRIER_CENTER)
+             harmonics=(0.0, 0.0), vdd_ripple=0.0, spikes=None, subharmonic=(0, 0.0), f0=F0):
+    period = 1 / f0
+    time = sample_times(periods * period, 0.5e-12, 3e-12)
+    cycles = time / period
+    angle = 2 * np.pi * f0 * (time - (period / 4 + EDGE / 2))
     constant = np.ones_like(time)
     # subharmonic: (k, amplitude) of a tone at k f0/8, on the load and in
     # antiphase on the drains
@@ -81,7 +82,7 @@ def write_pa(directory, code, amplitude=1.25, phase_deg=30.0, growth=0.0, swing=
         "vcas": VCAS * (1 + vcas_slope * cycles + vcas_ripple * np.sin(angle)),
         "drainn": VDDPA - swing[1] * np.cos(angle) + even * np.cos(2 * angle) - tone,
         "drainp": VDDPA + swing[0] * np.cos(angle) + even * np.cos(2 * angle) + tone,
-        "carrier": carrier(time),
+        "carrier": carrier(time, period),
         "out": amplitude * (1 + growth * cycles) * (np.cos(angle + np.radians(phase_deg))
                                                     + harmonics[0] * np.cos(2 * angle + 1.0)
                                                     + harmonics[1] * np.sin(3 * angle + 0.5)) + tone,
@@ -150,6 +151,7 @@ def test_efficiency_supply_and_even_harmonic(tmp_path):
     assert figures["vddpa_mw"] == pytest.approx(1e3 * VDDPA * 0.04, rel=1e-6)
     assert figures["vdd_mw"] == pytest.approx(1e3 * VDD * 0.002, rel=1e-6)
     assert figures["supply_mw"] == pytest.approx(1e3 * (VDDPA * 0.04 + VDD * 0.002), rel=1e-6)
+    assert figures["total_eff_pct"] == pytest.approx(100 * pout / (VDDPA * 0.04 + VDD * 0.002), rel=1e-3)
     assert figures["even_2f0_v"] == pytest.approx(0.12, abs=1e-3)
 
 
@@ -269,6 +271,22 @@ def test_command_line_prints_every_figure(tmp_path):
         figures = parse(result.stdout)
         assert list(figures) == PA_FIGURES
         assert figures["step_db"] == pytest.approx(20 * np.log10(2.5), abs=0.01)
+
+
+def test_band_edge_carrier_from_the_environment(tmp_path):
+    band_edge = 2.4835e9
+    write_pa(tmp_path, 127, amplitude=1.25, phase_deg=20.0, f0=band_edge)
+    write_pa(tmp_path, 16, amplitude=0.5, phase_deg=24.0, f0=band_edge)
+    environment = {"SIGNOFF_F0": str(band_edge)}
+    result = subprocess.run([sys.executable, str(MEASURE), "pa", str(tmp_path)], capture_output=True, text=True,
+                            env={**os.environ, **environment}, cwd=ROOT)
+    assert result.returncode == 0, result.stderr
+    figures = parse(result.stdout)
+    assert figures["pout_dbm"] == pytest.approx(10 * np.log10(1.25**2 / 100 / 1e-3), abs=0.01)
+    assert figures["phase_shift_deg"] == pytest.approx(4.0, abs=0.1)
+    # measured at the centre frequency instead, the same record is off
+    centre = run("pa", tmp_path)
+    assert centre.returncode != 0 or abs(parse(centre.stdout)["pout_dbm"] - figures["pout_dbm"]) > 0.1
 
 
 def test_no_directory_fails():
