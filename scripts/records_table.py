@@ -11,12 +11,15 @@ class TableError(Exception):
     pass
 
 
-def run_figures(log, names):
-    """The named figures a run printed, from its log. A figure missing or printed twice is an error."""
-    try:
-        lines = Path(log).read_text(errors="replace").splitlines()
-    except OSError as error:
-        raise TableError(f"{log}: unreadable ({error})")
+def run_figures(logs, names):
+    """The named figures a run printed, from its logs (the deck's and the post's). A figure printed
+    twice is an error."""
+    lines = []
+    for log in logs:
+        try:
+            lines += Path(log).read_text(errors="replace").splitlines()
+        except OSError as error:
+            raise TableError(f"{log}: unreadable ({error})")
     found = {}
     for line in lines:
         match = FIGURE.match(line.strip())
@@ -36,7 +39,8 @@ def collect(folder, corners, parameter, values, names):
     for corner in corners:
         for value in values:
             run = Path(folder) / (f"{corner}_{parameter}_{value}" if parameter else corner)
-            figures = run_figures(run / "run.log", names) if (run / "run.log").exists() else {}
+            logs = [run / name for name in ("run.log", "post.log") if (run / name).exists()]
+            figures = run_figures(logs, names) if logs else {}
             absent = [name for name in names if name not in figures]
             if absent:
                 missing.append(f"{run.name}: no {', '.join(absent)}")

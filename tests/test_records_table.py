@@ -15,9 +15,11 @@ COLUMNS = "pout_dbm:output (dBm):2,drain_max_v:drain (V):3"
 
 
 def write_run(folder, name, lines):
+    # the deck's log, then the post's, which holds the figures
     run = folder / name
     run.mkdir(parents=True)
-    (run / "run.log").write_text("ngspice noise\nvdd = 1.8 printed by the deck\n" + "\n".join(lines) + "\n")
+    (run / "run.log").write_text("ngspice noise\nvdd = 1.8 printed by the deck\n")
+    (run / "post.log").write_text("\n".join(lines) + "\n")
 
 
 def table(folder, out, values="0 45"):
@@ -56,4 +58,4 @@ def test_missing_run_is_written_and_fails(tmp_path):
 def test_garbled_log_fails(tmp_path, lines, message):
     write_run(tmp_path, "run", lines)
     with pytest.raises(records_table.TableError, match=message):
-        records_table.run_figures(tmp_path / "run" / "run.log", ["pout_dbm", "drain_max_v"])
+        records_table.run_figures([tmp_path / "run" / "run.log", tmp_path / "run" / "post.log"], ["pout_dbm", "drain_max_v"])
