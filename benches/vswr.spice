@@ -12,15 +12,16 @@ COIRA at code 127 into a mismatched load
 * the way. Harmonics see the same elements, not the same reflection.
 .param load_phase=0   $ angle of the reflection coefficient, degrees
 .param reflection=0.5   $ VSWR 3:1
-.param gamma_re={reflection*cos(load_phase*pi/180)}
-.param gamma_im={reflection*sin(load_phase*pi/180)}
+.param radian=0.017453292519943295 load_omega={6.283185307179586*f0}
+.param gamma_re={reflection*cos(load_phase*radian)}
+.param gamma_im={reflection*sin(load_phase*radian)}
 .param denominator={(1+gamma_re)*(1+gamma_re)+gamma_im*gamma_im}
 .param load_conductance={(1-reflection*reflection)/(50*denominator)}
 .param load_susceptance={-2*gamma_im/(50*denominator)}
 RLOAD LOAD LOADSENSE {1/load_conductance}
 VLOADSENSE LOADSENSE 0 0
-CLOAD LOAD 0 {max(load_susceptance, 0)/(2*pi*f0) + 1e-18}
-LLOAD LOAD 0 {load_susceptance < 0 ? -1/(2*pi*f0*load_susceptance) : 1}
+CLOAD LOAD 0 {max(load_susceptance, 0)/load_omega + 1e-18}
+LLOAD LOAD 0 {load_susceptance < 0 ? -1/(load_omega*load_susceptance) : 1}
 
 * TIMELINE
 * As in the pa bench, but code 127 straight from zero: the first code reaches
