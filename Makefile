@@ -12,7 +12,7 @@ CROSSED_CORNERS := ss_cold_lowrc ff_hot_lowsupply ff_cold sf fs tt_cold tt_hot
 CROSSED_BENCHES := driver cell wake network sleep pa
 RUN_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- cells benches signoff corners scripts model rtl layout), with uncommitted changes)
 
-.PHONY: all check logic logic-cells flow pa wake sleep cell network model agree leads layout layout-png trade carrier-stuck mismatch crossed mim-doubled plots test signoff pending lock clean
+.PHONY: all check logic logic-cells flow pa wake sleep en-fall cell network model agree leads layout layout-png trade carrier-stuck mismatch crossed mim-doubled plots test signoff pending lock clean
 
 all: check
 
@@ -39,6 +39,11 @@ pa wake: logic
 
 sleep: logic-cells
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# Die VDD over carrier start, the code step from 0 to 127 and EN falling, at
+# one corner with 0.5 and 0.75 nH leads.
+en-fall: logic
+	signoff sim $(CONFIG) en_fall --corner $(CORNER) --at lead=0.5n,0.75n
 
 # The stock OpenROAD flow on the logic, in build/flow.
 flow:

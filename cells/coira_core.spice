@@ -191,4 +191,17 @@ XCD19 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 as=144.1
 XCD20 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 as=144.13 pd=1020.6 ps=1035.2
 XCD21 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 as=144.13 pd=1020.6 ps=1035.2
 XCD22 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 as=144.13 pd=1020.6 ps=1035.2
+
+* VDD DAMPING
+* The decoupling rings with the supply and ground leads near 380 MHz, and
+* undamped die VDD overshot the thin-oxide rating after code steps and when
+* EN fell. This series R-C damps that loop. Its capacitance is twice the
+* decoupling's, for which the snubber's optimum resistance is near
+* sqrt(L/C) of the loop with 0.5 nH leads (2.45 ohm), and the loop's
+* impedance then peaks at about 2.9 ohm instead of about 30. At 2.44 GHz it
+* stands beside the decoupling's 0.39 ohm and changes the ripple little.
+* The capacitors are the decoupling's own devices, 43,120 um2 of gate,
+* since MIM would take four times the area.
+XDAMPING VDD DAMPING sky130_fd_pr__res_generic_po w=40 l=1.83   $ 2.2 ohm at 48.2 ohm a square
+XCDAMPING VSS DAMPING VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 as=144.13 pd=1020.6 ps=1035.2 m=44   $ 332 pF
 .ends
