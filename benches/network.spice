@@ -15,7 +15,7 @@
 .param bypass_side=30 bypass_count=11
 .param damping_resistance=7 damping_side=30 damping_count=22   $ snubber across the drain supply
 .param shunt_side=29.07 shunt_count=1
-.param series_side=26.85 series_count=4
+.param series_side=26.82 series_count=4
 
 * PRIMARY
 lprimaryp DRAINP primaryp {primary}

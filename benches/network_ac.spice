@@ -15,6 +15,8 @@ idriven vss drainn dc 0 ac 1 180
 * NETWORK ON THE DIE
 xnetwork drainp drainn vddpa out vss coira_network
 cdecouple vdd vss 166p   $ stands in for the core's MOS decoupling
+rdamping vdd damping 2.2   $ and its VDD damping
+cdamping damping vss 332p
 
 * PACKAGE AND BOARD
 * As in the board include, with the supplies as ac ground.
@@ -49,6 +51,14 @@ foreach name z_diff_ohm eff_pct
   end
 end
 print z_diff_ohm z_diff_phase_deg eff_pct
+
+* HARMONICS
+* Load voltage at 2f0 and 3f0 against f0 for the same differential drive.
+ac lin 3 2.44e9 7.32e9
+let load_mag = mag(v(load))
+let transfer_2f0_db = db(load_mag[1]/load_mag[0])
+let transfer_3f0_db = db(load_mag[2]/load_mag[0])
+print transfer_2f0_db transfer_3f0_db
 
 * DIFFERENTIAL BANDWIDTH
 * Loaded Q is the geometric centre of the -3 dB band of |Zdiff| over its width.

@@ -17,6 +17,8 @@ BOND_RESISTANCE = 0.15
 LEAD = 0.5e-9
 LEAD_RESISTANCE = 0.1
 DECOUPLING = 166e-12
+DAMPING_RESISTANCE = 2.2
+DAMPING = 332e-12
 LOAD = 50.0
 
 # KIT MIM
@@ -27,6 +29,8 @@ MIM_SIDE_LARGEST = 30.0
 MIM_SIDE_SMALLEST = 2.0
 
 TUNED = ("primary", "secondary", "feed", "shunt_side", "shunt_count", "series_side", "series_count")
+# A network with a trap names its inductance, and the tuner sizes its MIM for 3f0.
+TRAP_TUNED = ("trap_side", "trap_count")
 FIXED = ("omega0", "quality", "primary_coupling", "secondary_coupling", "bypass_side", "bypass_count",
          "damping_resistance", "damping_side", "damping_count")
 # transformer scales, nearest 1 first
@@ -83,10 +87,11 @@ def read_network(path):
         if match:
             for name, text in ASSIGNMENT.findall(match.group(2)):
                 values[name.lower()] = spice_number(text)
-    missing = [name for name in TUNED + FIXED if name not in values]
+    required = TUNED + FIXED + (("trap",) + TRAP_TUNED if "trap" in values else ())
+    missing = [name for name in required if name not in values]
     if missing:
         raise TuneError(f"{path}: no .param for {', '.join(missing)}")
-    for name in TUNED + FIXED:
+    for name in required:
         if values[name] <= 0:
             raise TuneError(f"{path}: {name} must be positive")
     for name in ("primary_coupling", "secondary_coupling"):
@@ -96,7 +101,7 @@ def read_network(path):
 
 
 def formatted(name, value):
-    if name in ("primary", "secondary", "feed"):
+    if name in ("primary", "secondary", "feed", "trap"):
         return f"{value * 1e9:.3f}n"
     if name.endswith("_count"):
         return str(int(value))
@@ -110,7 +115,7 @@ def write_network(lines, values, path, heading):
         if match:
             def replace(assignment):
                 name = assignment.group(1).lower()
-                if name in TUNED:
+                if name in TUNED + TRAP_TUNED and name in values:
                     return f"{assignment.group(1)}={formatted(name, values[name])}"
                 return assignment.group(0)
             line = match.group(1) + ASSIGNMENT.sub(replace, match.group(2)) + (match.group(3) or "")
@@ -217,6 +222,10 @@ def arrangement(values, drain_cap, mim, lead):
     circuit.capacitor("snubber", "vss", capacitance(values, "damping"))
     circuit.capacitor("secondary", "vss", capacitance(values, "shunt"))
     circuit.capacitor("secondary", "out", capacitance(values, "series"))
+    if "trap" in values:
+        circuit.inductor("trap", "secondary", "trapl", values["trap"])
+        circuit.resistor("trapl", "trapr", omega0 * values["trap"] / quality)
+        circuit.capacitor("trapr", "vss", capacitance(values, "trap"))
 
     # array
     circuit.capacitor("drainp", "vss", drain_cap)
@@ -235,6 +244,8 @@ def arrangement(values, drain_cap, mim, lead):
     circuit.inductor("vdd", "0", "vddlead", lead)
     circuit.resistor("vddlead", "vdd", LEAD_RESISTANCE)
     circuit.capacitor("vdd", "vss", DECOUPLING)
+    circuit.resistor("vdd", "damping", DAMPING_RESISTANCE)
+    circuit.capacitor("damping", "vss", DAMPING)
     return circuit
 
 
@@ -279,7 +290,7 @@ def even_peak(circuit):
 
 def figures(values, drain_cap, mim, lead=LEAD):
     circuit = arrangement(values, drain_cap, mim, lead)
-    impedance, load = differential(circuit, [F0])
+    impedance, load = differential(circuit, [F0, 2 * F0, 3 * F0])
     power_in = 0.5 * impedance[0].real
     power_out = 0.5 * abs(load[0]) ** 2 / LOAD
     return {
@@ -289,7 +300,14 @@ def figures(values, drain_cap, mim, lead=LEAD):
         "q_loaded": loaded_q(circuit),
         "z_even_2f0_ohm": abs(even(circuit, [2 * F0])[0]),
         "f_even_ghz": even_peak(circuit) / 1e9,
+        "transfer_2f0_db": 20 * np.log10(abs(load[1]) / abs(load[0])),
+        "transfer_3f0_db": 20 * np.log10(abs(load[2]) / abs(load[0])),
     }
+
+
+def trap_size(values):
+    """MIM of the trap, series resonant with its inductance at 3f0."""
+    return mim_size(1 / ((2 * np.pi * 3 * F0) ** 2 * values["trap"]))
 
 
 # TUNING
@@ -346,6 +364,9 @@ def tune_match(values, resistance, drain_cap, mim, lead, start=None):
 
 def tune(values, resistance, drain_cap, mim, lead=LEAD):
     """Element values for the target, scaling the transformer only where the MIMs alone cannot reach it."""
+    if "trap" in values:
+        values = dict(values)
+        values["trap_side"], values["trap_count"] = trap_size(values)
     for scale in SCALES:
         trial = dict(values, primary=round(values["primary"] * scale, 12),
                      secondary=round(values["secondary"] * scale, 12))
@@ -403,8 +424,9 @@ def main(argv=None):
         print(f"tune_network: {error}", file=sys.stderr)
         return 1
 
-    for name in TUNED:
-        print(f"{name} = {formatted(name, tuned[name])}")
+    for name in TUNED + TRAP_TUNED:
+        if name in tuned:
+            print(f"{name} = {formatted(name, tuned[name])}")
     print(f"transformer_scale = {scale:.2f}")
     for name, value in results.items():
         print(f"{name} = {value:.4f}")

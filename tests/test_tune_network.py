@@ -51,9 +51,29 @@ def ac_bench(network, drain_cap, across_count, directory):
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=directory, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", result.stdout, re.MULTILINE)}
-    for name in ("z_diff_ohm", "z_diff_phase_deg", "eff_pct", "q_loaded", "z_even_2f0_ohm", "f_even_ghz"):
+    for name in ("z_diff_ohm", "z_diff_phase_deg", "eff_pct", "q_loaded", "z_even_2f0_ohm", "f_even_ghz",
+                 "transfer_2f0_db", "transfer_3f0_db"):
         assert name in figures, f"ngspice printed no {name}:\n{result.stdout}"
     return figures
+
+
+def with_trap(directory, inductance="1n"):
+    """The committed network with a 3f0 trap on the secondary, its MIM still to be sized."""
+    text = NETWORK.read_text()
+    anchors = [".param series_side=", "xseries secondary OUT"]
+    assert all(text.count(anchor) == 1 for anchor in anchors), "network.spice no longer holds the trap's anchors"
+    assert ".param trap=" not in text
+    lines = []
+    for line in text.splitlines():
+        lines.append(line)
+        if line.startswith(anchors[0]):
+            lines.append(f".param trap={inductance} trap_side=10 trap_count=1")
+        if line.startswith(anchors[1]):
+            lines += ["ltrap secondary trapl {trap}", "rtrap trapl trapr {omega0*trap/quality}",
+                      "xtrap trapr VSS sky130_fd_pr__cap_mim_m3_1 w={trap_side} l={trap_side} m={trap_count}"]
+    path = directory / "network_trap.spice"
+    path.write_text("\n".join(lines) + "\n")
+    return path
 
 
 # KIT MIM
@@ -111,6 +131,48 @@ def test_variant_hits_target_in_ngspice(tmp_path, resistance, drain_cap, across_
     assert figures["f_even_ghz"] == pytest.approx(4.88, rel=0.005)
     for name in ("z_diff_ohm", "eff_pct", "q_loaded"):
         assert figures[name] == pytest.approx(predicted[name], rel=0.01)
+
+
+# 3F0 TRAP
+
+def test_trap_resonates_at_3f0():
+    side, count = tuner.trap_size({"trap": 1e-9})
+    capacitance = tuner.mim_capacitance(side, count)
+    assert 1 / (2 * tuner.np.pi * (1e-9 * capacitance) ** 0.5) == pytest.approx(3 * tuner.F0, rel=0.002)
+    # a quarter of the inductance needs four times the capacitance
+    quarter = tuner.mim_capacitance(*tuner.trap_size({"trap": 0.25e-9}))
+    assert quarter / capacitance == pytest.approx(4, rel=0.01)
+
+
+def test_committed_network_rejects_little_at_3f0():
+    _, values = tuner.read_network(NETWORK)
+    figures = tuner.figures(values, 0.85e-12, ACROSS)
+    assert -12 < figures["transfer_3f0_db"] < -6
+    assert -12 < figures["transfer_2f0_db"] < -6
+
+
+def test_trap_variant_in_ngspice(tmp_path):
+    seed = with_trap(tmp_path)
+    variant = tmp_path / "network_tuned.spice"
+    result = run_tuner("--resistance", 140, "--drain-cap", "0.85p", "--network", seed, "--output", variant)
+    assert result.returncode == 0, result.stderr
+    predicted = {name: float(value) for name, value in printed(result.stdout).items()
+                 if name.startswith(("transfer", "trap_side"))}
+    assert predicted["transfer_3f0_db"] < -30
+
+    figures = ac_bench(variant, "0.85p", 1, tmp_path)
+    assert figures["z_diff_ohm"] == pytest.approx(140, rel=0.02)
+    assert figures["f_even_ghz"] == pytest.approx(4.88, rel=0.005)
+    for name in ("transfer_2f0_db", "transfer_3f0_db"):
+        assert figures[name] == pytest.approx(predicted[name], abs=1)
+
+
+def test_trap_without_its_mim_fails(tmp_path):
+    seed = with_trap(tmp_path)
+    seed.write_text(seed.read_text().replace(" trap_side=10", ""))
+    result = run_tuner("--resistance", 140, "--drain-cap", "0.85p", "--network", seed)
+    assert result.returncode == 1
+    assert "trap_side" in result.stderr
 
 
 # BROKEN INPUT
