@@ -14,8 +14,9 @@
 .param feed=0.457n   $ with the leakage of the halves and the bypass, resonates the drains at 4.88 GHz
 .param bypass_side=30 bypass_count=11
 .param damping_resistance=7 damping_side=30 damping_count=22   $ snubber across the drain supply
-.param shunt_side=29.07 shunt_count=1
-.param series_side=26.82 series_count=4
+.param shunt_side=24.31 shunt_count=1
+.param series_side=27.88 series_count=4
+.param trap=1n trap_side=15.22 trap_count=1   $ series resonant at 3f0
 
 * PRIMARY
 lprimaryp DRAINP primaryp {primary}
@@ -50,5 +51,12 @@ xdampingcap snubber VSS sky130_fd_pr__cap_mim_m3_1 w={damping_side} l={damping_s
 * MATCH
 xshunt secondary VSS sky130_fd_pr__cap_mim_m3_1 w={shunt_side} l={shunt_side} m={shunt_count}
 xseries secondary OUT sky130_fd_pr__cap_mim_m3_1 w={series_side} l={series_side} m={series_count}
+
+* 3F0 TRAP
+* Shorts the secondary's third harmonic to die ground. Below its resonance it
+* adds about 0.5 pF at f0, which the shunt MIM gives up.
+ltrap secondary trapl {trap}
+rtrap trapl trapr {omega0*trap/quality}
+xtrap trapr VSS sky130_fd_pr__cap_mim_m3_1 w={trap_side} l={trap_side} m={trap_count}
 
 .ends coira_network

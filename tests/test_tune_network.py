@@ -57,22 +57,13 @@ def ac_bench(network, drain_cap, across_count, directory):
     return figures
 
 
-def with_trap(directory, inductance="1n"):
-    """The committed network with a 3f0 trap on the secondary, its MIM still to be sized."""
+def without_trap(directory):
+    """The committed network with its 3f0 trap taken out."""
     text = NETWORK.read_text()
-    anchors = [".param series_side=", "xseries secondary OUT"]
-    assert all(text.count(anchor) == 1 for anchor in anchors), "network.spice no longer holds the trap's anchors"
-    assert ".param trap=" not in text
-    lines = []
-    for line in text.splitlines():
-        lines.append(line)
-        if line.startswith(anchors[0]):
-            lines.append(f".param trap={inductance} trap_side=10 trap_count=1")
-        if line.startswith(anchors[1]):
-            lines += ["ltrap secondary trapl {trap}", "rtrap trapl trapr {omega0*trap/quality}",
-                      "xtrap trapr VSS sky130_fd_pr__cap_mim_m3_1 w={trap_side} l={trap_side} m={trap_count}"]
-    path = directory / "network_trap.spice"
-    path.write_text("\n".join(lines) + "\n")
+    trap_lines = [line for line in text.splitlines() if line.startswith((".param trap=", "ltrap ", "rtrap ", "xtrap "))]
+    assert len(trap_lines) == 4, "network.spice no longer holds its trap"
+    path = directory / "network_without_trap.spice"
+    path.write_text("\n".join(line for line in text.splitlines() if line not in trap_lines) + "\n")
     return path
 
 
@@ -101,7 +92,7 @@ def test_committed_network_is_tuned():
     tuned, scale = tuner.tune(values, 140, 0.85e-12, ACROSS)
     assert scale == 1
     assert tuned["feed"] == pytest.approx(values["feed"], abs=2e-12)
-    for name in ("shunt", "series"):
+    for name in ("shunt", "series", "trap"):
         assert tuned[f"{name}_count"] == values[f"{name}_count"]
         assert tuned[f"{name}_side"] == pytest.approx(values[f"{name}_side"], abs=0.02)
 
@@ -144,33 +135,41 @@ def test_trap_resonates_at_3f0():
     assert quarter / capacitance == pytest.approx(4, rel=0.01)
 
 
-def test_committed_network_rejects_little_at_3f0():
+def test_trap_rejects_3f0(tmp_path):
     _, values = tuner.read_network(NETWORK)
-    figures = tuner.figures(values, 0.85e-12, ACROSS)
-    assert -12 < figures["transfer_3f0_db"] < -6
-    assert -12 < figures["transfer_2f0_db"] < -6
+    with_trap = tuner.figures(values, 0.85e-12, ACROSS)
+    _, values = tuner.read_network(without_trap(tmp_path))
+    tuned, _ = tuner.tune(values, 140, 0.85e-12, ACROSS)
+    bare = tuner.figures(tuned, 0.85e-12, ACROSS)
+    assert "trap_side" not in tuned
+    assert -12 < bare["transfer_3f0_db"] < -6
+    assert with_trap["transfer_3f0_db"] < -35
+    for figures in (bare, with_trap):
+        assert -12 < figures["transfer_2f0_db"] < -6
+        assert figures["z_diff_ohm"] == pytest.approx(140, rel=0.01)
 
 
 def test_trap_variant_in_ngspice(tmp_path):
-    seed = with_trap(tmp_path)
     variant = tmp_path / "network_tuned.spice"
-    result = run_tuner("--resistance", 140, "--drain-cap", "0.85p", "--network", seed, "--output", variant)
+    result = run_tuner("--resistance", 150, "--drain-cap", "0.77p", "--output", variant)
     assert result.returncode == 0, result.stderr
-    predicted = {name: float(value) for name, value in printed(result.stdout).items()
-                 if name.startswith(("transfer", "trap_side"))}
+    predicted = {name: float(value) for name, value in printed(result.stdout).items() if name.startswith("transfer")}
+    assert "trap_side" in printed(result.stdout)
     assert predicted["transfer_3f0_db"] < -30
 
-    figures = ac_bench(variant, "0.85p", 1, tmp_path)
-    assert figures["z_diff_ohm"] == pytest.approx(140, rel=0.02)
+    figures = ac_bench(variant, "0.77p", 1, tmp_path)
+    assert figures["z_diff_ohm"] == pytest.approx(150, rel=0.02)
     assert figures["f_even_ghz"] == pytest.approx(4.88, rel=0.005)
     for name in ("transfer_2f0_db", "transfer_3f0_db"):
         assert figures[name] == pytest.approx(predicted[name], abs=1)
 
 
 def test_trap_without_its_mim_fails(tmp_path):
-    seed = with_trap(tmp_path)
-    seed.write_text(seed.read_text().replace(" trap_side=10", ""))
-    result = run_tuner("--resistance", 140, "--drain-cap", "0.85p", "--network", seed)
+    network = tmp_path / "network.spice"
+    text = NETWORK.read_text()
+    assert " trap_side=15.22" in text
+    network.write_text(text.replace(" trap_side=15.22", "", 1))
+    result = run_tuner("--resistance", 140, "--drain-cap", "0.85p", "--network", network)
     assert result.returncode == 1
     assert "trap_side" in result.stderr
 
