@@ -10,7 +10,7 @@ COIRA die VDD at carrier start, the code step from 0 to 127 and EN falling with 
 * As in the pa bench up to the first code edge at 760 ns, which brings code 127
 * straight from zero. EN falls after 20 ns of code 127, once the ring of the
 * carrier start has died, and the record ends 15 ns later, when the ring of
-* EN falling has died too with 0.75 nH leads.
+* EN falling is down to about 3 mV with 0.75 nH leads.
 .param tcarrier=758n tfall=780n tend=795n
 .csparam tend={tend}
 
