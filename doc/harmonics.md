@@ -17,7 +17,7 @@ The tuner keeps the trap's inductance, sizes its MIM for 3f0 and then solves the
 
 ## Network alone
 
-The network ac bench drives both drains with equal and opposite currents and gives the load voltage at 2f0 and 3f0 against f0 (ideal inductors, kit MIMs, 0.85 pF a drain). The runs are `signoff sim signoff/coira.toml network` at each corner, on commit 38e49b0 without the trap and on a copy of it with the tuned trap network, which commit 8fa5f35 holds unchanged.
+The network ac bench drives both drains with equal and opposite currents and gives the load voltage at 2f0 and 3f0 against f0 (ideal inductors, kit MIMs, 0.85 pF a drain). The runs are `signoff sim signoff/coira.toml network` at each corner, on commit 38e49b0 without the trap and on a copy of it with the tuned trap network, whose element values commit 8fa5f35 holds.
 
 | corner | 2f0 without trap (dB) | 2f0 with trap (dB) | 3f0 without trap (dB) | 3f0 with trap (dB) | efficiency without, with (%) |
 |---|---|---|---|---|---|
