@@ -51,9 +51,20 @@ def ac_bench(network, drain_cap, across_count, directory):
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=directory, timeout=300)
     assert result.returncode == 0, result.stdout + result.stderr
     figures = {name: float(value) for name, value in re.findall(r"^(\w+) = (\S+)", result.stdout, re.MULTILINE)}
-    for name in ("z_diff_ohm", "z_diff_phase_deg", "eff_pct", "q_loaded", "z_even_2f0_ohm", "f_even_ghz"):
+    for name in ("z_diff_ohm", "z_diff_phase_deg", "eff_pct", "q_loaded", "z_even_2f0_ohm", "f_even_ghz",
+                 "transfer_2f0_db", "transfer_3f0_db"):
         assert name in figures, f"ngspice printed no {name}:\n{result.stdout}"
     return figures
+
+
+def without_trap(directory):
+    """The committed network with its 3f0 trap taken out."""
+    text = NETWORK.read_text()
+    trap_lines = [line for line in text.splitlines() if line.startswith((".param trap=", "ltrap ", "rtrap ", "xtrap "))]
+    assert len(trap_lines) == 4, "network.spice no longer holds its trap"
+    path = directory / "network_without_trap.spice"
+    path.write_text("\n".join(line for line in text.splitlines() if line not in trap_lines) + "\n")
+    return path
 
 
 # KIT MIM
@@ -81,7 +92,7 @@ def test_committed_network_is_tuned():
     tuned, scale = tuner.tune(values, 140, 0.85e-12, ACROSS)
     assert scale == 1
     assert tuned["feed"] == pytest.approx(values["feed"], abs=2e-12)
-    for name in ("shunt", "series"):
+    for name in ("shunt", "series", "trap"):
         assert tuned[f"{name}_count"] == values[f"{name}_count"]
         assert tuned[f"{name}_side"] == pytest.approx(values[f"{name}_side"], abs=0.02)
 
@@ -111,6 +122,56 @@ def test_variant_hits_target_in_ngspice(tmp_path, resistance, drain_cap, across_
     assert figures["f_even_ghz"] == pytest.approx(4.88, rel=0.005)
     for name in ("z_diff_ohm", "eff_pct", "q_loaded"):
         assert figures[name] == pytest.approx(predicted[name], rel=0.01)
+
+
+# 3F0 TRAP
+
+def test_trap_resonates_at_3f0():
+    side, count = tuner.trap_size({"trap": 1e-9})
+    capacitance = tuner.mim_capacitance(side, count)
+    assert 1 / (2 * tuner.np.pi * (1e-9 * capacitance) ** 0.5) == pytest.approx(3 * tuner.F0, rel=0.002)
+    # a quarter of the inductance needs four times the capacitance
+    quarter = tuner.mim_capacitance(*tuner.trap_size({"trap": 0.25e-9}))
+    assert quarter / capacitance == pytest.approx(4, rel=0.01)
+
+
+def test_trap_rejects_3f0(tmp_path):
+    _, values = tuner.read_network(NETWORK)
+    with_trap = tuner.figures(values, 0.85e-12, ACROSS)
+    _, values = tuner.read_network(without_trap(tmp_path))
+    tuned, _ = tuner.tune(values, 140, 0.85e-12, ACROSS)
+    bare = tuner.figures(tuned, 0.85e-12, ACROSS)
+    assert "trap_side" not in tuned
+    assert -12 < bare["transfer_3f0_db"] < -6
+    assert with_trap["transfer_3f0_db"] < -35
+    for figures in (bare, with_trap):
+        assert -12 < figures["transfer_2f0_db"] < -6
+        assert figures["z_diff_ohm"] == pytest.approx(140, rel=0.01)
+
+
+def test_trap_variant_in_ngspice(tmp_path):
+    variant = tmp_path / "network_tuned.spice"
+    result = run_tuner("--resistance", 150, "--drain-cap", "0.77p", "--output", variant)
+    assert result.returncode == 0, result.stderr
+    predicted = {name: float(value) for name, value in printed(result.stdout).items() if name.startswith("transfer")}
+    assert "trap_side" in printed(result.stdout)
+    assert predicted["transfer_3f0_db"] < -30
+
+    figures = ac_bench(variant, "0.77p", 1, tmp_path)
+    assert figures["z_diff_ohm"] == pytest.approx(150, rel=0.02)
+    assert figures["f_even_ghz"] == pytest.approx(4.88, rel=0.005)
+    for name in ("transfer_2f0_db", "transfer_3f0_db"):
+        assert figures[name] == pytest.approx(predicted[name], abs=1)
+
+
+def test_trap_without_its_mim_fails(tmp_path):
+    network = tmp_path / "network.spice"
+    text = NETWORK.read_text()
+    assert " trap_side=15.22" in text
+    network.write_text(text.replace(" trap_side=15.22", "", 1))
+    result = run_tuner("--resistance", 140, "--drain-cap", "0.85p", "--network", network)
+    assert result.returncode == 1
+    assert "trap_side" in result.stderr
 
 
 # BROKEN INPUT
