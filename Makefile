@@ -12,7 +12,7 @@ CROSSED_CORNERS := ss_cold_lowrc ff_hot_lowsupply ff_cold sf fs tt_cold tt_hot
 CROSSED_BENCHES := driver cell wake network sleep pa
 RUN_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- cells benches signoff corners scripts model rtl layout), with uncommitted changes)
 
-.PHONY: all check logic logic-cells flow pa wake sleep cell network model agree leads layout layout-png trade carrier-stuck mismatch crossed mim-doubled plots test signoff pending lock clean
+.PHONY: all check logic logic-cells flow pa wake sleep cell network model agree leads layout layout-png trade carrier-stuck mismatch crossed mim-doubled power-split wire-margin plots test signoff pending lock clean
 
 all: check
 
@@ -94,6 +94,16 @@ carrier-stuck: logic layout
 # Four runs side by side, about 15 minutes.
 mim-doubled:
 	$(PYTHON) scripts/mim_doubled.py --run "commit $(RUN_COMMIT)" --table doc/mim_doubled.md
+
+# VDD power of each block from one pa run at tt, each block's VDD through its
+# own 0 V source in a copy of the netlists, into doc/power.md. About 16 minutes.
+power-split:
+	$(PYTHON) scripts/power_split.py --run "commit $(RUN_COMMIT)"
+
+# pa at tt with every wire load not yet drawn doubled, in a copy of the
+# netlists, into doc/wire_margin.md. About 16 minutes.
+wire-margin:
+	$(PYTHON) scripts/wire_margin.py --run "commit $(RUN_COMMIT)"
 
 # Datasheet plots at tt. The evm run's own characterisation gives the model
 # table. Give AGREE_POINTS, the agree bench's agree_points.txt, to add the

@@ -1,0 +1,35 @@
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import wire_margin  # noqa: E402
+
+CORE = """CWCP CARP VSS 60f   $ estimate, 300 um of met2
+CWGN3 GATEN3 VSS 3f
+CDECAP VDD VSS 1p
+CW2P S2P VSS 2.5f
+"""
+
+
+def test_wires_doubled_and_others_kept():
+    text, changed = wire_margin.double_wires(CORE)
+    assert changed == ["CWCP", "CWGN3", "CW2P"]
+    assert "CWCP CARP VSS 120f   $ estimate, 300 um of met2" in text
+    assert "CWGN3 GATEN3 VSS 6f" in text
+    assert "CW2P S2P VSS 5f" in text
+    assert "CDECAP VDD VSS 1p" in text
+
+
+def test_wire_total():
+    assert wire_margin.wire_total(CORE) == pytest.approx(65.5e-15)
+    doubled, _ = wire_margin.double_wires(CORE)
+    assert wire_margin.wire_total(doubled) == pytest.approx(131e-15)
+
+
+def test_project_counts():
+    for name, count in wire_margin.WIRES.items():
+        _, changed = wire_margin.double_wires((ROOT / name).read_text())
+        assert len(changed) == count, name
