@@ -48,6 +48,12 @@ XMP4N S3N S2N VDD VDD sky130_fd_pr__pfet_01v8 W=72 L=0.18 nf=8 ad=10.44 as=13.05
 * Drives 33 pre-driver inputs (about 230 um of gate) and about 60 fF of
 * carrier line on each side, a fan-out of about 1.6. The stages before it
 * drive 1.2 (first), 2.7 (second) and 2.1 (third) times their own gate width.
+* A selected pre-driver's NAND loads the carrier line with Miller capacitance
+* that an unselected one does not, so a weaker output stage makes the
+* carrier's delay follow the code. At 0.8 times this size the phase shift
+* from code 127 to 16 at tt rose from 10.21 to 10.81 deg (pa bench, trial F
+* against E in doc/power.md), so the stage is kept larger than its VDD power
+* alone would call for.
 XMN5P CARP S3P VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 XMP5P CARP S3P VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.18 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
 XMN5N CARN S3N VSS VSS sky130_fd_pr__nfet_01v8 W=32 L=0.15 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9

@@ -181,7 +181,7 @@ def main(argv=None):
         make_copy(folder)
         vectors = split_netlists(folder)
         record_split(folder, vectors)
-        figures, records = run_pa(folder, args.corner)
+        figures, records, missed = run_pa(folder, args.corner)
         powers = {code: block_power(records / f"split_pa_code{code}.txt", vectors) for code in CODES}
         totals = {127: figures["vdd_mw"]}
         totals[16] = 1e3 * measure.pa_code(records / "pa_code16.txt", measure.PA_PERIODS, measure.F0,
@@ -193,6 +193,9 @@ def main(argv=None):
         print(f"power_split: {error}", file=sys.stderr)
         return 1
     print((ROOT / args.doc).read_text())
+    if missed:
+        print("power_split: the run missed rows:\n" + "\n".join(missed), file=sys.stderr)
+        return 1
     return 0
 
 

@@ -41,15 +41,25 @@ def replace_once(path, pattern, replacement):
 
 
 def run_pa(folder, corner, out="build/pa"):
-    """Runs pa at one corner in the copy; returns its figures and the folder of its records."""
+    """Runs pa at one corner in the copy; returns its figures, the folder of its records and the rows it missed.
+
+    signoff sim also fails when a row is missed. The figures still stand then, so
+    the caller records them and fails afterwards; a run without figures fails here.
+    """
     log = folder / f"pa_{corner}.log"
     with open(log, "w") as stream:
         status = subprocess.run(["signoff", "sim", "signoff/coira.toml", "pa", "--corner", corner, "-j", "1",
                                  "--out", out], cwd=folder, stdout=stream, stderr=subprocess.STDOUT).returncode
     figures = read_log(log, "pa", corner)
-    if status != 0:
+    missed = missed_rows(log)
+    if status != 0 and not missed:
         raise VariantError(f"{log}: signoff sim failed with status {status}")
-    return figures, folder / out / "spec" / "pa" / corner
+    return figures, folder / out / "spec" / "pa" / corner, missed
+
+
+def missed_rows(path):
+    """The lines of a signoff sim log that report a missed row."""
+    return [line for line in path.read_text().splitlines() if line.startswith("row ") and ", missed" in line]
 
 
 def read_log(path, bench, corner):

@@ -68,7 +68,7 @@ def main(argv=None):
                 raise VariantError(f"{name}: {len(changed)} wire capacitors, expected {count}")
             added += wire_total(text)
             path.write_text(doubled)
-        figures, _ = run_pa(folder, "tt")
+        figures, _, missed = run_pa(folder, "tt")
         missing = [name for name, _ in FIGURES if name not in figures]
         if missing:
             raise VariantError(f"pa gave no {', '.join(missing)}")
@@ -77,6 +77,10 @@ def main(argv=None):
         print(f"wire_margin: {error}", file=sys.stderr)
         return 1
     print((ROOT / args.doc).read_text())
+    if missed:
+        print("wire_margin: the specification is missed with the wire loads doubled:\n" + "\n".join(missed),
+              file=sys.stderr)
+        return 1
     return 0
 
 

@@ -9,7 +9,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import power_split  # noqa: E402
-from variant import VariantError, read_log  # noqa: E402
+from variant import VariantError, missed_rows, read_log  # noqa: E402
 
 DRIVER = """.subckt coira_driver RFP RFN SLEEP SLEEP_B CARP CARN VDD VSS
 XMN1P S1P RFP NANDMID VSS sky130_fd_pr__nfet_01v8 W=9 L=0.15
@@ -142,3 +142,13 @@ def test_read_log(tmp_path):
         read_log(log, "pa", "tt")
     with pytest.raises(VariantError):
         read_log(tmp_path / "none.log", "pa", "tt")
+
+
+def test_missed_rows(tmp_path):
+    log = tmp_path / "pa.log"
+    log.write_text("pa tt: supply_mw=120.4\n"
+                   "row pout, met on the schematic: 15.66 dBm (at least 12) at tt\n"
+                   "row supply_power, missed on the schematic: 120.4 mW (at most 120) at tt\n")
+    assert missed_rows(log) == ["row supply_power, missed on the schematic: 120.4 mW (at most 120) at tt"]
+    log.write_text("pa tt: supply_mw=110.0\nrow supply_power, met on the schematic: 110 mW (at most 120) at tt\n")
+    assert missed_rows(log) == []

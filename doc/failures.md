@@ -121,3 +121,8 @@ those after it simulate the extracted array.
 - Seen: the first run of the agree bench gave VCAS at 14 nV at 700 ns and no output, and ngspice printed "$root/build/logic/coira_logic.vvp: Unable to open input file".
 - Cause: the bench writes its own deck, and ngspice expands $ROOT in an include's path but not inside the d_cosim model's string, which it also lowercased.
 - Fix: benches/agree.py copies each included project file into the run folder with $ROOT spelled out.
+
+### Phase shift grew when the driver chain was cut for power
+- Seen: with the third stage at 0.75 times and the output stage at 0.625 times their size, cross-coupled pairs 2 to 4 halved and the NAND's code pfet at 0.42 um, the pa bench gave 115.0 mW at tt but a phase shift of 12.27 deg at tt, 5.09 at ss_hot and 15.24 at ff_hot, against 10.6, 5.0 and 13.8 as signed (extracted array, uncommitted trial B on commit 5f567e8, doc/power.md).
+- Cause: two effects. A selected pre-driver's NAND loads the carrier line with Miller capacitance that an unselected one does not, so a weaker output stage lets the carrier's delay follow the code (the driver bench gave 1.9 ps between codes 16 and 127 against 1.3 ps as signed). The changes also lengthened the overlap of the two sides' gate on-times, which raised the drains' swing at code 127 and with it the phase shift, the output at ss_hot and the VDDPA power. The narrow code pfet alone added 0.4 deg at tt.
+- Fix: none of the trial is in the design. The chain and the pre-drivers stay as signed, and the output stage carries a comment on why it must not shrink.
