@@ -33,3 +33,17 @@ def test_project_counts():
     for name, count in wire_margin.WIRES.items():
         _, changed = wire_margin.double_wires((ROOT / name).read_text())
         assert len(changed) == count, name
+
+
+def test_doc_names_the_missed_row(tmp_path):
+    figures = {name: 1.0 for name, _ in wire_margin.FIGURES}
+    figures["supply_mw"] = 120.4
+    doc = tmp_path / "wire_margin.md"
+    wire_margin.write_doc(doc, figures, 332e-15, "commit abc",
+                          ["row supply_power, missed on the schematic: 120.4 mW (at most 120) at tt"])
+    text = doc.read_text()
+    assert "The run misses supply_power." in text
+    assert "| supply power at code 127 (mW) | 120.40 |" in text
+    assert "0.332 pF" in text
+    wire_margin.write_doc(doc, figures, 332e-15, "commit abc", [])
+    assert "Every row of the pa bench is met." in doc.read_text()

@@ -126,3 +126,8 @@ those after it simulate the extracted array.
 - Seen: with the third stage at 0.75 times and the output stage at 0.625 times their size, cross-coupled pairs 2 to 4 halved and the NAND's code pfet at 0.42 um, the pa bench gave 115.0 mW at tt but a phase shift of 12.27 deg at tt, 5.09 at ss_hot and 15.24 at ff_hot, against 10.6, 5.0 and 13.8 as signed (extracted array, uncommitted trial B on commit 5f567e8, doc/power.md).
 - Cause: two effects. A selected pre-driver's NAND loads the carrier line with Miller capacitance that an unselected one does not, so a weaker output stage lets the carrier's delay follow the code (the driver bench gave 1.9 ps between codes 16 and 127 against 1.3 ps as signed). The changes also lengthened the overlap of the two sides' gate on-times, which raised the drains' swing at code 127 and with it the phase shift, the output at ss_hot and the VDDPA power. The narrow code pfet alone added 0.4 deg at tt.
 - Fix: none of the trial is in the design. The chain and the pre-drivers stay as signed, and the output stage carries a comment on why it must not shrink.
+
+### Supply power over 120 mW with the undrawn wire loads doubled
+- Seen: the pa bench at tt with every wire load not yet drawn doubled (carrier lines, gate lines and the driver's stage wires, 332 fF added) gave 120.40 mW of supply power against the specification's 120 (`make wire-margin`, extracted array, doc/wire_margin.md). The design as drawn gives 117.73 mW.
+- Cause: switched capacitance on VDD costs 7.9 uW per fF at tt, and the signed design leaves 2.3 mW, about 290 fF, for everything not yet drawn.
+- Fix: none yet. The trials of doc/power.md that saved power each broke another margin (phase shift, or the output at ss_hot). The margin stays open.

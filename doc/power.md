@@ -36,12 +36,12 @@ Each trial below is the netlist of commit 5f567e8 with the changes listed, run i
 | signed | as signed | 117.73, 48.78, 68.95 | 10.6 | 12.94, 5.0 | 11.6, 13.8 |
 | A | the NAND's code pfet 0.42 um in place of wp | 117.29, 47.88, 69.42 | 10.99 | not run | not run |
 | B | A, S3 12/54, S4 20/90, cross-coupled pairs 2 to 4 halved | 115.01, 43.97, 71.04 | 12.27 | 13.24, 5.09 | 11.62, 15.24 |
-| C | B with the pre-drivers' inverter pfet 3 times its nfet | 111.68, 42.67, 69.01 | 11.76 | 13.00, 5.44 | not run |
+| C | B with the pre-drivers' inverter pfet 3 times its nfet | 111.68, 42.67, 69.01 | 11.76 | 13.00, 5.44 | 11.64, 15.08 |
 | D | A, S3 9.6/43.2, S4 16/72, pairs 2 to 4 halved, inverter nfet 0.7 wout | not run | not run | 13.44, 5.14 (supply 87.92, VDDPA 56.25) | not run |
 | E | S3 12/54, pairs 2 and 3 halved | 115.68, 47.70, 67.98 | 10.21 | 12.64, 4.87 | 11.63, 13.56 |
 | F | E with S4 26/117 | 115.55, 46.74, 68.81 | 10.81 | not run | not run |
 
-Every trial missed a margin we hold: A, B, C and F the phase shift at tt, D the efficiency and supply power that its overlap costs, E the output at ss_hot. The design stays as signed. The best of the trials on power, C, would give 111.7 mW at tt with +13.00 dBm at ss_hot, but its phase shift is 1.2 deg worse at tt and 0.4 deg worse at ss_hot.
+Every trial missed a margin we hold: A, B, C and F the phase shift at tt, D the efficiency and supply power that its overlap costs, E the output at ss_hot. The design stays as signed. The best of the trials on power, C, would give 111.7 mW at tt with +13.00 dBm at ss_hot, but its phase shift is 1.2 deg worse at tt, 0.4 deg at ss_hot and 1.3 deg at ff_hot.
 
 The driver bench (ideal supplies, drains held at 1.5 V, schematic, tt, code 127) screened the chain's changes before the pa runs. It gives VDD power of 48.56 mW for the chain as signed, 47.64 mW with A, 47.43 mW with pairs 3 and 4 halved, 45.95 mW with S4 and pairs 3 and 4 at 0.75 times, 47.57 mW with the inverter nfet at 0.7 wout, 44.43 mW with the chain of B and 42.47 mW with the chain of D and A. Every one of these chains kept CARP and CARN within 47 to 53% duty at tt, and the chains of B and D still switched at ss_cold with an ideal 1.5 V supply.
 
@@ -55,4 +55,4 @@ What is left is the pre-drivers' 31 mW, which follow the switch's gate capacitan
 
 ## Wire margin
 
-`make wire-margin` runs the pa bench at tt with every wire load that is not yet drawn doubled, and gives the supply power in doc/wire_margin.md. The specification's 120 mW must hold there.
+`make wire-margin` runs the pa bench at tt with every wire load that is not yet drawn doubled, and gives the supply power in doc/wire_margin.md. The specification's 120 mW must hold there, and with the design as signed it does not: the doubled loads add 332 fF and take the supply power from 117.73 to 120.40 mW, 2.61 mW of it from VDD (7.9 uW per fF). None of the trials above that keep the other margins saves the 0.4 mW missing, so the margin stays open until the core is drawn and its wires replace the estimates, or the supply power is recovered in the pre-drivers.
