@@ -43,7 +43,7 @@ Each trial below is the netlist of commit 5f567e8 with the changes listed, run i
 
 Every trial missed a margin we hold: A, B, C and F the phase shift at tt, D the efficiency and supply power that its overlap costs, E the output at ss_hot. The design stays as signed. The best of the trials on power, C, would give 111.7 mW at tt with +13.00 dBm at ss_hot, but its phase shift is 1.2 deg worse at tt, 0.4 deg at ss_hot and 1.3 deg at ff_hot.
 
-The driver bench (ideal supplies, drains held at 1.5 V, schematic, tt, code 127) screened the chain's changes before the pa runs. It gives VDD power of 48.56 mW for the chain as signed, 47.64 mW with A, 47.43 mW with pairs 3 and 4 halved, 45.95 mW with S4 and pairs 3 and 4 at 0.75 times, 47.57 mW with the inverter nfet at 0.7 wout, 44.43 mW with the chain of B and 42.47 mW with the chain of D and A. Every one of these chains kept CARP and CARN within 47 to 53% duty at tt, and the chains of B and D still switched at ss_cold with an ideal 1.5 V supply.
+The driver bench (ideal supplies, drains held at 1.5 V, schematic, tt, code 127) screened the chain's changes before the pa runs. It gives VDD power of 48.56 mW for the chain as signed, 47.64 mW with A, 47.43 mW with pairs 3 and 4 halved, 45.95 mW with S4 and pairs 3 and 4 at 0.75 times, 47.57 mW with the inverter nfet at 0.7 wout, 44.43 mW with the chain of B and 42.47 mW with the chain of D and A. Every one of these chains kept CARP and CARN within 47 to 53% duty at tt, and the chains of B and D still switched at ss_cold with an ideal 1.5 V supply. The chain as signed gives CARP and CARN duties of 51.2 and 50.5% at tt, 49.4 and 51.6% at ss_cold, 51.0 and 51.4% at ss_hot and 52.3 and 50.8% at ff_hot, and at ss_cold with 1.5 V it still switches, at 47.7 and 54.6% (driver bench, schematic, commit 5f567e8's chain).
 
 ## Why 110 mW is out of reach with these levers
 
