@@ -127,3 +127,13 @@ those after it simulate the extracted array.
 - Cause: the 166 pF of VDD decoupling and the supply and ground leads form a loop near 380 MHz whose only loss is the leads' 0.2 ohm, so its impedance peaks near 30 ohm and each step of the core's current rings it for tens of ns.
 - Fix: a series R-C across die VDD in the core, 2.2 ohm of poly and 332 pF of MOS capacitance (section VDD DAMPING). The loop's peak impedance falls to about 2.9 ohm, and the ring of each step dies within about two periods. At ff_hot with 0.5 nH leads the pa bench now peaks at 1.988 V and the en_fall bench at 2.060 V, and with 0.75 nH the en_fall bench at 2.075 V (commit 38e49b0). At the other corners the en_fall bench peaks at 1.871 and 1.884 V (tt), 1.678 and 1.690 V (ss_cold) and 1.677 and 1.689 V (ss_hot) with 0.5 and 0.75 nH (commit 8fa5f35).
 - Still open: at ff_hot the board's VDD is 1.98 V, so die VDD rests exactly at the rating whenever the core draws no current. When EN falls, or when the precharge pulse ends in the wake, the current that the leads carry has to go into the die's capacitance first, so die VDD rises above the supply whatever the damping. A linear model of the loop puts the overshoot at 1.0 to 1.6 ohm times the interrupted current for a snubber of one to four times the decoupling at its best resistance, against 2.3 ohm undamped. At ff_hot the core draws about 32 mA from VDD, and the 52 mA from VDDPA shares the ground lead. Damping alone cannot keep die VDD under 1.98 V at ff_hot, so the row vdd_die_en_fall of signoff/coira.toml fails there with both leads.
+
+### Phase shift grew when the driver chain was cut for power
+- Seen: with the third stage at 0.75 times and the output stage at 0.625 times their size, cross-coupled pairs 2 to 4 halved and the NAND's code pfet at 0.42 um, the pa bench gave 115.0 mW at tt but a phase shift of 12.27 deg at tt, 5.09 at ss_hot and 15.24 at ff_hot, against 10.6, 5.0 and 13.8 as signed (extracted array, uncommitted trial B on commit 5f567e8, doc/power.md).
+- Cause: two effects. A selected pre-driver's NAND loads the carrier line with Miller capacitance that an unselected one does not, so a weaker output stage lets the carrier's delay follow the code (the driver bench gave 1.9 ps between codes 16 and 127 against 1.3 ps as signed). The changes also lengthened the overlap of the two sides' gate on-times, which raised the drains' swing at code 127 and with it the phase shift, the output at ss_hot and the VDDPA power. The narrow code pfet alone added 0.4 deg at tt.
+- Fix: none of the trial is in the design. The chain and the pre-drivers stay as signed, and the output stage carries a comment on why it must not shrink.
+
+### Supply power over 120 mW with the undrawn wire loads doubled
+- Seen: the pa bench at tt with every wire load not yet drawn doubled (carrier lines, gate lines and the driver's stage wires, 332 fF added) gave 120.40 mW of supply power against the specification's 120 (`make wire-margin`, extracted array, doc/wire_margin.md). The design as drawn gives 117.73 mW.
+- Cause: switched capacitance on VDD costs 7.9 uW per fF at tt, and the signed design leaves 2.3 mW, about 290 fF, for everything not yet drawn.
+- Fix: none yet. The trials of doc/power.md that saved power each broke another margin (phase shift, or the output at ss_hot). The margin stays open.
