@@ -174,19 +174,25 @@ def shares(scale, code):
     return total
 
 
-def currents(cells, share, swing, even, drop):
-    """Differential-mode f0 and even-mode 2f0 parts, and DC, of one side's sink current.
-
-    Each side's cells add with their own scale factor, and the mode halves the
-    sum of the two sides.
+def code_stack(cells, share):
+    """The grid's quantities summed over the cells selected at one code: the idle
+    array, and each weight and side's selected cells added with their own scale
+    factor, halved by the mode. Interpolation is linear, so the sum can be taken
+    on the grid once a code rather than at every point.
     """
-    values = cells.at_all(swing, even, drop)
-    total = {name: np.array(value, dtype=float) for name, value in values["array"].items()}
+    weights = np.zeros((len(cells.names), len(cells.keys)))
+    weights[cells.names.index("array")] = 1.0
     for key, (count, factor) in share.items():
-        increment = values[key]
-        for name in ("dc", "along1", "second_re", "second_im"):
-            total[name] = total[name] + factor * increment[name] / 2
-        total["c1"] = total["c1"] + count * increment["c1"] / 2
+        row = cells.names.index(key)
+        weights[row] = factor / 2
+        weights[row, cells.keys.index("c1")] = count / 2
+    return np.einsum("sednk,nk->sedk", cells.stack, weights)
+
+
+def currents(cells, stack, swing, even, drop):
+    """Differential-mode f0 and even-mode 2f0 parts, and DC, of one side's sink current."""
+    values = trilinear(cells.swing, cells.even, cells.drop, stack, swing, even, drop)
+    total = {key: values[..., column] for column, key in enumerate(cells.keys)}
     total["second"] = total["second_re"] + 1j * total["second_im"]
     return total
 
@@ -232,13 +238,16 @@ def solve_code(cells, network, scale, code, vddpa, start_drop=0.0):
     The swing is the highest crossing of the returned swing with the assumed
     one, and the mean drop is iterated around both.
     """
-    share = shares(scale, code)
+    stack = code_stack(cells, shares(scale, code))
     evens = np.linspace(0.0, cells.even[-1], EVEN_STEPS)
 
     def drain(swing, even, drop):
         swing, even, drop = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (swing, even, drop)))
-        total = currents(cells, share, swing, even, drop)
-        source = currents(cells, share, swing, np.zeros_like(even), drop)["second"]
+        # The point and the same point without its even-mode term, in one interpolation
+        both = currents(cells, stack, np.stack([swing, swing]), np.stack([even, np.zeros_like(even)]),
+                        np.stack([drop, drop]))
+        total = {key: value[0] for key, value in both.items()}
+        source = both["second"][1]
         with np.errstate(divide="ignore", invalid="ignore"):
             admittance = np.where(even > 0, (total["second"] - source) / (even * cells.u2), 0.0)
         z_even = network["z_even"]
@@ -314,7 +323,7 @@ def solve_codes(cells, network, driver, scale, vddpa):
         })
     # Code 0 drives nothing: its phase is that of code 1, and its currents those of the idle array
     rows[0]["phase_deg"] = rows[1]["phase_deg"]
-    total = currents(cells, shares(scale, 0), 0.0, 0.0, 0.0)
+    total = currents(cells, code_stack(cells, shares(scale, 0)), 0.0, 0.0, 0.0)
     rows[0]["ivddpa_ma"] = 2 * float(total["dc"]) * 1e3
     rows[0]["ivdd_ma"] = driver["ivdd_127_ma"] - supply_127 * 1e3
     return rows

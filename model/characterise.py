@@ -18,7 +18,8 @@ import array_solve  # noqa: E402
 F0 = measure.F0
 PERIOD = 1 / F0
 DRIVER_PERIODS = 3          # the driver run's length; the chain has settled by its third period
-CELL_PERIODS = 3            # each grid point; the last period is measured
+CELL_PERIODS = 2            # each grid point; the last period is measured, within 0.005 dB of a third
+CELL_STEP = "4p"            # largest time step of a grid point; no code moves by 0.003 dB from 2 ps
 THERMOMETER_CELLS = 31
 CELLS_A_SIDE = 33
 
@@ -340,7 +341,7 @@ def cells_deck(folder, env, driver, align, grid, off_predrivers):
     for index, (swing, even, drop) in enumerate(grid):
         steps += [f"alter vswing dc = {swing:.5f}", f"alter veven dc = {even:.5f}",
                   f"alter vmean dc = {env['vddpa'] - drop:.5f}", f"alter valign dc = {align:.6f}",
-                  f"tran 1p {CELL_PERIODS * PERIOD:.6e} 0 2p",
+                  f"tran 1p {CELL_PERIODS * PERIOD:.6e} 0 {CELL_STEP}",
                   f"wrdata grid_{index:03d}.txt {' '.join(saves)}",
                   "destroy all"]
     return write_deck("cells_run.spice", folder, {

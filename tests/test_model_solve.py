@@ -45,6 +45,34 @@ def test_trilinear_is_exact_on_a_linear_function_and_holds_at_the_edges():
     assert values == pytest.approx([1.0, 4.0])
 
 
+class FlatGrid:
+    """Every quantity constant over a 2 by 2 by 2 grid, one value a name and key."""
+
+    def __init__(self, values):
+        self.names = list(values)
+        self.keys = ("dc", "along1", "c1", "second_re", "second_im")
+        self.swing, self.even, self.drop = np.array([0.0, 1.0]), np.array([0.0, 1.0]), np.array([0.0, 0.1])
+        rows = np.array([[values[name][key] for key in self.keys] for name in self.names])
+        self.stack = np.broadcast_to(rows, (2, 2, 2, *rows.shape)).copy()
+
+
+def test_code_currents_add_each_cell_by_its_scale_and_half_the_mode():
+    values = {"array": dict(dc=1.0, along1=2.0, c1=3.0, second_re=4.0, second_im=5.0),
+              (4, "p"): dict(dc=10.0, along1=20.0, c1=30.0, second_re=40.0, second_im=-50.0),
+              (2, "n"): dict(dc=100.0, along1=200.0, c1=300.0, second_re=400.0, second_im=500.0)}
+    cells = FlatGrid(values)
+    share = {(4, "p"): (3, 2.7), (2, "n"): (1, 0.9)}
+    total = array_solve.currents(cells, array_solve.code_stack(cells, share), 0.5, 0.2, 0.05)
+    assert total["dc"] == pytest.approx(1.0 + 2.7 * 10.0 / 2 + 0.9 * 100.0 / 2)
+    assert total["along1"] == pytest.approx(2.0 + 2.7 * 20.0 / 2 + 0.9 * 200.0 / 2)
+    # The capacitance counts cells, not their scale factors
+    assert total["c1"] == pytest.approx(3.0 + 3 * 30.0 / 2 + 1 * 300.0 / 2)
+    assert total["second"] == pytest.approx(4.0 + 2.7 * 40.0 / 2 + 0.9 * 400.0 / 2
+                                            + 1j * (5.0 - 2.7 * 50.0 / 2 + 0.9 * 500.0 / 2))
+    idle = array_solve.currents(cells, array_solve.code_stack(cells, {}), np.array([0.0, 1.0]), 0.0, 0.0)
+    assert idle["dc"] == pytest.approx([1.0, 1.0])
+
+
 def test_falling_crossings_keep_only_falls_in_order():
     steps = np.arange(6.0)
     excess = np.array([1.0, -1.0, 1.0, 3.0, -1.0, -2.0])
