@@ -13,7 +13,7 @@ import measure  # noqa: E402
 import model_bench  # noqa: E402
 
 CODES = (16, 64, 127)
-RECORD_ENDS = {16: 809e-9, 64: 859e-9, 127: 909e-9}   # each code's window ends here, as in benches/agree.spice
+RECORD_ENDS = {16: 809e-9, 64: 859e-9, 127: 890e-9}   # each code's window ends here, as in benches/agree.spice
 
 
 class AgreeError(Exception):

@@ -8,8 +8,10 @@ COIRA whole PA at codes 16, 64 and 127 into 50 ohm, for the model agreement benc
 
 * TIMELINE
 * As in the pa bench: EN rises at t = 0, READY at 710 ns, and the first code
-* reaches the pre-drivers on the clock edge at 760 ns. Codes 16, 64 and 127
-* run for one clock each, and each record ends just before its code changes.
+* reaches the pre-drivers on the clock edge at 760 ns. Codes 16 and 64 run
+* for one clock each, and each record ends just before its code changes.
+* Code 127 starts on the edge at 860 ns and its record ends 30 ns later, as
+* in the pa bench.
 .param tcarrier=758n tfirst=785n tsecond=835n
 
 * CARRIER
@@ -49,9 +51,9 @@ set wr_singlescale
 set wr_vecnames
 
 * RECORD
-* Drain, VCAS and switch voltages are taken against die ground. Each code's
-* window ends just before the next code: 809, 859 and 909 ns.
-tran 1n 909n
+* Drain, VCAS and switch voltages are taken against die ground. The codes'
+* windows end at 809, 859 and 890 ns.
+tran 1n 890n
 let out = v(load)
 let carrier = v(rfpsrc) - v(rfnsrc)
 let drainp = v(drainp) - v(vss)

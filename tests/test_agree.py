@@ -34,8 +34,10 @@ def test_errors_refuse_missing_codes_or_no_output():
         agree.errors({16: (0.0, 0.0)}, {16: (1.0, 0.0)})
 
 
-def carrier_record(path, amplitudes, phases, end=909e-9):
-    # A settled sine at the load for each code's window, the carrier a square wave
+def carrier_record(path, amplitudes, phases, end=890e-9):
+    # A settled sine at the load for each code's window. The carrier is a cosine,
+    # because a square wave sampled every 5 ps moves its fundamental's phase by
+    # up to 1.5 deg with the window's alignment to the samples.
     f0 = 2.44e9
     time = np.arange(740e-9, end + 1e-12, 5e-12)
     out = np.zeros_like(time)
@@ -43,7 +45,7 @@ def carrier_record(path, amplitudes, phases, end=909e-9):
     for code, start in starts.items():
         inside = (time >= start) & (time < start + 50e-9)
         out[inside] = amplitudes[code] * np.cos(2 * np.pi * f0 * time[inside] + np.radians(phases[code]))
-    carrier = 1.8 * np.sign(np.cos(2 * np.pi * f0 * time))
+    carrier = 1.8 * np.cos(2 * np.pi * f0 * time)
     columns = {"out": out, "carrier": carrier, "drainp": 1.5 + 0 * time, "drainn": 1.5 + 0 * time,
                "vcas": 1.7 + 0 * time, "ivddpa": 0.05 + 0 * time, "ivdd": 0.03 + 0 * time,
                "vddpa_v": 1.5 + 0 * time, "vdd_v": 1.8 + 0 * time, "vdd_die": 1.8 + 0 * time,
