@@ -10,8 +10,10 @@ COIRA whole PA at code 16 and code 127 into 50 ohm
 * EN rises at t = 0. The logic releases BIAS_EN at 110 ns and READY at 710 ns,
 * and the first code reaches the pre-drivers on the clock edge at 760 ns.
 * The carrier stays parked until 2 ns before that edge. Code 16 runs for one
-* clock, code 127 for the next, and each record ends just before its code
-* changes.
+* clock and its record ends just before the next edge. Code 127 runs from that
+* edge, and its record ends 30 ns later (72 carrier periods): the run stops
+* there because the rest of the clock cost a fifth of the run's CPU and moved
+* the output by 0.013 dB and the phase shift by 0.09 deg at most.
 .param tcarrier=758n tswitch=785n
 
 * CARRIER
@@ -54,7 +56,7 @@ set wr_vecnames
 * load current moves through the leads. The run stops at the end of
 * code 16, writes that record and resumes.
 let tend16 = 809e-9
-let tend127 = 859e-9
+let tend127 = 840e-9
 stop when time > $&tend16
 tran 1n $&tend127
 set resumed = 0
