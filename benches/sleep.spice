@@ -31,16 +31,21 @@ XLOGIC CLK RST_N EN CODE CODE CODE CODE CODE CODE CODE
 + B0 B1 BIAS_EN PRECHARGE SLEEP SLEEP_B READY VDDLOGIC VSS coira_logic
 
 * TIME STEP AND SOLVER
-* Truncation error sets the step, as in the pa bench. The currents are
-* averaged over whole carrier periods, so no fixed step is needed.
+* Truncation error sets the step, at ngspice's default trtol. The currents are
+* averaged over whole clock periods, and the pa bench's trtol=1 took twice the
+* CPU here for windows 0.005 uA lower.
 * KLU, because with the logic's transistors in, Sparse 1.3 did not finish
 * 100 ns at ff_hot within 30 minutes, and KLU took 13.
-.options trtol=1 klu
+.options klu
 
+* RECORD
+* Two windows of one clock period after a lead-in of 30 ns: 30 to 80 ns and
+* 80 to 130 ns. After 10 ns the windows still differed by 0.055 uA, since the
+* supply rings from the start and the logic's nodes drift for some 30 ns.
 .control
 save i(vvdd) i(vvddpa) i(vlogic)
-tran 1n 150n
-meas tran logic_mean avg i(vlogic) from=100n to=150n
+tran 1n 130n
+meas tran logic_mean avg i(vlogic) from=80n to=130n
 let logic_ua = 1e6 * logic_mean
 print logic_ua
 let ivdd = -i(vvdd)

@@ -121,3 +121,8 @@ those after it simulate the extracted array.
 - Seen: the first run of the agree bench gave VCAS at 14 nV at 700 ns and no output, and ngspice printed "$root/build/logic/coira_logic.vvp: Unable to open input file".
 - Cause: the bench writes its own deck, and ngspice expands $ROOT in an include's path but not inside the d_cosim model's string, which it also lowercased.
 - Fix: benches/agree.py copies each included project file into the run folder with $ROOT spelled out.
+
+### Sleep record cut to a 10 ns lead-in did not settle
+- Seen: sleep bench at ff_hot, 110 ns at ngspice's default trtol, windows of one clock period from 10 and 60 ns: the total current moved by 0.0545 uA against 0.05, so no figure came out (uncommitted deck on commit 5f567e8).
+- Cause: the run starts from its operating point, and the supply's ring and a slow drift of the logic's nodes take some 30 ns to die out. Windows from 0, 10, 20 and 30 ns gave 0.93, 0.35, 0.45 and 0.42 uA, and from 40 ns on they stayed within 0.006 uA of each other.
+- Fix: a lead-in of 30 ns, so that the windows run from 30 and 80 ns (130 ns in all, against 150 before).
