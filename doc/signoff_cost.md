@@ -1,0 +1,128 @@
+# Sign-off cost
+
+Nearly all of the sign-off's CPU goes to ngspice, in two kinds of run. Whole-circuit transients with the carrier running (pa, agree, sleep) cost in proportion to the carrier periods simulated. The model's characterisation is made by every run of the model, evm and agree benches, 29 times in a CI run. We profiled each bench at one corner, cut what did not move a figure, and checked every cut against the figures before it at the corner where the row's margin is smallest.
+
+Runs named by a commit were made on that commit's benches and model, some of them shortly before the commit, when only its comments still differed. The machine was shared with other work during these runs (load average 5 to 8 on 8 cores), so our CPU times run higher than the clean-clone CI's and are not steady from run to run. We therefore give each bench's CPU as measured here, before and after, and estimate its CI figure as the plan's figure for the clean-clone CI (section Margins and sign-off cost) times our ratio of after to before. Every CPU time is the user time of `/usr/bin/time` around `signoff sim`, less the 16 s in which `signoff sim` extracts the array, since `signoff run` extracts it once for all of its runs. The figures are on the extracted array, and those named model come from the model.
+
+## Where the time goes
+
+Profile of the runs before the cuts (commit 5f567e8 or the same circuits and decks):
+
+| bench, corner | part | CPU here |
+|---|---|---|
+| pa, tt | setting up the circuit | 11 s |
+| | wake with the carrier parked, 0 to 758 ns, 2250 time points | 38 s |
+| | carrier, 101 ns: about 123 time points a carrier period at 29 ms each | 863 s |
+| model, tt | driver run: codes 127 and 0, three periods each, at 1 ps steps | 58 s |
+| | network ac run, alignment run, array DC sweep | 11 s |
+| | wake run, 700 ns at 0.5 ns steps | 32 s |
+| | cell grid: 110 transients of three periods at 2 ps steps, 1085 time points each | 181 s |
+| | solve in Python | 19 s |
+| | model over every code in Icarus | 1 s |
+| sleep, ff_hot | setting up the circuit, mostly the logic's 123 kit cells | 52 s |
+| | operating point | 4 s |
+| | 150 ns at trtol=1: about 125 time points a ns (162 in the first 12 ns), 8.3 s a ns | 1240 s |
+| evm, tt | characterisation, then 64-QAM with and without predistortion in Icarus | model + 7 s |
+| agree, tt | characterisation, then the whole circuit to 909 ns with codes 16, 64 and 127 | about 1400 s (estimate, not run) |
+
+The parts were timed from `rusage` in trial decks cut short, the file times in the model's run folder, and cProfile for the solve.
+
+- The pa bench spends 95% of its run with the carrier running, and each code's record is one 50 ns clock long (122 carrier periods). At tt, code 16 comes within 0.002 dB of its final output 12 ns after the carrier starts, and code 127's output moves by less than 0.005 dB a window from 16 ns after its step. Code 16 must still run for its whole clock, since the next code is registered only on the next edge of the 20 MHz clock.
+- Saved nodes cost nothing measurable. The benches save 3 to 16 vectors, and the time goes to device evaluation and the matrix.
+- A fresh ngspice process costs 0.4 s. signoff's header includes the kit's model files directly instead of loading its `.lib`, so the model's six processes a run are no cost worth cutting.
+- In the model bench the cell grid is 60% of the run. Its points are independent transients from an operating point, and the driver run's 1 ps step came from its print step (ngspice caps the step there), not from accuracy. Nothing is simulated twice inside one run. The seeded runs repeat the driver, network and wake runs, but those repeats are in other runs, which share nothing.
+- The sleep bench cannot shorten its two windows of one clock period (100 ns), so its cost is the set-up, the lead-in and 100 ns at the rate that the carrier's 30 ps edges set.
+
+## Cuts
+
+| cut | bench | CPU here, before and after | figures moved | runs |
+|---|---|---|---|---|
+| grid points of two periods, the second measured | model, evm, agree | grid 181 to 100 s | model table at tt: at codes 16, 64 and 127 at most 0.0044 dB and 0.034 deg, at any code 0.011 dB and 0.062 deg | model, tt, 5f567e8, and its grid solved again on the second period |
+| driver run at steps of 5 ps | model, evm, agree | 58 to 23 s | carrier delay by 0.003 ps at codes 127 and 0, VDD current by 0.010 mA | model, tt, 5f567e8 and f7d0092 |
+| grid points at steps of 4 ps | model, evm, agree | grid 100 to 74 s | no code by more than 0.0027 dB or 0.020 deg | model, tt, with 2 ps and with 4 ps |
+| the cells' sum taken once a code in the solve | model, evm, agree | solve 19 to 7 s | none, the table is the same to its last digit | the solve again on one run's files |
+| code 127's record ends 30 ns after its step (840 ns, was 859) | pa | ff_hot 1024 to 751 s | see the pa table below | pa, tt, ss_hot and ff_hot, 5f567e8, and ff_hot, de6a514 |
+| code 127's record ends 30 ns after its step (890 ns, was 909) | agree | about 1400 to 1115 s, with the model's cuts | code 127's gain error is 0.14 dB, far from the worst code's (16, 0.35 dB), and moves by about 0.006 dB as in the pa bench at tt | agree, tt, fa2f126 |
+| ngspice's default trtol in place of trtol=1, and a lead-in of 30 ns in place of 50 | sleep | 1297 to 732 s | current_ua 0.3943 to 0.4010, logic_ua 0.1937 to 0.1987 | sleep, ff_hot, 5f567e8 and 9e41d1a |
+| binary_weight_doubled aimed at monotonic_nominal | the fault | 20 model runs to 1 | the fault still fails its row | model, tt, patched copy of bafd597 |
+
+The model's four cuts together took its run at tt from 295 to 137 s, and moved its figures as follows (model, tt, commits 5f567e8 and f7d0092):
+
+| figure | before | after |
+|---|---|---|
+| nonmonotonic_codes | 0 | 0 |
+| min_step_lsb | 0.2871 | 0.2859 |
+| inl_lsb (stretch) | 28.014 | 27.928 |
+| pout_dbm | 15.534 | 15.533 |
+| step_db | 13.394 | 13.395 |
+| phase_shift_deg | 8.629 | 8.652 |
+| supply_mw | 118.60 | 118.59 |
+| evm_pct at tt, stretch (evm.py on each run's table; evm, tt, de6a514 gives the same) | 0.2052 | 0.2074 |
+
+The largest move of any code in the table is 0.015 dB and 0.073 deg. agree_gain has the smallest margin of the rows that the model feeds (0.16 dB, so a tenth of it is 0.016 dB). Against the same transistor record (agree, tt, fa2f126), the table before the cuts gives agree_gain 0.3437 dB and agree_phase 1.980 deg, and the table after them 0.3461 dB and 1.974 deg, both at code 16. With mismatch, seeds 1 and 2 gave min_step_lsb of 0.2841 to 0.2862 and no code that fails to rise (model, tt, fa2f126, 126 s a run), inside the 0.279 to 0.290 LSB that the CI run of commit 0a9c6a1 gave over 20 seeds.
+
+The table below gives the pa bench's figures with code 127 ending at 840 ns. The records of the runs before the cut were cut at 840 ns after the fact, which gives what the shorter run gives, and the ff_hot run after the cut (commit de6a514) printed the same figures to the last digit.
+
+| figure | tt before | tt after | ss_hot before | ss_hot after | ff_hot before | ff_hot after | a tenth of the margin |
+|---|---|---|---|---|---|---|---|
+| pout_dbm | 15.671 | 15.665 | 12.940 | 12.927 | 16.306 | 16.301 | 0.094 (ss_hot) |
+| drain_eff_pct | 53.53 | 53.52 | 41.65 | 41.59 | 51.95 | 51.96 | 1.66 (ss_hot) |
+| phase_shift_deg | 10.577 | 10.536 | 4.970 | 4.960 | 13.772 | 13.684 | 0.62 (ff_hot) |
+| supply_mw | 117.72 | 117.66 | 84.87 | 84.80 | 144.68 | 144.61 | 0.23 (tt) |
+| step_db | 13.187 | 13.182 | 15.840 | 15.827 | 11.629 | 11.624 | 0.16 (ff_hot) |
+| vcas_drift_pct, settling test (at most 0.1) | 0.020 | 0.035 | 0.015 | 0.024 | 0.024 | 0.051 | |
+
+At 835 ns the drift at ff_hot would have been 0.062%, too close to the settling test's limit for corners that CI does not run, so we kept 840 ns. Code 127 then holds 72 carrier periods after its step. At ff_hot, the slowest, successive windows meet the settling test from 823.6 ns on (VCAS 0.097%, output 0.012 dB), which leaves 40 settled periods, and at ss_hot 50. Each record still holds at least 32 settled periods of its code, both windows, and every column over the whole carrier run.
+
+The sleep bench at ngspice's default trtol reads 0.005 to 0.006 uA above trtol=1 in the same windows (sleep, ff_hot, windows from 30 to 80 ns and from 60 to 110 ns of both runs), at 4.6 to 5.2 s a ns against about 8.3. Its two windows now differ by 0.016 uA (0.009 before) against the settling test's 0.05. A lead-in of 10 ns failed that test (doc/failures.md, *Sleep record cut to a 10 ns lead-in did not settle*). Gear integration took 14% more CPU than the trapezoidal rule in a trial to 12 ns.
+
+We tried these and kept them out:
+
+- The model's PWL carrier at 20 mV in place of 10 mV saved 20 s of grid but moved every code's phase by 0.18 deg, more than a tenth of agree_phase's margin (0.10 deg).
+- The model's wake run at steps of 2 or 5 ns took 40 to 55% less CPU but moved the precharge time constant by up to 1 ns and the VDD sleep current by a factor of two to four, because the wake constants are read at sample resolution.
+- KLU in the pa bench took 1.5 times the default solver's CPU, with convergence failures.
+- Device bypass in the model's wake run doubled its VDDPA sleep current.
+
+## After the cuts
+
+| bench | runs in CI | CPU here, before | CPU here, after | CI estimate before (plan) | CI estimate after | budget | runs after |
+|---|---|---|---|---|---|---|---|
+| pa | 4 | 708 to 1024 s | 751 s at ff_hot (predicted 750 at tt, 584 at ss_hot) | 6 to 9 | 4.4 to 6.6 | 6 | pa, ff_hot, de6a514 |
+| wake | 4 | not rerun | | 0.7 | 0.7 | 1 | |
+| sleep | 1, and 1 under ladder_header_on | 1297 s | 732 s | 17.6 | 9.9 | 4 | sleep, ff_hot, 9e41d1a |
+| model | 24, and 1 under binary_weight_doubled (20 before) | 295 s | 137 s | 2.5 | 1.16 | 1.2 | model, tt, f7d0092 |
+| agree | 1 | about 1400 s (not run) | 1115 s | 15.4 | 12.3 | 10 | agree, tt, fa2f126 |
+| evm | 4 | 302 s (model + 7 s) | 142 s | 3 | 1.4 | 1.5 | evm, tt, de6a514 |
+| logic, flow | 1 each | not rerun | | 0.1, 2.1 | 0.1, 2.1 | as now | |
+
+The pa bench misses its budget of 6 at the corners that cost most (ff_hot, and probably tt), and the sum of its four runs, about 22, is under the budget's 24. The sleep bench stays at about twice its budget. agree is at 12.3 by the plan's figure for it, or at 9.3 if we take the factor of two between this machine and the CI that the model and pa benches showed.
+
+## Binary-weight fault
+
+The fault now fails the row monotonic_nominal, which takes model.nonmonotonic_codes (at most 0) at tt without mismatch and runs the model once. In `signoff run` that row reads the model's run at tt without a seed, which the row inl already needs, so it adds no run to the rows. The runs at tt printed both rows from one run folder (model, tt, f7d0092). The locked row monotonic keeps its 20 seeds.
+
+With the patch applied to a copy of the worktree at commit bafd597 and `make layout` run there (16 s), `signoff sim signoff/coira.toml model --corner tt --samples 0` gave nonmonotonic_codes = 31 and min_step_lsb = -1.096 in 159 s, and printed "row monotonic_nominal, missed on the schematic: 31 codes (at most 0) at tt". The same run without the patch gives 0 codes and 0.2859 LSB. The fault's rerun thus costs one model run instead of 20.
+
+## Whole CI
+
+signoff puts the rows' runs into a pool of one run a core, in the order of the rows: the locked rows first (pa at four corners, wake, sleep, the 20 seeds of monotonic, agree, the model at four corners for inl, evm, logic, flow), then ours. The planted faults start once every other check has ended, side by side, each rerunning its row alone on a third of the cores. The estimate below takes the plan's CI figure for each bench times our ratio of after to before, and the rest of the CI (tests, `make layout`, the unit array's sign-off, the faults' copies and builds) as the 11.4 CPU-min that the CI's total leaves beside the benches.
+
+| part of CI | runs | CPU-min before | CPU-min after |
+|---|---|---|---|
+| pa | 4 | 30 | 22.0 |
+| wake | 4 | 2.8 | 2.8 |
+| sleep | 2 | 35.2 | 19.8 |
+| model | 44 before, 25 after | 110 | 29.0 |
+| agree | 1 | 15.4 | 12.3 |
+| evm | 4 | 12 | 5.6 |
+| logic, flow | 3 | 2.2 | 2.2 |
+| the rest | | 11.4 | 11.4 |
+| total | | 219 | 105 |
+
+On 8 cores the rows take about 18 minutes, since agree starts some 6 minutes in, behind the model's 20 seeds, and ends the phase. The faults take about 11, which is the ladder fault's sleep run, and the tests, the layout and the unit array about 2. That makes about 31 minutes, against the 30 aimed at, or 28 if agree costs the 9.3 that the machine's factor of two gives. On 2 cores the rows take about 41 minutes and the whole CI about an hour, within CI's 120 minutes. The bench en_fall that is being added (about 8 runs, each a fraction of a pa run) lands in the rows beside agree, so it adds CPU (about 16 CPU-min if each run costs 2) but little wall time on 8 cores. With it the total comes to about 121 CPU-min.
+
+What is still over its budget:
+
+- sleep, at about 9.9 CPU-min a run against 4. Even with no lead-in its floor is the set-up (52 s here) and 100 ns at about 5 s a ns, about 7.5 CPU-min in CI. Reaching 4 needs the cost of a time step or the number of steps that the carrier's edges force cut by more than half.
+- agree, at 9.3 to 12.3 against 10, since its codes 16 and 64 each run a whole clock.
+- pa at ff_hot (6.6 against 6) and perhaps at tt, while the four runs together stay within 4 times the budget.
