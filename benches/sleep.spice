@@ -31,12 +31,13 @@ XLOGIC CLK RST_N EN CODE CODE CODE CODE CODE CODE CODE
 + B0 B1 BIAS_EN PRECHARGE SLEEP SLEEP_B READY VDDLOGIC VSS coira_logic
 
 * TIME STEP AND SOLVER
-* Truncation error sets the step, at ngspice's default trtol. The currents are
-* averaged over whole clock periods, and the pa bench's trtol=1 took twice the
-* CPU here for windows 0.005 uA lower.
+* Truncation error sets the step, with a loose trtol of 20. The currents are
+* averaged over whole clock periods, and trtol=1, as in the pa bench, took 2.6
+* times the CPU a ns for windows 0.007 uA lower (ngspice's default of 7, 1.6 times
+* for 0.002 uA lower).
 * KLU, because with the logic's transistors in, Sparse 1.3 did not finish
 * 100 ns at ff_hot within 30 minutes, and KLU took 13.
-.options klu
+.options klu trtol=20
 
 * RECORD
 * Two windows of one clock period after a lead-in of 30 ns: 30 to 80 ns and
