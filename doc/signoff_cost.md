@@ -1,6 +1,6 @@
 # Sign-off cost
 
-Nearly all of the sign-off's CPU goes to ngspice, in two kinds of run. Whole-circuit transients with the carrier running (pa, agree, sleep) cost in proportion to the carrier periods simulated. The model's characterisation is made by every run of the model, evm and agree benches, 29 times in a CI run. We profiled each bench at one corner, cut what did not move a figure, and checked every cut against the figures before it at the corner where the row's margin is smallest.
+Nearly all of the sign-off's CPU goes to ngspice, in two kinds of run. Whole-circuit transients with the carrier running (pa, agree, sleep) cost in proportion to the carrier periods simulated. The model's characterisation is made by every run of the model, evm and agree benches, 49 times in a CI run before the cuts and 30 after them. We profiled each bench at one corner, cut what did not move a figure, and checked every cut against the figures before it at the corner where the row's margin is smallest.
 
 Runs named by a commit were made on that commit's benches and model, some of them shortly before the commit, when only its comments still differed. The machine was shared with other work during these runs (load average 5 to 8 on 8 cores), so our CPU times run higher than the clean-clone CI's and are not steady from run to run. We therefore give each bench's CPU as measured here, before and after, and estimate its CI figure as the plan's figure for the clean-clone CI (section Margins and sign-off cost) times our ratio of after to before. Every CPU time is the user time of `/usr/bin/time` around `signoff sim`, less the 16 s in which `signoff sim` extracts the array, since `signoff run` extracts it once for all of its runs. The figures are on the extracted array, and those named model come from the model.
 
@@ -43,7 +43,8 @@ The parts were timed from `rusage` in trial decks cut short, the file times in t
 | the cells' sum taken once a code in the solve | model, evm, agree | solve 19 to 7 s | none, the table is the same to its last digit | the solve again on one run's files |
 | code 127's record ends 30 ns after its step (840 ns, was 859) | pa | ff_hot 1024 to 751 s | see the pa table below | pa, tt, ss_hot and ff_hot, 5f567e8, and ff_hot, de6a514 |
 | code 127's record ends 30 ns after its step (890 ns, was 909) | agree | about 1400 to 1115 s, with the model's cuts | code 127's gain error is 0.14 dB, far from the worst code's (16, 0.35 dB), and moves by about 0.006 dB as in the pa bench at tt | agree, tt, fa2f126 |
-| ngspice's default trtol in place of trtol=1, and a lead-in of 30 ns in place of 50 | sleep | 1297 to 732 s | current_ua 0.3943 to 0.4010, logic_ua 0.1937 to 0.1987 | sleep, ff_hot, 5f567e8 and 9e41d1a |
+| ngspice's default trtol of 7 in place of trtol=1, and a lead-in of 30 ns in place of 50 | sleep | 1297 to 732 s | current_ua 0.3943 to 0.4010, logic_ua 0.1937 to 0.1987 | sleep, ff_hot, 5f567e8 and 9e41d1a |
+| trtol=20 in place of 7 | sleep | 732 to 468 s | current_ua 0.4010 to 0.4031, logic_ua 0.1987 to 0.1992 | sleep, ff_hot, a4496b1 |
 | binary_weight_doubled aimed at monotonic_nominal | the fault | 20 model runs to 1 | the fault still fails its row | model, tt, patched copy of bafd597 |
 
 The model's four cuts together took its run at tt from 295 to 137 s, and moved its figures as follows (model, tt, commits 5f567e8 and f7d0092):
@@ -74,7 +75,7 @@ The table below gives the pa bench's figures with code 127 ending at 840 ns. The
 
 At 835 ns the drift at ff_hot would have been 0.062%, too close to the settling test's limit for corners that CI does not run, so we kept 840 ns. Code 127 then holds 72 carrier periods after its step. At ff_hot, the slowest, successive windows meet the settling test from 823.6 ns on (VCAS 0.097%, output 0.012 dB), which leaves 40 settled periods, and at ss_hot 50. Each record still holds at least 32 settled periods of its code, both windows, and every column over the whole carrier run.
 
-The sleep bench at ngspice's default trtol reads 0.005 to 0.006 uA above trtol=1 in the same windows (sleep, ff_hot, windows from 30 to 80 ns and from 60 to 110 ns of both runs), at 4.6 to 5.2 s a ns against about 8.3. Its two windows now differ by 0.016 uA (0.009 before) against the settling test's 0.05. A lead-in of 10 ns failed that test (doc/failures.md, *Sleep record cut to a 10 ns lead-in did not settle*). Gear integration took 14% more CPU than the trapezoidal rule in a trial to 12 ns.
+In the same windows of one clock period (from 30, 60 and 80 ns), the sleep bench read 0.4110, 0.3997 and 0.3962 uA at trtol=1, 0.4174, 0.4044 and 0.4010 at trtol=7, and 0.4169, 0.4072 and 0.4031 at trtol=20, at 8.3, 5.2 and 3.2 s a ns. A tenth of the sleep row's margin is 0.46 uA. Its two windows now differ by 0.014 uA (0.009 before) against the settling test's 0.05. A lead-in of 10 ns failed that test (doc/failures.md, *Sleep record cut to a 10 ns lead-in did not settle*). Gear integration took 14% more CPU than the trapezoidal rule in a trial to 12 ns.
 
 We tried these and kept them out:
 
@@ -89,7 +90,7 @@ We tried these and kept them out:
 |---|---|---|---|---|---|---|---|
 | pa | 4 | 708 to 1024 s | 751 s at ff_hot (predicted 750 at tt, 584 at ss_hot) | 6 to 9 | 4.4 to 6.6 | 6 | pa, ff_hot, de6a514 |
 | wake | 4 | not rerun | | 0.7 | 0.7 | 1 | |
-| sleep | 1, and 1 under ladder_header_on | 1297 s | 732 s | 17.6 | 9.9 | 4 | sleep, ff_hot, 9e41d1a |
+| sleep | 1, and 1 under ladder_header_on | 1297 s | 468 s | 17.6 | 6.4 | 4 | sleep, ff_hot, a4496b1 |
 | model | 24, and 1 under binary_weight_doubled (20 before) | 295 s | 137 s | 2.5 | 1.16 | 1.2 | model, tt, f7d0092 |
 | agree | 1 | about 1400 s (not run) | 1115 s | 15.4 | 12.3 | 10 | agree, tt, fa2f126 |
 | evm | 4 | 302 s (model + 7 s) | 142 s | 3 | 1.4 | 1.5 | evm, tt, de6a514 |
@@ -111,18 +112,18 @@ signoff puts the rows' runs into a pool of one run a core, in the order of the r
 |---|---|---|---|
 | pa | 4 | 30 | 22.0 |
 | wake | 4 | 2.8 | 2.8 |
-| sleep | 2 | 35.2 | 19.8 |
+| sleep | 2 | 35.2 | 12.7 |
 | model | 44 before, 25 after | 110 | 29.0 |
 | agree | 1 | 15.4 | 12.3 |
 | evm | 4 | 12 | 5.6 |
 | logic, flow | 3 | 2.2 | 2.2 |
 | the rest | | 11.4 | 11.4 |
-| total | | 219 | 105 |
+| total | | 219 | 98 |
 
-On 8 cores the rows take about 18 minutes, since agree starts some 6 minutes in, behind the model's 20 seeds, and ends the phase. The faults take about 11, which is the ladder fault's sleep run, and the tests, the layout and the unit array about 2. That makes about 31 minutes, against the 30 aimed at, or 28 if agree costs the 9.3 that the machine's factor of two gives. On 2 cores the rows take about 41 minutes and the whole CI about an hour, within CI's 120 minutes. The bench en_fall that is being added (about 8 runs, each a fraction of a pa run) lands in the rows beside agree, so it adds CPU (about 16 CPU-min if each run costs 2) but little wall time on 8 cores. With it the total comes to about 121 CPU-min.
+On 8 cores the rows take about 18 minutes, since agree starts some 6 minutes in, behind the model's 20 seeds, and ends the phase. The faults take about 7.5, which is the ladder fault's sleep run, and the tests, the layout and the unit array about 2. That makes about 28 minutes, against the 30 aimed at, or 25 if agree costs the 9.3 that the machine's factor of two gives. On 2 cores the rows take about 40 minutes and the whole CI about an hour (about 70 minutes with en_fall), within CI's 120 minutes. The bench en_fall that is being added (about 8 runs, each a fraction of a pa run) lands in the rows beside agree, so it adds CPU (about 16 CPU-min if each run costs 2) but little wall time on 8 cores. With it the total comes to about 114 CPU-min.
 
 What is still over its budget:
 
-- sleep, at about 9.9 CPU-min a run against 4. Even with no lead-in its floor is the set-up (52 s here) and 100 ns at about 5 s a ns, about 7.5 CPU-min in CI. Reaching 4 needs the cost of a time step or the number of steps that the carrier's edges force cut by more than half.
+- sleep, at about 6.4 CPU-min a run against 4. With no lead-in at all its floor would be the set-up (52 s here) and 100 ns at 3.2 s a ns, about 5 CPU-min in CI. Reaching 4 needs the cost of a time step, or the number of steps that the carrier's edges force, cut by a third or more.
 - agree, at 9.3 to 12.3 against 10, since its codes 16 and 64 each run a whole clock.
 - pa at ff_hot (6.6 against 6) and perhaps at tt, while the four runs together stay within 4 times the budget.
