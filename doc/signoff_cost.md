@@ -39,9 +39,9 @@ The parts were timed from `rusage` in trial decks cut short, the file times in t
 |---|---|---|---|---|
 | grid points of two periods, the second measured | model, evm, agree | grid 181 to 100 s | model table at tt: at codes 16, 64 and 127 at most 0.0044 dB and 0.034 deg, at any code 0.011 dB and 0.062 deg | model, tt, 5f567e8, and its grid solved again on the second period |
 | driver run at steps of 5 ps | model, evm, agree | 58 to 23 s | carrier delay by 0.003 ps at codes 127 and 0, VDD current by 0.010 mA | model, tt, 5f567e8 and f7d0092 |
-| grid points at steps of 4 ps | model, evm, agree | grid 100 to 74 s | no code by more than 0.0027 dB or 0.020 deg | model, tt, with 2 ps and with 4 ps |
+| grid points at steps of 4 ps | model, evm, agree | grid 100 to 74 s | no code by more than 0.0027 dB or 0.020 deg | model, tt, at 2 ps and at 4 ps, both on the code of f7d0092 |
 | the cells' sum taken once a code in the solve | model, evm, agree | solve 19 to 7 s | none, the table is the same to its last digit | the solve again on one run's files |
-| code 127's record ends 30 ns after its step (840 ns, was 859) | pa | ff_hot 1024 to 751 s | see the pa table below | pa, tt, ss_hot and ff_hot, 5f567e8, and ff_hot, de6a514 |
+| code 127's record ends 30 ns after its step (840 ns, was 859) | pa | ff_hot 1024 to 751 s, tt 912 to 693 s | see the pa table below | pa, tt, ss_hot and ff_hot, 5f567e8, and ff_hot, de6a514 |
 | code 127's record ends 30 ns after its step (890 ns, was 909) | agree | about 1400 to 1115 s, with the model's cuts | code 127's gain error is 0.14 dB, far from the worst code's (16, 0.35 dB), and moves by about 0.006 dB as in the pa bench at tt | agree, tt, fa2f126 |
 | ngspice's default trtol of 7 in place of trtol=1, and a lead-in of 30 ns in place of 50 | sleep | 1297 to 732 s | current_ua 0.3943 to 0.4010, logic_ua 0.1937 to 0.1987 | sleep, ff_hot, 5f567e8 and 9e41d1a |
 | trtol=20 in place of 7 | sleep | 732 to 468 s | current_ua 0.4010 to 0.4031, logic_ua 0.1987 to 0.1992 | sleep, ff_hot, a4496b1 |
@@ -62,7 +62,7 @@ The model's four cuts together took its run at tt from 295 to 137 s, and moved i
 
 The largest move of any code in the table is 0.015 dB and 0.073 deg. agree_gain has the smallest margin of the rows that the model feeds (0.16 dB, so a tenth of it is 0.016 dB). Against the same transistor record (agree, tt, fa2f126), the table before the cuts gives agree_gain 0.3437 dB and agree_phase 1.980 deg, and the table after them 0.3461 dB and 1.974 deg, both at code 16. With mismatch, seeds 1 and 2 gave min_step_lsb of 0.2841 to 0.2862 and no code that fails to rise (model, tt, fa2f126, 126 s a run), inside the 0.279 to 0.290 LSB that the CI run of commit 0a9c6a1 gave over 20 seeds.
 
-The table below gives the pa bench's figures with code 127 ending at 840 ns. The records of the runs before the cut were cut at 840 ns after the fact, which gives what the shorter run gives, and the ff_hot run after the cut (commit de6a514) printed the same figures to the last digit.
+The table below gives the pa bench's figures with code 127 ending at 840 ns. The records of the runs before the cut were cut at 840 ns after the fact, which gives what the shorter run gives, and the runs after the cut at ff_hot and tt (commit de6a514) printed the same figures, to within one in the last digit.
 
 | figure | tt before | tt after | ss_hot before | ss_hot after | ff_hot before | ff_hot after | a tenth of the margin |
 |---|---|---|---|---|---|---|---|
@@ -70,7 +70,7 @@ The table below gives the pa bench's figures with code 127 ending at 840 ns. The
 | drain_eff_pct | 53.53 | 53.52 | 41.65 | 41.59 | 51.95 | 51.96 | 1.66 (ss_hot) |
 | phase_shift_deg | 10.577 | 10.536 | 4.970 | 4.960 | 13.772 | 13.684 | 0.62 (ff_hot) |
 | supply_mw | 117.72 | 117.66 | 84.87 | 84.80 | 144.68 | 144.61 | 0.23 (tt) |
-| step_db | 13.187 | 13.182 | 15.840 | 15.827 | 11.629 | 11.624 | 0.16 (ff_hot) |
+| step_db | 13.187 | 13.181 | 15.840 | 15.827 | 11.629 | 11.624 | 0.16 (ff_hot) |
 | vcas_drift_pct, settling test (at most 0.1) | 0.020 | 0.035 | 0.015 | 0.024 | 0.024 | 0.051 | |
 
 At 835 ns the drift at ff_hot would have been 0.062%, too close to the settling test's limit for corners that CI does not run, so we kept 840 ns. Code 127 then holds 72 carrier periods after its step. At ff_hot, the slowest, successive windows meet the settling test from 823.6 ns on (VCAS 0.097%, output 0.012 dB), which leaves 40 settled periods, and at ss_hot 50. Each record still holds at least 32 settled periods of its code, both windows, and every column over the whole carrier run.
@@ -88,7 +88,7 @@ We tried these and kept them out:
 
 | bench | runs in CI | CPU here, before | CPU here, after | CI estimate before (plan) | CI estimate after | budget | runs after |
 |---|---|---|---|---|---|---|---|
-| pa | 4 | 708 to 1024 s | 751 s at ff_hot (predicted 750 at tt, 584 at ss_hot) | 6 to 9 | 4.4 to 6.6 | 6 | pa, ff_hot, de6a514 |
+| pa | 4 | 708 to 1024 s | 751 s at ff_hot, 693 at tt (predicted 584 at ss_hot) | 6 to 9 | 4.4 to 6.6 | 6 | pa, ff_hot and tt, de6a514 |
 | wake | 4 | not rerun | | 0.7 | 0.7 | 1 | |
 | sleep | 1, and 1 under ladder_header_on | 1297 s | 468 s | 17.6 | 6.4 | 4 | sleep, ff_hot, a4496b1 |
 | model | 24, and 1 under binary_weight_doubled (20 before) | 295 s | 137 s | 2.5 | 1.16 | 1.2 | model, tt, f7d0092 |
@@ -96,7 +96,7 @@ We tried these and kept them out:
 | evm | 4 | 302 s (model + 7 s) | 142 s | 3 | 1.4 | 1.5 | evm, tt, de6a514 |
 | logic, flow | 1 each | not rerun | | 0.1, 2.1 | 0.1, 2.1 | as now | |
 
-The pa bench misses its budget of 6 at the corners that cost most (ff_hot, and probably tt), and the sum of its four runs, about 22, is under the budget's 24. The sleep bench stays at about twice its budget. agree is at 12.3 by the plan's figure for it, or at 9.3 if we take the factor of two between this machine and the CI that the model and pa benches showed.
+The pa bench misses its budget of 6 at the corners that cost most (ff_hot, and probably tt), and the sum of its four runs, about 22, is under the budget's 24. The sleep bench stays at 1.6 times its budget. agree is at 12.3 by the plan's figure for it, or at 9.3 if we take the factor of two between this machine and the CI that the model and pa benches showed.
 
 ## Binary-weight fault
 
