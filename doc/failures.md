@@ -137,3 +137,8 @@ those after it simulate the extracted array.
 - Seen: the pa bench at tt with every wire load not yet drawn doubled (carrier lines, gate lines and the driver's stage wires, 332 fF added) gave 120.40 mW of supply power against the specification's 120 (`make wire-margin`, extracted array, doc/wire_margin.md). The design as drawn gives 117.73 mW.
 - Cause: switched capacitance on VDD costs 7.9 uW per fF at tt, and the signed design leaves 2.3 mW, about 290 fF, for everything not yet drawn.
 - Fix: none yet. The trials of doc/power.md that saved power each broke another margin (phase shift, or the output at ss_hot). The margin stays open.
+
+### Sleep record cut to a 10 ns lead-in did not settle
+- Seen: sleep bench at ff_hot, 110 ns at ngspice's default trtol, windows of one clock period from 10 and 60 ns: the total current moved by 0.0545 uA against 0.05, so no figure came out (uncommitted deck on commit 5f567e8).
+- Cause: the run starts from its operating point, and the supply's ring and a slow drift of the logic's nodes take some 30 ns to die out. Windows from 0, 10, 20 and 30 ns gave 0.93, 0.35, 0.45 and 0.42 uA, and from 40 ns on they stayed within 0.006 uA of each other.
+- Fix: a lead-in of 30 ns, so that the windows run from 30 and 80 ns (130 ns in all, against 150 before).
