@@ -146,6 +146,8 @@ def pa_code(path, periods, f0, load):
 def subharmonic_dbc(window, values, f0):
     """Largest component at k f0/8 (k = 1 to 15, not 8) against the fundamental."""
     fundamental = abs(fourier(window, values, f0))
+    if not fundamental > 0:
+        raise MeasureError(f"{window.path}: no fundamental to hold a subharmonic against")
     largest = max(abs(fourier(window, values, k * f0 / 8)) for k in range(1, 16) if k != 8)
     return decibels(max(largest, 1e-15 * fundamental) / fundamental)
 

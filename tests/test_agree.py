@@ -46,7 +46,7 @@ def carrier_record(path, amplitudes, phases, end=890e-9):
         inside = (time >= start) & (time < start + 50e-9)
         out[inside] = amplitudes[code] * np.cos(2 * np.pi * f0 * time[inside] + np.radians(phases[code]))
     carrier = 1.8 * np.cos(2 * np.pi * f0 * time)
-    columns = {"out": out, "carrier": carrier, "drainp": 1.5 + 0 * time, "drainn": 1.5 + 0 * time,
+    columns = {"out": out, "carrier": carrier, "drainp": 1.5 + out, "drainn": 1.5 - out,
                "vcas": 1.7 + 0 * time, "ivddpa": 0.05 + 0 * time, "ivdd": 0.03 + 0 * time,
                "vddpa_v": 1.5 + 0 * time, "vdd_v": 1.8 + 0 * time, "vdd_die": 1.8 + 0 * time,
                "swdrain_p0": 0.5 + 0 * time}

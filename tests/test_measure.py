@@ -309,6 +309,7 @@ BROKEN_PA = {
     "growing": (lambda directory: write_pa(directory, 127, growth=0.003), "not settled"),
     "drifting": (lambda directory: write_pa(directory, 127, vcas_slope=5e-4), "not settled"),
     "short": (lambda directory: write_pa(directory, 127, periods=12), "shorter than two windows"),
+    "flat_drains": (lambda directory: write_pa(directory, 127, swing=(0.0, 0.0)), "no fundamental"),
     "short_of_subharmonic_span": (lambda directory: write_pa(directory, 127, periods=24), "shorter than 32 periods"),
 }
 
