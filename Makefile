@@ -95,9 +95,10 @@ carrier-stuck: logic layout
 	signoff sim records/records.toml carrier_stuck --corner ff_hot --out build/records/carrier_stuck
 
 # Code 127 into a load of VSWR 3:1 at eight phases of its reflection, at the
-# corners of highest and lowest swing, into doc/vswr.md. 16 runs, eight at a
-# time. As with leads, every run is made before the table fails on one that
+# corners of highest and lowest swing, into doc/vswr.md. 16 runs, RECORD_JOBS
+# at a time. As with leads, every run is made before the table fails on one that
 # gave no figure.
+RECORD_JOBS ?= 8
 VSWR_PHASES := 0 45 90 135 180 225 270 315
 VSWR_CORNERS := ff_hot ss_cold
 comma := ,
@@ -106,7 +107,7 @@ space := $(empty) $(empty)
 
 vswr: logic layout
 	-signoff sim records/records.toml vswr --corner $(subst $(space),$(comma),$(VSWR_CORNERS)) \
-		--at load_phase=$(subst $(space),$(comma),$(VSWR_PHASES)) -j 8 --out build/records/vswr
+		--at load_phase=$(subst $(space),$(comma),$(VSWR_PHASES)) -j $(RECORD_JOBS) --out build/records/vswr
 	$(PYTHON) scripts/records_table.py build/records/vswr/spec/vswr --corners "$(VSWR_CORNERS)" \
 		--parameter load_phase --values "$(foreach phase,$(VSWR_PHASES),$(phase).0)" \
 		--columns "pout_dbm:output (dBm):2,drain_eff_pct:drain efficiency (%):1,settled:settled:0,subharmonic_dbc:largest k f0/8 (dBc):1,drain_max_v:drain (V):2,cascode_gate_drain_max_v:cascode gate to drain (V):2,cascode_drain_source_max_v:cascode drain to source (V):2,switch_drain_max_v:thin-switch drain (V):3,vdd_die_max_v:die VDD (V):3" \
@@ -114,13 +115,13 @@ vswr: logic layout
 		--run "make vswr at commit $(RUN_COMMIT)" --out doc/vswr.md
 
 # The pa bench at the band's edges and centre, at ss_hot and ff_hot, into
-# doc/band.md. Six runs side by side.
+# doc/band.md. Six runs, RECORD_JOBS at a time.
 BAND_CORNERS := ss_hot ff_hot
 BAND_CARRIERS := 2400000000.0 2440000000.0 2483500000.0
 
 band: logic layout
 	-signoff sim records/records.toml pa --corner $(subst $(space),$(comma),$(BAND_CORNERS)) \
-		--at f0=$(subst $(space),$(comma),$(BAND_CARRIERS)) -j 6 --out build/records/band
+		--at f0=$(subst $(space),$(comma),$(BAND_CARRIERS)) -j $(RECORD_JOBS) --out build/records/band
 	$(PYTHON) scripts/records_table.py build/records/band/spec/pa --corners "$(BAND_CORNERS)" \
 		--parameter f0 --values "$(BAND_CARRIERS)" \
 		--columns "pout_dbm:output (dBm):2,drain_eff_pct:drain efficiency (%):1,total_eff_pct:efficiency from both supplies (%):1,phase_shift_deg:phase shift 127 to 16 (deg):1,step_db:step 127 over 16 (dB):1,supply_mw:supply (mW):1" \
