@@ -98,6 +98,8 @@ carrier-stuck: logic layout
 # corners of highest and lowest swing, into doc/vswr.md. 16 runs, RECORD_JOBS
 # at a time. As with leads, every run is made before the table fails on one that
 # gave no figure.
+# Each record remakes the layout first, which removes the merged extraction
+# while it works, so run one record target at a time.
 RECORD_JOBS ?= 8
 VSWR_PHASES := 0 45 90 135 180 225 270 315
 VSWR_CORNERS := ff_hot ss_cold

@@ -6,7 +6,8 @@ no part in it and who worked concrete cases through it. A second reading of
 the plan added two cases (S1 and S2). Each case below was shown on the plan,
 and the plan was fixed. No limit of the specification was eased. A review of
 the first circuit found four more (D1 to D4), and the crossed corners two
-margins (C1 and C2).
+margins (C1 and C2). A review of the signed design found six (V1 to V6), and a
+review of the plan beyond the specification five (P1 to P5).
 
 The last column says whether the test or run that covers a case exists and
 runs in CI now. Items that do not run yet stand in ``signoff/pending``.
@@ -228,3 +229,110 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        array.
      - ``make crossed`` and the pa bench at that corner on the extracted
        array (doc/corners.md): run, outside CI.
+   * - V1
+     - major
+     - Die VDD rose above the thin-oxide rating of 1.98 V at ff_hot: 2.034 V
+       after the code step from 16 to 127, 2.004 V at carrier start and
+       2.116 V when EN fell with the carrier running (2.149 V with 0.75 nH
+       leads). The 166 pF of VDD decoupling rang with the leads at about
+       374 MHz, undamped.
+     - A 2.2 ohm poly resistor in series with 332 pF of MOS capacitance
+       across die VDD damps the loop (cells/coira_core.spice). At ff_hot the
+       board's VDD is itself 1.98 V, and a lead current cut faster than
+       about L/R (5 ns) must drive die VDD above it, so the EN fall stays
+       over the rating there (doc/failures.md, *Die VDD over the thin-oxide
+       rating at ff_hot*, with the attempts).
+     - en_fall bench at every corner with 0.5 and 0.75 nH leads (row
+       vdd_die_en_fall), and die VDD over the whole pa record (row
+       vdd_die_code_step): run in CI, missed at ff_hot and pending.
+   * - V2
+     - major
+     - Supply power at tt was 117.7 mW, 2.3 mW under the limit, with the
+       undrawn wire loads still estimates and a varactor bank to come.
+     - VDD power by block (doc/power.md): the pre-drivers of the selected
+       cells take 31.2 mW of 48.8, the driver chain 17.2, the cross-coupled
+       pairs 0.7. Six trials on the chain and the pre-drivers saved up to
+       6 mW, and each lost the output at ss_hot or the phase shift, so the
+       design stands as signed. The switch width, with a new layout, is the
+       lever left.
+     - ``make power-split`` and ``make wire-margin`` (doc/power.md,
+       doc/wire_margin.md): run. 110 mW and the wire margin's 120 mW
+       (120.40 mW) are missed and pending.
+   * - V3
+     - major
+     - The pa measurement could not see a subharmonic: 0.5 V at f0/2, f0/4
+       or f0/8 passed its settling test.
+     - benches/measure.py searches the last 32 periods of each record at
+       every k f0/8 (k 1 to 15, not 8), on the load and across the drains,
+       refuses a record over -40 dBc and prints subharmonic_dbc.
+     - tests/test_measure.py feeds a divide-by-two record (refused) and
+       clean records (passed), and pa prints the figure at every corner:
+       runs in CI.
+   * - V4
+     - minor
+     - Stress maxima came from the settled windows only: the thin-switch
+       drain reached 1.491 V at carrier start at ff_hot against a printed
+       1.39 V.
+     - Thin-switch drain, cascode drain and die VDD maxima are taken over
+       the whole record, wake and carrier start included. The datasheet's
+       stress figures follow.
+     - tests/test_measure.py places spikes before the windows; pa prints
+       switch_drain_max_v, drain_max_v and vdd_die_max_v, and the row
+       switch_drain_stress holds the thin switch to 1.98 V: runs in CI.
+   * - V5
+     - major
+     - The model's phase error grows toward low codes, up to 2.66 deg below
+       code 16 at tt, and it jumps up to 3 deg between neighbouring codes
+       under 10.
+     - Not yet mended. It is the first part of the phase compensation's
+       work.
+     - An agreement run over more codes and corners: not run yet.
+   * - V6
+     - minor
+     - The third harmonic at the load was -22.0 dBc at ff_hot and the
+       datasheet did not say what a product must add.
+     - A series L-C trap for 3f0 (1 nH, 0.47 pF MIM) from the secondary to
+       die ground, the network retuned. It costs 0.016 dB or less of output
+       at every corner and brings the third harmonic to -38.6 dBc or lower,
+       but adds 1.4 deg of phase shift at ff_hot (doc/harmonics.md). The
+       datasheet states the rejection still needed at 2f0 and 3f0.
+     - pa prints h2_dbc and h3_dbc at every corner (CI); the network ac
+       bench prints the transfer at 2f0 and 3f0: run.
+   * - P1
+     - blocker
+     - Phase words taken from a model whose AM-PM falls 1.9 to 4.2 deg short
+       of the transistors' would miss the 2 deg target at ss_hot and
+       ff_hot.
+     - The model's phase to come within 1 deg at codes 16, 32, 64 and 127 at
+       every corner before the table is trusted.
+     - Agreement at four corners and four codes: not run yet.
+   * - P2
+     - major
+     - A table indexed by the code's upper bits is too coarse, and a 16 ps
+       range is used up at ff_hot.
+     - 64 entries or 32 interpolated, 18 ps of range at ff_hot, the table's
+       and the bank's sleep leakage budgeted at 2 uA.
+     - The phase bench's model sweep and the sleep bench with the table:
+       not built yet.
+   * - P3
+     - major
+     - The CPU budget did not add up: the model's 24 runs and the
+       binary-weight fault's 20 reruns alone were 120 CPU-min.
+     - The model's characterisation cut to about half its CPU, the fault
+       aimed at the row monotonic_nominal, which runs the model once, and
+       the pa, agree and sleep records shortened (doc/signoff_cost.md).
+     - CPU-minutes of every bench and CI's wall time in the README, from a
+       clean-clone run: run.
+   * - P4
+     - major
+     - A bank of 15 cap_var units on S1 stops the N path at words 8 to 15 at
+       ss, -40 C and 1.5 V, and word 0 is not the signed chain.
+     - The chain to be resized with the bank in it.
+     - Driver bench at ss_cold and 1.5 V at words 0 to 15: not built yet.
+   * - P5
+     - major
+     - An assembled core gets no DRC, LVS or extraction unless listed, and a
+       flat pre-driver leaf would stop the model's cell runs.
+     - The core's own configuration and the model's cell runs on the drawn
+       pre-drivers.
+     - Not built yet.

@@ -110,15 +110,16 @@ The carrier must run whenever EN is high and a code is set. A carrier stuck high
 
 ## Verification
 
-The benches are plain ngspice decks that `signoff` runs at each corner with the kit's models. Every whole-circuit bench includes benches/board.spice, which holds the supplies, the core, the output network and the load. Each supply and the core ground reach the die through 0.5 nH and 0.1 ohm (the parameter `lead`), 1 pF from die ground to the board's ground stands for the package (without it the die's potential had no capacitance to the board, and a run stopped with a time step too small), and the output pad reaches the 50 ohm load through an estimated bond wire of 1 nH and 0.15 ohm. The carrier sources and the logic refer to die ground, and drain and VCAS voltages are taken against it. The logic runs in the benches through ngspice's d_cosim with Icarus, with 100 ps edges and 1 kohm of output resistance. Every run simulates the unit array as extracted from its layout, with each thermometer cell's fingers merged back into one device (layout/merge_fingers.py). Output power, efficiency and phase come from `benches/measure.py`, which takes the fundamental over whole carrier periods and accepts a run only once its last two windows agree within 0.05 dB and VCAS moves less than 0.1%.
+The benches are plain ngspice decks that `signoff` runs at each corner with the kit's models. Every whole-circuit bench includes benches/board.spice, which holds the supplies, the core, the output network and the 50 ohm load (benches/board_unloaded.spice without the load, for the mismatched-load bench). Each supply and the core ground reach the die through 0.5 nH and 0.1 ohm (the parameter `lead`), 1 pF from die ground to the board's ground stands for the package (without it the die's potential had no capacitance to the board, and a run stopped with a time step too small), and the output pad reaches the 50 ohm load through an estimated bond wire of 1 nH and 0.15 ohm. The carrier sources and the logic refer to die ground, and drain and VCAS voltages are taken against it. The logic runs in the benches through ngspice's d_cosim with Icarus, with 100 ps edges and 1 kohm of output resistance. Every run simulates the unit array as extracted from its layout, with each thermometer cell's fingers merged back into one device (layout/merge_fingers.py). Output power, efficiency and phase come from `benches/measure.py`, which takes the fundamental over whole carrier periods and accepts a run only once its last two windows agree within 0.05 dB and VCAS moves less than 0.1%. It refuses a record whose last 32 carrier periods hold a component at any multiple of f0/8 above -40 dBc, on the load or across the drains, and prints the largest as subharmonic_dbc. The stress maxima (die VDD, cascode drain, thin-switch drain) are taken over the whole record, wake and carrier start included.
 
 | bench | what it does |
 |---|---|
-| pa | Wakes with the carrier parked, runs code 16 for one clock and code 127 for the next, and writes each record as its code ends. Gear integration. |
+| pa | Wakes with the carrier parked, runs code 16 for one clock and code 127 for 30 ns of the next, and writes each record as it ends. Gear integration. |
+| en_fall | Wakes, starts the carrier straight into code 127, and lets EN fall 20 ns later with the carrier running. Prints the highest die VDD over the whole run, at 0.5 and 0.75 nH leads. |
 | wake | EN rises at t = 0 with the whole array loading VCAS, no carrier. |
-| sleep | EN low with the clock and the carrier running, 150 ns, currents from both supplies over windows of one clock period. The logic runs as its synthesized netlist of kit standard cells (Yosys, `make logic-cells`) on the die's VDD, so its leakage and the clock's charge are in the current, and it prints the logic's share apart (logic_ua). The ff_hot run takes about 20 minutes. |
-| model | The model's block runs at the corner and seed (doc/model.md), then the SystemVerilog model in Icarus over every code: nonmonotonic_codes, min_step_lsb, inl_lsb, and the model's output, step, phase shift, drain efficiency and supply power. 20 mismatch seeds at tt for the monotonic row, and every corner for inl. About 3.5 CPU minutes a run. |
-| agree | The whole circuit with the extracted array at codes 16, 64 and 127 (one clock each after the wake), and the model characterised on the same netlist, at tt. |
+| sleep | EN low with the clock and the carrier running, 130 ns, currents from both supplies over two windows of one clock period after a 30 ns lead-in. The logic runs as its synthesized netlist of kit standard cells (Yosys, `make logic-cells`) on the die's VDD, so its leakage and the clock's charge are in the current, and it prints the logic's share apart (logic_ua). |
+| model | The model's block runs at the corner and seed (doc/model.md), then the SystemVerilog model in Icarus over every code: nonmonotonic_codes, min_step_lsb, inl_lsb, and the model's output, step, phase shift, drain efficiency and supply power. 20 mismatch seeds at tt for the monotonic row, and every corner for inl and monotonic_nominal (tt only, no mismatch). |
+| agree | The whole circuit with the extracted array at codes 16, 64 and 127 (one clock each after the wake, code 127 for 30 ns), and the model characterised on the same netlist, at tt. |
 | evm | 64-QAM at 1 MSym/s through the model in Icarus at 10x oversampling, with and without a static predistortion table made from the model's own table, at every corner. |
 | logic | The self-checking Icarus testbench around the model (every code decoded and registered, codes held at zero until READY, the wake sequence's timing, EN falling with CLK stopped, EN toggling in the wake; a check that never ran counts as failed) and the reset test (every output bit X or Z after RST_N asserted before any clock edge, in four cases). |
 | flow | The stock OpenROAD flow on the logic, then the routed slack at the slow and fast corners with a 5% derate: route violations and the worst of setup and hold at each corner. |
@@ -128,6 +129,7 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | mismatch | DC current of one cell of each weight with mismatch, over 20 seeds at tt by `make mismatch` (design check). |
 | array | DC current of one side of the drawn unit array over the 128 codes, counting steps that do not rise, with the smallest step in LSB (the bench of signoff/unit_array.toml). |
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
+| vswr | Code 127 into a load of VSWR 3:1, the reflection's phase set by `load_phase`: output into the load, settling, the largest k f0/8 component, and drain, cascode, thin-switch drain and die VDD maxima over the whole record (`make vswr`, outside CI). |
 
 The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 79.9 minutes of wall time in a fresh clone with an empty HOME on 8 cores (commit 0a9c6a1). For its first 45 minutes another CI run of the previous commit shared the machine. The sign-off run of coira took 42 minutes for its rows and 34 for its three planted faults. That is well over the 30 minutes aimed at. The longest parts are the sleep bench with the logic on transistors (about 20 minutes at ff_hot, and again under the ladder fault), the agreement bench (about 18 CPU minutes for the whole circuit and 3.5 for its characterisation), the model bench's 20 mismatch seeds and the binary-weight fault's 20 (about 3.5 CPU minutes each), and the pa bench (about 13 CPU minutes a corner). The commits after 0a9c6a1 change docs, plots and comments, and let the model and agreement benches share the function that makes the table. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier) are make targets outside CI.
 
@@ -144,6 +146,11 @@ make test            # the tests
 make trade           # load and cell width swept, pa at tt, ss_hot and ff_hot, into doc/trade.csv and doc/trade.png
 make leads           # pa at tt and ss_hot over leads and drain capacitance, into doc/leads.md
 make carrier-stuck   # pa at ff_hot with the carrier stuck high, current density in the drawn parts
+make en-fall CORNER=ff_hot   # die VDD when EN falls with the carrier running, 0.5 and 0.75 nH leads
+make vswr            # code 127 into a load of VSWR 3:1 at eight phases, ff_hot and ss_cold, into doc/vswr.md
+make band            # pa at 2.400, 2.440 and 2.4835 GHz at ss_hot and ff_hot, into doc/band.md
+make power-split     # VDD power by block from pa at tt, into doc/power.md
+make wire-margin     # pa at tt with every undrawn wire load doubled, into doc/wire_margin.md
 make mismatch        # unit-cell mismatch over 20 seeds, rewrites doc/mismatch.md
 make crossed         # every block's shortest bench at the crossed corners, outside CI
 make layout-png      # doc/layout.png

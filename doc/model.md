@@ -40,7 +40,7 @@ All runs are plain ngspice decks in model/, filled in by characterise.py. Each i
 | driver | driver_run.spice | The core at code 127, then at code 0, with ideal supplies and the drains at VDDPA, three carrier periods each. The last period of CARP and CARN at code 127, the carrier's delay from the 50 ohm source at both codes, and the VDD current at code 127. |
 | network | network_run.spice | ac runs of the output network in the board's arrangement (leads, bond wire, load, die ground) with no array. Z at f0, Ze at 2f0, H, and the DC resistance from VDDPA. |
 | wake | wake_run.spice | The core with the carrier parked, BIAS_EN and PRECHARGE as the logic drives them. Final VCAS, the precharge and ladder time constants, the pull-down, and both supplies' sleep currents. |
-| cells | cells_run.spice | A copy of array cells 0, 31 and 32 (weights 4, 2 and 1) with their own wiring, on each side, selected and not selected. A selected cell is driven by its own pre-driver from the driver run's CARP or CARN; a cell not selected has its pre-driver in the alignment run and its gate at ground in the grid. Beside them the drain buses' capacitance and the MIM, from the netlist. The drains follow mean - V cos(wt + a) + V2 cos(2wt + 2a), with the trough where the selected weight-4 cell's current peaks, on a grid of 11 swings up to 1.5 VDDPA, 5 even-mode terms up to 0.8 VDDPA and 2 mean drops (110 transients of three periods, the last one measured). One more run at the smallest swing, with every pre-driver, finds the alignment a and the pre-drivers' supply currents. |
+| cells | cells_run.spice | A copy of array cells 0, 31 and 32 (weights 4, 2 and 1) with their own wiring, on each side, selected and not selected. A selected cell is driven by its own pre-driver from the driver run's CARP or CARN; a cell not selected has its pre-driver in the alignment run and its gate at ground in the grid. Beside them the drain buses' capacitance and the MIM, from the netlist. The drains follow mean - V cos(wt + a) + V2 cos(2wt + 2a), with the trough where the selected weight-4 cell's current peaks, on a grid of 11 swings up to 1.5 VDDPA, 5 even-mode terms up to 0.8 VDDPA and 2 mean drops (110 transients of two periods at 4 ps steps, the second one measured). One more run at the smallest swing, with every pre-driver, finds the alignment a and the pre-drivers' supply currents. |
 | array DC | array_dc_run.spice | Each of the 66 cells' DC current, one at a time, at the drains' VDDPA. |
 
 The idle array is the buses and the MIM plus 31 weight-4 cells and one each of weights 2 and 1, not selected. A selected cell adds its difference from not selected.
