@@ -9,9 +9,12 @@
 .subckt coira_bias BIAS_EN PRECHARGE VCAS VDD VSS
 
 * ENABLE INVERTERS
-XMNE ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pull-downs are long and weak, so that the headers turn on over about
+* 20 ns. A header switched on in a nanosecond stepped the VDD lead current by
+* about 20 mA, and the supply loop's ring took die VDD over the board's VDD.
+XMNE ENB BIAS_EN VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPE ENB BIAS_EN VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.18 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMNP PREB PRECHARGE VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNP PREB PRECHARGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMPP PREB PRECHARGE VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.18 ad=0.7 as=0.7 pd=5.38 ps=5.38
 
 * LADDER HEADER
