@@ -195,13 +195,34 @@ XCD22 VSS VDD VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 as=144.1
 * VDD DAMPING
 * The decoupling rings with the supply and ground leads near 380 MHz, and
 * undamped die VDD overshot the thin-oxide rating after code steps and when
-* EN fell. This series R-C damps that loop. Its capacitance is twice the
-* decoupling's, for which the snubber's optimum resistance is near
-* sqrt(L/C) of the loop with 0.5 nH leads (2.45 ohm), and the loop's
-* impedance then peaks at about 2.9 ohm instead of about 30. At 2.44 GHz it
-* stands beside the decoupling's 0.39 ohm and changes the ripple little.
-* The capacitors are the decoupling's own devices, 43,120 um2 of gate,
-* since MIM would take four times the area.
+* EN fell. This series R-C damps that loop. Its capacitance is four times the
+* decoupling's. With twice the decoupling, the carrier starting straight into
+* code 127 still rang die VDD 10 to 15 mV over the board's VDD at ff_hot. A
+* linear model of the loop puts the best resistance near 2.2 ohm for both 0.5
+* and 0.75 nH leads at this capacitance. At 2.44 GHz it stands beside the
+* decoupling's 0.39 ohm and changes the ripple little. The capacitors are the
+* decoupling's own devices, 86,240 um2 of gate, since MIM would take four
+* times the area.
 XDAMPING VDD DAMPING sky130_fd_pr__res_generic_po w=40 l=1.83   $ 2.2 ohm at 48.2 ohm a square
-XCDAMPING VSS DAMPING VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 as=144.13 pd=1020.6 ps=1035.2 m=44   $ 332 pF
+XCDAMPING VSS DAMPING VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 as=144.13 pd=1020.6 ps=1035.2 m=88   $ 664 pF
+
+* SOFT STOP
+* When EN falls, the logic stops the whole core at once, and the 30 to 90 mA
+* that the leads carry has nowhere to go but the die's capacitance. This load
+* takes that current over and lets it die away over tens of ns, longer than
+* the leads' L/R of 5 to 8 ns, so die VDD stays under the board's VDD. A store
+* charged to VDD while awake is shared onto the load's gate as SLEEP rises, and
+* the gate resistor drains both (about 40 ns). Nothing swings outside the
+* rails, and in sleep the gate sits at VSS.
+XMSTORECHG STORE SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XCSTORE VSS STORE VSS VSS sky130_fd_pr__nfet_01v8 W=392 L=1 nf=56 ad=56.84 as=57.65 pd=408.2 ps=414.1   $ 3 pF
+XMSHAREN STORE SLEEP STOPGATE VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16
+XMSHAREP STORE SLEEP_B STOPGATE VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16
+XRSTOP1 STOPGATE STOP1 VSS sky130_fd_pr__res_high_po W=1.41 L=7
+XRSTOP2 STOP1 STOP2 VSS sky130_fd_pr__res_high_po W=1.41 L=7
+XRSTOP3 STOP2 STOP3 VSS sky130_fd_pr__res_high_po W=1.41 L=7
+XRSTOP4 STOP3 STOP4 VSS sky130_fd_pr__res_high_po W=1.41 L=7
+XRSTOP5 STOP4 STOP5 VSS sky130_fd_pr__res_high_po W=1.41 L=7
+XRSTOP6 STOP5 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=7
+XMSTOP VDD STOPGATE VSS VSS sky130_fd_pr__nfet_01v8 W=180 L=0.25 nf=18 ad=26.1 as=26.5 pd=187.5 ps=190.1
 .ends
