@@ -210,10 +210,11 @@ XCDAMPING VSS DAMPING VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 
 * When EN falls, the logic stops the whole core at once, and the 30 to 90 mA
 * that the leads carry has nowhere to go but the die's capacitance. This load
 * takes that current over and lets it die away over tens of ns, longer than
-* the leads' L/R of 5 to 8 ns, so die VDD stays under the board's VDD. A store
-* charged to VDD while awake is shared onto the load's gate as SLEEP rises, and
-* the gate resistor drains both (about 40 ns). Nothing swings outside the
-* rails, and in sleep the gate sits at VSS.
+* the leads' L/R of 5 to 8 ns. A store charged to VDD while awake is shared
+* onto the load's gate as SLEEP rises, and the gate resistor drains both
+* (about 40 ns). Nothing swings outside the rails, and in sleep the gate sits
+* at VSS. The share gate is wide because a slow share let die VDD spike for a
+* nanosecond before the load took over.
 XMSTORECHG STORE SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCSTORE VSS STORE VSS VSS sky130_fd_pr__nfet_01v8 W=392 L=1 nf=56 ad=56.84 as=57.65 pd=408.2 ps=414.1   $ 3 pF
 XMSHAREN STORE SLEEP STOPGATE VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16

@@ -1,0 +1,61 @@
+# Die VDD at ff_hot
+
+The thin-oxide devices on VDD are rated 1.98 V, and at ff_hot the board's VDD is 1.98 V as well. Die VDD (v(vdd) - v(vss)) sits below the board's VDD by the leads' IR drop while the core draws current, and it passes the board's VDD whenever the current through the VDD and ground leads falls faster than the leads' L/R (about 5 ns with 0.5 nH leads and 7.5 ns with 0.75 nH) or rings back after a step. The row vdd_die_en_fall of signoff/coira.toml asks for 1.98 V or less over the whole en_fall record with both leads.
+
+Three measures now stand against it:
+
+| measure | file | elements | area |
+|---|---|---|---|
+| VDD damping | cells/coira_core.spice, VDD DAMPING | 2.2 ohm of res_generic_po in series with 664 pF of nfet_01v8 gate (four times the decoupling) | 86,240 um2 of gate, the resistor 40 by 1.83 um |
+| slow bias headers | cells/coira_bias.spice, ENABLE INVERTERS | pull-downs of ENB and PREB of W 0.42 and L 4, so the ladder and precharge headers turn on over about 20 ns | none added |
+| soft stop | cells/coira_core.spice, SOFT STOP | a 3 pF MOS store charged to VDD while awake, a transmission gate (W 10) that shares it onto the gate of an nfet load (W 180, L 0.25) as SLEEP rises, and 11.3 kohm of res_high_po that drains the gate over about 40 ns | about 440 um2 of gate and six resistor units of 1.41 by 7 um |
+
+When EN falls, the logic clears the codes and raises SLEEP at once, and the core's current (about 32 mA from VDD, with the 52 mA from VDDPA sharing the ground lead) stops within a few ns. The soft-stop load takes that current over and lets it decay with the load's gate, so the leads never see a fast fall. The store never drives the gate outside the rails, and in sleep the gate rests at VSS.
+
+## Results
+
+All figures are from `signoff sim signoff/coira.toml BENCH --corner ff_hot`, with the array extracted and the driver, pre-drivers and bias on their schematics. The en_fall bench prints the highest die VDD over its whole record. We also read its waveform (en_fall.txt) to place each peak.
+
+| where in the en_fall record | 0.5 nH | 0.75 nH |
+|---|---|---|
+| whole record (row figure) | 1.9834 V | 1.9839 V |
+| EN falling (781.2 to 781.4 ns) | 1.9834 V | 1.9839 V |
+| carrier start into code 127 (763 to 764 ns) | 1.9814 V | 1.9832 V |
+| start of the record (3 to 4 ns) | 1.9810 V | 1.9818 V |
+| end of the precharge pulse (312 ns) | 1.9810 V | 1.9812 V |
+
+The 0.5 nH column is commit ec6d963. The 0.75 nH column is an uncommitted copy of commit b3ba7ac holding the circuit of ec6d963, which differs from it only in a comment.
+
+The row still fails at ff_hot, by 3.4 and 3.9 mV. Every peak that is left is a few mV and lasts about a nanosecond.
+
+## Attempts
+
+We made three attempts. The first, the damping network of 332 pF, is recorded in the failure note *Die VDD over the thin-oxide rating at ff_hot* (doc/failures.md). It left 2.060 and 2.075 V when EN fell.
+
+Attempt 2 targeted the wake's precharge inrush and the loop's damping:
+
+- The enable pull-downs were made weak (commit b3ba7ac). The precharge header had switched on in about a nanosecond and stepped the VDD lead current by about 20 mA. With the slow turn-on, the en_fall record peaks at 1.9801 and 1.9802 V between 100 and 250 ns (run a2_precharge, commit b3ba7ac, 0.5 and 0.75 nH), and the wake's highest point is now the end of the precharge pulse at 312 ns (1.9811 and 1.9814 V). EN falling was unchanged (2.0592 and 2.0738 V) and carrier start too (1.9904 and 1.9957 V).
+- The damping capacitance was doubled to 664 pF with the resistance kept at 2.2 ohm. A linear model of the loop (board supply, two leads of 0.1 ohm each, decoupling and snubber, current stepped) gives that resistance as the best for both leads at this capacitance, and no ring over the board's VDD after a step up. With 0.75 nH the carrier-start peak fell from 1.9957 to 1.9832 V (run s_snub664, an uncommitted copy of b3ba7ac with the first soft stop below).
+
+Attempt 3 targeted EN falling:
+
+- The first soft stop had a share gate of W 2 and a load of W 240. EN falling fell to 2.0359 and 2.0399 V (run a3_softstop, an uncommitted copy of b3ba7ac). The waveform showed a spike of about 1 ns at 781 ns, because the load's gate rose late through the small share gate, then a dip to 1.937 and 1.933 V because the load drew more than the core had, and a ring back to 1.990 V at 786 ns with 0.75 nH. The load also switched on at the start of the record, where the logic raises SLEEP, and gave 1.9829 and 1.9858 V there.
+- With the doubled damping alone, EN falling gave 2.0339 V at 0.75 nH (run s_snub664).
+- A share gate of W 10 and a load of W 180 then gave 1.9839 V at 0.75 nH (run t_snub664_fastshare) and 1.9834 V at 0.5 nH (run t_05). This is the circuit that was kept.
+
+Each en_fall run took 4.7 to 5.5 CPU-minutes a lead.
+
+## Side effects
+
+| check | run | figure | before |
+|---|---|---|---|
+| pa at ff_hot | pa_ff_hot, commit ec6d963 | PA_RESULTS | |
+| sleep current at ff_hot, both supplies, logic as kit cells | sleep_ff_hot, commit ec6d963 | SLEEP_RESULT | 0.394 uA (README, commit 0a9c6a1) |
+| wake at ff_hot, VCAS within 1% | wake_ff_hot, commit ec6d963 | WAKE_RESULT | 0.137 us (README, commit 0a9c6a1) |
+
+## What is left
+
+- The soft-stop load's gate still rises a few hundred ps after the core stops, which gives the 1 ns spike at 781 ns. A faster share gate or a load turned on from the code lines' fall may close it.
+- The carrier start and the record's start are rings of a current step up. More damping capacitance would cost another 43,000 um2 of gate for each doubling.
+- The end of the precharge pulse cuts about 1 mA at the footer in well under a nanosecond.
+- The en_fall record ends 15 ns after EN falls, while the soft-stop load still draws current (die VDD is 1.977 V and rising at 795 ns). The linear model keeps die VDD under the board's VDD for the whole of a square-law decay from a 40 ns gate, but no run shows that tail.
