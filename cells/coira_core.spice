@@ -217,13 +217,13 @@ XCDAMPING VSS DAMPING VSS VSS sky130_fd_pr__nfet_01v8 W=980 L=1 nf=140 ad=142.1 
 * nanosecond before the load took over.
 XMSTORECHG STORE SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XCSTORE VSS STORE VSS VSS sky130_fd_pr__nfet_01v8 W=392 L=1 nf=56 ad=56.84 as=57.65 pd=408.2 ps=414.1   $ 3 pF
-XMSHAREN STORE SLEEP STOPGATE VSS sky130_fd_pr__nfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16
-XMSHAREP STORE SLEEP_B STOPGATE VDD sky130_fd_pr__pfet_01v8 W=10 L=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16
+XMSHAREN STORE SLEEP STOPGATE VSS sky130_fd_pr__nfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
+XMSHAREP STORE SLEEP_B STOPGATE VDD sky130_fd_pr__pfet_01v8 W=20 L=0.15 nf=4 ad=2.9 as=4.35 pd=23.16 ps=34.74
 XRSTOP1 STOPGATE STOP1 VSS sky130_fd_pr__res_high_po W=1.41 L=7
 XRSTOP2 STOP1 STOP2 VSS sky130_fd_pr__res_high_po W=1.41 L=7
 XRSTOP3 STOP2 STOP3 VSS sky130_fd_pr__res_high_po W=1.41 L=7
 XRSTOP4 STOP3 STOP4 VSS sky130_fd_pr__res_high_po W=1.41 L=7
 XRSTOP5 STOP4 STOP5 VSS sky130_fd_pr__res_high_po W=1.41 L=7
 XRSTOP6 STOP5 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=7
-XMSTOP VDD STOPGATE VSS VSS sky130_fd_pr__nfet_01v8 W=180 L=0.25 nf=18 ad=26.1 as=26.5 pd=187.5 ps=190.1
+XMSTOP VDD STOPGATE VSS VSS sky130_fd_pr__nfet_01v8 W=200 L=0.25 nf=20 ad=29 as=29.45 pd=208.3 ps=211.2
 .ends
