@@ -8,7 +8,7 @@ Three measures now stand against it:
 |---|---|---|---|
 | VDD damping | cells/coira_core.spice, VDD DAMPING | 2.2 ohm of res_generic_po in series with 664 pF of nfet_01v8 gate (four times the decoupling) | 86,240 um2 of gate, the resistor 40 by 1.83 um |
 | slow bias headers | cells/coira_bias.spice, ENABLE INVERTERS | pull-downs of ENB and PREB of W 0.42 and L 4, so the ladder and precharge headers turn on over about 20 ns | none added |
-| soft stop | cells/coira_core.spice, SOFT STOP | a 3 pF MOS store charged to VDD while awake, a transmission gate (W 10) that shares it onto the gate of an nfet load (W 180, L 0.25) as SLEEP rises, and 11.3 kohm of res_high_po that drains the gate over about 40 ns | about 440 um2 of gate and six resistor units of 1.41 by 7 um |
+| soft stop | cells/coira_core.spice, SOFT STOP | a 3 pF MOS store charged to VDD while awake, a transmission gate (W 20) that shares it onto the gate of an nfet load (W 200, L 0.25) as SLEEP rises, and 11.3 kohm of res_high_po that drains the gate over about 40 ns | about 450 um2 of gate and six resistor units of 1.41 by 7 um |
 
 When EN falls, the logic clears the codes and raises SLEEP at once, and the core's current (about 32 mA from VDD, with the 52 mA from VDDPA sharing the ground lead) stops within a few ns. The soft-stop load takes that current over and lets it decay with the load's gate, so the leads never see a fast fall. The store never drives the gate outside the rails, and in sleep the gate rests at VSS.
 
@@ -18,15 +18,15 @@ All figures are from `signoff sim signoff/coira.toml BENCH --corner ff_hot`, wit
 
 | where in the en_fall record | 0.5 nH | 0.75 nH |
 |---|---|---|
-| whole record (row figure) | 1.9834 V | 1.9839 V |
-| EN falling (781.2 to 781.4 ns) | 1.9834 V | 1.9839 V |
+| whole record (row figure) | 1.9814 V | 1.9832 V |
 | carrier start into code 127 (763 to 764 ns) | 1.9814 V | 1.9832 V |
-| start of the record (3 to 4 ns) | 1.9810 V | 1.9818 V |
+| start of the record (3 to 4 ns) | 1.9809 V | 1.9815 V |
 | end of the precharge pulse (312 ns) | 1.9810 V | 1.9812 V |
+| EN falling (780 to 795 ns) | 1.9771 V, at the end of the record | 1.9782 V, at the end of the record |
 
-The 0.5 nH column is commit ec6d963. The 0.75 nH column is an uncommitted copy of commit b3ba7ac holding the circuit of ec6d963, which differs from it only in a comment.
+Both columns are commit c552738 (runs u_05 and u_share20_load200).
 
-The row still fails at ff_hot, by 3.4 and 3.9 mV. Every peak that is left is a few mV and lasts about a nanosecond.
+The row still fails at ff_hot. EN falling now stays under 1.98 V over the record, and what is left is the ring after the carrier starts straight into code 127, the same kind of ring at the start of the record (where the logic raises SLEEP and the soft stop switches on), and the end of the precharge pulse. Each is 1 to 3 mV over the rating (1.4 and 3.2 mV at the carrier start) and lasts about a nanosecond.
 
 ## Attempts
 
@@ -41,21 +41,36 @@ Attempt 3 targeted EN falling:
 
 - The first soft stop had a share gate of W 2 and a load of W 240. EN falling fell to 2.0359 and 2.0399 V (run a3_softstop, an uncommitted copy of b3ba7ac). The waveform showed a spike of about 1 ns at 781 ns, because the load's gate rose late through the small share gate, then a dip to 1.937 and 1.933 V because the load drew more than the core had, and a ring back to 1.990 V at 786 ns with 0.75 nH. The load also switched on at the start of the record, where the logic raises SLEEP, and gave 1.9829 and 1.9858 V there.
 - With the doubled damping alone, EN falling gave 2.0339 V at 0.75 nH (run s_snub664).
-- A share gate of W 10 and a load of W 180 then gave 1.9839 V at 0.75 nH (run t_snub664_fastshare) and 1.9834 V at 0.5 nH (run t_05). This is the circuit that was kept.
+- A share gate of W 10 and a load of W 180 then gave 1.9839 V at 0.75 nH (run t_snub664_fastshare, an uncommitted copy of b3ba7ac holding the circuit of commit ec6d963) and 1.9834 V at 0.5 nH (run t_05, commit ec6d963). A spike of about 1 ns was left as EN fell (781.2 to 781.4 ns), 14 mV over the level before it.
+- A share gate of W 20 and a load of W 200 (commit c552738) removed that spike. EN falling then peaks at 1.9771 and 1.9782 V with 0.5 and 0.75 nH, at the end of the record, and the record's highest point moves to the carrier start. This is the circuit that was kept.
 
-Each en_fall run took 4.7 to 5.5 CPU-minutes a lead.
+Each en_fall run took 4.7 to 5.5 CPU-minutes a lead. On the shared machine the pa run took about 18 CPU-minutes, the sleep run about 28 and the wake run about 3.
 
 ## Side effects
 
-| check | run | figure | before |
-|---|---|---|---|
-| pa at ff_hot | pa_ff_hot, commit ec6d963 | PA_RESULTS | |
-| sleep current at ff_hot, both supplies, logic as kit cells | sleep_ff_hot, commit ec6d963 | SLEEP_RESULT | 0.394 uA (README, commit 0a9c6a1) |
-| wake at ff_hot, VCAS within 1% | wake_ff_hot, commit ec6d963 | WAKE_RESULT | 0.137 us (README, commit 0a9c6a1) |
+The pa bench at ff_hot (run pa_ff_hot, commit ec6d963, 0.5 nH leads) holds the figures of the design before these attempts, which are the pa runs of the design of commit 8fa5f35 recorded in doc/harmonics.md.
+
+| figure | commit ec6d963 | design of commit 8fa5f35 |
+|---|---|---|
+| output at code 127 (dBm) | 16.343 | 16.343 |
+| drain efficiency (%) | 52.9 | 52.9 |
+| phase shift, code 127 to 16 (deg) | 15.2 | 15.2 |
+| step, code 127 over 16 (dB) | 11.7 | 11.7 |
+| second and third harmonics (dBc) | -50.4, -39.5 | -50.2, -39.5 |
+| supply power at code 127 (mW) | 143.9 | |
+| VDD ripple at the die, settled (mV) | 14.4 | |
+| highest die VDD over the record (V) | 1.981 | |
+
+The pa bench's highest die VDD (row vdd_die_code_step) still misses 1.98 V by 1 mV.
+
+The wake bench at ff_hot (run wake_ff_hot, circuit of commit ec6d963) settles VCAS within 1% in 0.152 us, against 0.137 us in the README's run of commit 0a9c6a1, because the bias headers now turn on over about 20 ns.
+
+The sleep bench at ff_hot (run sleep_ff_hot, commit ec6d963, logic as kit cells) gives 0.394 uA from both supplies (0.388 uA from VDD), as in the README's run of commit 0a9c6a1, so the soft stop's load and store add no measurable leakage.
+
+The pa, wake and sleep runs were made at commit ec6d963, before the share gate grew to W 20 and the load to W 200. The share gate carries no current in either state, and the wider load's off-state leakage grows with its width from a figure too small to show in the sleep current. Neither bench was rerun.
 
 ## What is left
 
-- The soft-stop load's gate still rises a few hundred ps after the core stops, which gives the 1 ns spike at 781 ns. A faster share gate or a load turned on from the code lines' fall may close it.
 - The carrier start and the record's start are rings of a current step up. More damping capacitance would cost another 43,000 um2 of gate for each doubling.
 - The end of the precharge pulse cuts about 1 mA at the footer in well under a nanosecond.
 - The en_fall record ends 15 ns after EN falls, while the soft-stop load still draws current (die VDD is 1.977 V and rising at 795 ns). The linear model keeps die VDD under the board's VDD for the whole of a square-law decay from a 40 ns gate, but no run shows that tail.
