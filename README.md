@@ -81,12 +81,12 @@ We carry the segmented current-mode class-D^-1 polar PA of *A Highly Linear Dual
 | AND pre-driver | cells/coira_predriver.spice | NAND and inverter, one per cell and side, the inverter sized with the cell's gate. Its pfet ratio sets the output at ss_hot against the supply power at tt. |
 | unit cells | cells/coira_cell.spice | Switch of 3.375 um and cascode of 9 um per unit weight, the width that the trade map chose (doc/trade.md). |
 | unit array | cells/coira_array.spice, layout/coira_array.py | 33 separate cells a side in a common-centroid order, the 0.40 pF MIM across the drains and 5.6 pF of VCAS decoupling along the mirror axis. Drawn by a klayout.db script and rated for 100 mA of stuck carrier a side (doc/layout.md). |
-| cascode bias | cells/coira_bias.spice | res_high_po ladder tapped at 0.947 VDD, 380 ohm at the tap, 74 pF on VCAS, a precharge ladder of the same ratio, and a pull-down that grounds VCAS in sleep. |
-| core | cells/coira_core.spice | The level above, with 166 pF of VDD decoupling in 1 um fingers and the drawn VCAS routing's 0.70 ohm between the bias and the array. |
+| cascode bias | cells/coira_bias.spice | res_high_po ladder tapped at 0.947 VDD, 380 ohm at the tap, 74 pF on VCAS, a precharge ladder of the same ratio, and a pull-down that grounds VCAS in sleep.. The headers' enable pull-downs are weak, so the ladder and precharge turn on over about 20 ns and do not step the VDD lead current. |
+| core | cells/coira_core.spice | The level above, with 166 pF of VDD decoupling in 1 um fingers, the drawn VCAS routing's 0.70 ohm between the bias and the array, a 2.2 ohm and 664 pF snubber across die VDD (86,240 um2 of MOS gate) that damps the decoupling's ring with the leads, and a soft stop: a load from VDD to VSS that takes over the core's current when SLEEP rises and lets it decay over about 40 ns, so that the leads' current is not cut faster than their L/R (doc/die_vdd.md). |
 | logic | rtl/coira_logic.sv, rtl/coira_decoder.sv, rtl/coira_wake.sv, rtl/coira_clock_gate.sv | Code registered on the 20 MHz clock, decoded to T0..T30, B0 and B1, and the wake sequencer. |
 | model | model/coira_pa.sv, model/characterise.py, model/array_solve.py | The real-number SystemVerilog model of the whole IP, logic included, and the block runs and solve that write its per-code table at each corner and seed (doc/model.md). |
 | flow | flow/ | The kit's stock OpenROAD flow (sky130hd) on the logic at 20 MHz, with slow and fast corners and a 5% derate. The clock tree is built on the gated clock only, because buffers on the free-running CLK would draw about 19 uA in sleep at ff_hot. |
-| output network | benches/network.spice | On the die and returned to die ground: coupled inductors of Q 12 and kit MIM capacitors, 140 ohm differential at 2.44 GHz. The feed, the leakage of the primary halves and the bypass resonate the drains at 4.88 GHz with no package lead in the loop, and a 7 ohm snubber damps the resonance of the bypass with the leads near f0/2. The output pad reaches the load through an estimated 1 nH bond wire. At tt the network ac bench gives 140.0 ohm, a loaded Q of 2.50 and 83.8% efficiency, with an even-mode resonance at 4.88 GHz (`make network`, commit b4f2b97, ideal inductors and kit MIM models). |
+| output network | benches/network.spice | On the die and returned to die ground: coupled inductors of Q 12 and kit MIM capacitors, 140 ohm differential at 2.44 GHz. The feed, the leakage of the primary halves and the bypass resonate the drains at 4.88 GHz with no package lead in the loop, and a 7 ohm snubber damps the resonance of the bypass with the leads near f0/2. A series trap of 1 nH and a 0.47 pF MIM from the secondary to die ground takes the third harmonic down by 13 to 28 dB (doc/harmonics.md). The output pad reaches the load through an estimated 1 nH bond wire. At tt the network ac bench gives 140.0 ohm, a loaded Q of 2.50 and 83.8% efficiency, with an even-mode resonance at 4.88 GHz (`make network`, commit b4f2b97, before the trap, ideal inductors and kit MIM models). |
 
 Every pfet is 0.18 um long: at 0.15 um the kit's pfet leaks about 40 nA/um at ff and 85 C.
 
@@ -106,7 +106,7 @@ Every pfet is 0.18 um long: at 0.15 um the kit's pfet leaks about 40 nA/um at ff
 
 EN rises and opens the clock gate. Two flops synchronise EN, then BIAS_EN connects the ladder and PRECHARGE is high for four clocks. READY rises 12 clocks after BIAS_EN, and codes are held at zero until then. When EN falls, the codes, BIAS_EN and READY clear at once and SLEEP rises, with no clock edge needed, so CLK may stop with EN.
 
-The carrier must run whenever EN is high and a code is set. A carrier stuck high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot (`make carrier-stuck` on the design of commit b4f2b97, extracted array; not rerun since the driver chain and the pre-drivers were resized). Every drawn part of the array carries that within the kit's DC figures, the worst at 93% of its rating.
+The carrier must run whenever EN is high and a code is set. A carrier stuck high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot (`make carrier-stuck` at commit 9d6bc19, extracted array). Every drawn part of the array carries that within the kit's DC figures, the worst at 93% of its rating.
 
 ## Verification
 

@@ -42,7 +42,7 @@ Each corner of the sign-off pairs the process with its supplies and temperature:
 - Wake. EN rises and opens the logic's clock gate. Two flops synchronise EN, then BIAS_EN connects the bias ladder and PRECHARGE pulls VCAS through a low-resistance path for four clocks. READY rises 12 clocks after BIAS_EN, 0.71 us after EN at 20 MHz (the pa bench's timeline, logic in d_cosim), and codes are held at zero until then. VCAS is within 1% of its final value 0.137 to 0.156 us after EN (wake bench, transistors, extracted array, CI run of commit 0a9c6a1), well before READY.
 - Transmit. Each code is registered on CLK, decoded to T0..T30, B0 and B1, and gates the carrier in the pre-drivers. The output follows the code from the clock edge that registers it.
 - Sleep. When EN falls, every code line, BIAS_EN and READY clear and SLEEP rises at once, with no clock edge needed, so CLK and the carrier may stop with EN. The carrier is parked, the ladder is disconnected from VDD and VCAS is pulled to ground. No flop toggles in sleep.
-- The carrier must run whenever EN is high and a code is set. A carrier stopped high at code 127 put 92.7 mA of DC into one drain bus at ff_hot, which the drawn buses carry within the kit's DC ratings (`make carrier-stuck` on the design of commit b4f2b97, transistors, extracted array; not rerun since the driver chain and pre-drivers were resized).
+- The carrier must run whenever EN is high and a code is set. A carrier stopped high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot, which the drawn buses carry within the kit's DC ratings, the most used part at 92.7% (`make carrier-stuck` at commit 9d6bc19, transistors, extracted array).
 
 ## Results
 

@@ -33,7 +33,7 @@ Each side returns about 24 mA to VSS at code 127 at ff_hot. The switch sources r
 
 ## Stuck carrier
 
-A carrier stuck high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot (the carrier_stuck record, pa deck with the extracted array at commit b47a8d4). The array is rated for 100 mA a side, 0.79 mA a unit. Every part on the path of that current is sized for it with the kit's DC figures at 90 C, taken from its standard-cell technology LEF. The script holds the stuck current as a constant and stops, naming the part, when any part falls short of it.
+A carrier stuck high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot (the carrier_stuck record, pa deck with the extracted array, rerun at commit 9d6bc19). The array is rated for 100 mA a side, 0.79 mA a unit. Every part on the path of that current is sized for it with the kit's DC figures at 90 C, taken from its standard-cell technology LEF. The script holds the stuck current as a constant and stops, naming the part, when any part falls short of it.
 
 ### Buses
 
@@ -162,7 +162,7 @@ VDD power rises by 1.2 mW because every gate port now crosses the rail and the r
 
 ## Stuck-carrier record
 
-`make carrier-stuck` runs the pa deck at ff_hot with the carrier held high at code 127 and the array extracted, and `benches/stuck.py` takes the DC current into each drain bus over the last 20 ns and its share through every part listed in `build/gds/coira_array_buses.txt`. On the design of commit b4f2b97 the stuck side takes 92.7 mA and the other 0.0002 mA. Every part stays within the kit's DC figures at 90 C. The most used are the met4 drain bus and the met3 VSS ring at 92.7% of their rating, the switch strips' met1 at 91.5% and the cascode strips' met1 at 89.9%. The drain via3 run at 30% and the via4 at 5%.
+`make carrier-stuck` runs the pa deck at ff_hot with the carrier held high at code 127 and the array extracted, and `benches/stuck.py` takes the DC current into each drain bus over the last 20 ns and its share through every part listed in `build/gds/coira_array_buses.txt`. On the design of commit 9d6bc19 (the signed chain and pre-drivers, with the VDD damping, the soft stop and the 3f0 trap) the stuck side takes 92.74 mA and the other 0.0002 mA, as on the design of commit b4f2b97 before the chain was rebalanced. Every part stays within the kit's DC figures at 90 C. The most used are the met4 drain bus and the met3 VSS ring at 92.7% of their rating, the switch strips' met1 at 91.5% and the cascode strips' met1 at 89.9%. The drain via3 run at 30% and the via4 at 5%.
 
 ## Open items
 
