@@ -10,16 +10,15 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import tune_network  # noqa: E402
 
+sys.path.insert(0, str(ROOT / "scripts"))
+from variant import VariantError, read_log  # noqa: E402
+
 LOAD = 140.0          # ohm, differential, as benches/network.spice is tuned
 DRAIN_CAP = "0.85p"   # grounded capacitance per drain, as benches/network.spice is tuned
 MIM_SIDE = 14.0       # um, the drawn tuning MIM
 DESIGNS = ("as_drawn", "mim_doubled")
 FIGURES = (("pout_dbm", "output at code 127 (dBm)"), ("drain_eff_pct", "drain efficiency at code 127 (%)"),
            ("phase_shift_deg", "phase shift, code 127 to 16 (deg)"), ("step_db", "step, code 127 over 16 (dB)"))
-
-
-class VariantError(Exception):
-    pass
 
 
 def doubled_side():
@@ -79,28 +78,10 @@ def start_runs(folder):
     return runs
 
 
-def read_log(path, bench):
-    """The figures of the bench's line for tt in a signoff sim log: 'BENCH tt: name=value, ...'."""
-    try:
-        lines = path.read_text().splitlines()
-    except OSError as error:
-        raise VariantError(f"{path}: unreadable ({error})")
-    for line in lines:
-        match = re.match(rf"^{bench} tt: (.*)$", line)
-        if not match:
-            continue
-        try:
-            return {name.strip(): float(value) for name, value in
-                    (pair.split("=", 1) for pair in match.group(1).split(","))}
-        except ValueError:
-            raise VariantError(f"{path}: the run gave no figures: {line}")
-    raise VariantError(f"{path}: no line for {bench} at tt")
-
-
 def figures_of(folder):
     result = {}
     for bench in ("pa", "model"):
-        values = read_log(folder / f"{bench}.log", bench)
+        values = read_log(folder / f"{bench}.log", bench, "tt")
         for name, _ in FIGURES:
             if name not in values:
                 raise VariantError(f"{folder.name}: no {bench}.{name}")
