@@ -322,7 +322,8 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        aimed at the row monotonic_nominal, which runs the model once, and
        the pa, agree and sleep records shortened (doc/signoff_cost.md).
      - CPU-minutes of every bench and CI's wall time in the README, from a
-       clean-clone run: run.
+       clean-clone run: run. 44.9 minutes and 206 CPU-minutes at commit
+       9d6bc19, over the 30 and 120 aimed at, and pending.
    * - P4
      - major
      - A bank of 15 cap_var units on S1 stops the N path at words 8 to 15 at

@@ -12,48 +12,59 @@ CODE[6:0], EN, CLK 20 MHz ──► decoder and wake sequencer ─┘      BIAS_
 
 ## Results
 
-All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone at commit 0a9c6a1. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa and wake benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The verdict is SIGNOFF PASS: every row of the specification is met at its corners and seeds, and all three planted faults are caught. The stretch row inl is missed and printed. The pending list holds three items of our own (the VCAS ripple budget, the missed stretch row, and the routed logic that the sleep bench leaves out).
+All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone with an empty HOME at commit 9d6bc19. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa, wake and en_fall benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The verdict is SIGNOFF OPEN: every row of the specification is met at its corners and seeds and every planted fault is caught, and the two rows of our own on die VDD miss at ff_hot by 1 and 3 mV and stand on the pending list. The stretch row inl is missed and printed.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | specification |
 |---|---|---|---|---|---|
-| output at code 127 (dBm), extracted | 15.67 | 14.26 | 12.94 | 16.31 | +12 or more |
-| drain efficiency at code 127 (%), extracted | 53.5 | 49.9 | 41.6 | 52.0 | 25 or more |
-| phase shift, code 127 to 16 (deg), extracted | 10.6 | 4.9 | 5.0 | 13.8 | 20 or less |
-| supply power at code 127 (mW) | 117.7 | 89.5 | 84.9 | 144.7 | 120 or less, at tt |
-| output step, code 127 over code 16 (dB) | 13.2 | 15.5 | 15.8 | 11.6 | 10 to 24 |
-| wake, VCAS within 1% (us) | 0.145 | 0.155 | 0.156 | 0.137 | 2 or less |
-| sleep current, both supplies, logic as kit cells (uA) | | | | 0.394 | 5 or less, at ff_hot |
+| output at code 127 (dBm), extracted | 15.67 | 14.26 | 12.91 | 16.34 | +12 or more |
+| drain efficiency at code 127 (%), extracted | 53.6 | 49.5 | 41.2 | 53.0 | 25 or more |
+| phase shift, code 127 to 16 (deg), extracted | 10.6 | 4.4 | 4.6 | 15.1 | 20 or less |
+| supply power at code 127 (mW) | 117.7 | 90.0 | 85.1 | 143.8 | 120 or less, at tt |
+| output step, code 127 over code 16 (dB) | 13.2 | 15.5 | 15.9 | 11.7 | 10 to 24 |
+| wake, VCAS within 1% (us) | 0.162 | 0.177 | 0.185 | 0.152 | 2 or less |
+| sleep current, both supplies, logic as kit cells (uA) | | | | 0.402 | 5 or less, at ff_hot |
 | model: codes that fail to rise, 20 mismatch seeds | 0 in every seed | | | | 0 |
-| model against the extracted whole circuit, codes 16, 64 and 127: gain (dB), phase (deg) | 0.34, 1.98 | | | | 0.5, 3 |
-| model: INL before predistortion (LSB), stretch | 28.0 | 12.2 | 11.0 | 36.4 | 1 or less (missed) |
-| model: EVM of 64-QAM with predistortion (%), stretch | 0.21 | 0.18 | 0.16 | 0.23 | 4 or less |
+| model against the extracted whole circuit, codes 16, 64 and 127: gain (dB), phase (deg) | 0.35, 2.20 | | | | 0.5, 3 |
+| model: INL before predistortion (LSB), stretch | 27.9 | 11.9 | 10.9 | 36.5 | 1 or less (missed) |
+| model: EVM of 64-QAM with predistortion (%), stretch | 0.20 | 0.17 | 0.16 | 0.23 | 4 or less |
 | logic bench: failed or missing checks; reset test: unknown outputs | 0; 0 | | | | 0; 0 |
 | flow: route violations; worst slack at the slow and fast corners (ns) | 0; 0.297, 0.110 | | | | 0; 0 or more |
+
+Rows of our own, from the same run:
+
+| row | tt | ss_cold | ss_hot | ff_hot | limit |
+|---|---|---|---|---|---|
+| die VDD over the pa record (V) | 1.801 | 1.621 | 1.621 | 1.981 (pending) | 1.98 or less |
+| die VDD over the en_fall record, 0.5 and 0.75 nH leads (V) | 1.801, 1.803 | 1.632, 1.628 | 1.631, 1.629 | 1.981, 1.983 (pending) | 1.98 or less |
+| thin-switch drain over the pa record (V) | 1.214 | 0.900 | 1.157 | 1.492 | 1.98 or less |
+| model without mismatch: codes that fail to rise | 0 | | | | 0 |
 
 Design checks from the same run (extracted array, the model's rows from the model bench at each corner without mismatch):
 
 | check | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VDDPA power (mW) | 68.9 | 53.4 | 47.2 | 82.2 |
+| VDDPA power (mW) | 68.9 | 53.9 | 47.5 | 81.3 |
 | VDD power (mW) | 48.8 | 36.1 | 37.6 | 62.5 |
-| lowest drain voltage (V) | 0.17 | 0.24 | 0.33 | 0.12 |
-| even-mode 2f0 amplitude (V) | 0.75 | 0.36 | 0.23 | 0.94 |
-| second harmonic at the load (dBc) | -48.7 | -37.0 | -41.2 | -48.5 |
-| third harmonic at the load (dBc) | -30.8 | -25.9 | -25.4 | -22.0 |
-| VCAS ripple behind the routing, peak to peak (%) | 3.0 | 1.3 | 1.3 | 4.2 |
-| VDD ripple at the die, peak to peak (mV) | 12.0 | 8.4 | 7.9 | 14.6 |
-| highest thin-switch drain (V) | 1.14 | 0.81 | 1.06 | 1.39 |
-| model: output at code 127 (dBm) | 15.53 | 14.22 | 12.70 | 16.06 |
-| model: phase shift, code 127 to 16 (deg) | 8.6 | 2.9 | 0.8 | 11.1 |
-| model: step, code 127 over 16 (dB) | 13.4 | 15.7 | 16.0 | 11.6 |
-| model: supply power at code 127 (mW) | 118.6 | 92.0 | 86.4 | 143.8 |
-| model: EVM without predistortion (%) | 8.0 | 3.6 | 3.7 | 11.1 |
+| efficiency from both supplies at code 127 (%) | 31.4 | 29.7 | 23.0 | 29.9 |
+| lowest drain voltage (V) | 0.17 | 0.26 | 0.34 | 0.12 |
+| highest drain voltage over the record (V) | 4.16 | 3.22 | 2.86 | 4.76 |
+| even-mode 2f0 amplitude (V) | 0.76 | 0.39 | 0.25 | 0.97 |
+| second harmonic at the load (dBc) | -46.4 | -36.0 | -41.4 | -50.5 |
+| third harmonic at the load (dBc) | -58.5 | -39.3 | -38.6 | -39.5 |
+| largest component at k f0/8 (dBc) | -88.1 | -82.4 | -79.3 | -82.9 |
+| VCAS ripple behind the routing, peak to peak (%) | 3.1 | 1.3 | 1.4 | 4.3 |
+| VDD ripple at the die, peak to peak (mV) | 11.7 | 8.2 | 7.6 | 14.4 |
+| model: output at code 127 (dBm) | 15.51 | 14.18 | 12.65 | 16.02 |
+| model: phase shift, code 127 to 16 (deg) | 8.6 | 2.9 | 0.5 | 11.1 |
+| model: step, code 127 over 16 (dB) | 13.4 | 15.8 | 16.1 | 11.6 |
+| model: supply power at code 127 (mW) | 118.6 | 92.3 | 86.7 | 143.6 |
+| model: EVM without predistortion (%) | 8.0 | 3.5 | 3.7 | 11.1 |
 
-Over the 20 mismatch seeds the model's smallest step is 0.279 to 0.290 LSB, at the top codes, where the output compresses. The sleep current holds 0.194 uA of the logic, averaged over a clock period. The flow's setup slack is 11.97 ns at the slow corner and 13.87 ns at the fast one, and its hold slack sets both worst figures.
+Over the 20 mismatch seeds the model's smallest step is 0.278 to 0.290 LSB, at the top codes, where the output compresses. The sleep current holds 0.196 uA of the logic, averaged over a clock period. The flow's setup slack is 11.97 ns at the slow corner and 13.87 ns at the fast one, and its hold slack sets both worst figures.
 
-The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot. The trade map of load and cell width (doc/trade.md) chose the point that met both, and the driver chain was then rebalanced so that ss_cold works (the design failure note *Supply and ground resonances at ss_cold*). ss_hot now gives +12.94 dBm, 0.06 dB under the plan's margin and 0.94 dB over the specification, and ff_hot 11.63 dB. The pre-drivers' inverter sets that output against the supply power at tt, which stands at 117.7 mW of the specification's 120. The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
+The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot, and a supply power of 110 mW at tt before anything is added. ss_hot gives +12.91 dBm and ff_hot 11.7 dB. The supply power stays at 117.7 mW: the pre-drivers of the selected cells take 31.2 of the 48.8 mW from VDD, and six trials on the driver chain and the pre-drivers each gave up the output at ss_hot or the phase shift (doc/power.md). With every wire load not yet drawn doubled the supply power is 120.40 mW, over the specification's 120 (doc/wire_margin.md). Both stand on the pending list. The 3f0 trap of the output network lowers the third harmonic by 13 to 28 dB and adds 1.4 deg of phase shift at ff_hot (doc/harmonics.md). The VDD damping and the soft stop hold die VDD to the thin-oxide rating except for 1 to 3 mV at ff_hot, where the board's VDD is itself 1.98 V (doc/die_vdd.md). The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
 
-The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` (the same `.ci/run`, commit 0a9c6a1), which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
+The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` (the same `.ci/run`, commit 9d6bc19), which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
 
 | record | what it shows | note |
 |---|---|---|
@@ -61,7 +72,14 @@ The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml`
 | crossed corners | each block's shortest bench at seven crossings of the specification's ranges, extracted array, `make crossed` at commit c34e259: no block fails and every row holds; the closest is the step at ff_cold, 10.18 dB | doc/corners.md |
 | package leads | output, efficiency and phase at tt and ss_hot over leads of 0.25 to 0.75 nH and drain capacitance within 10%, extracted array: +12.70 dBm at worst (ss_hot, 0.25 nH, +10%). The runs started at commit c34e259; the table names 8c07a30, which changes no circuit or bench deck | doc/leads.md |
 | unit-cell mismatch | sigma of the weight-4, weight-2 and weight-1 cells' currents over 20 seeds | doc/mismatch.md |
-| stuck carrier | DC current per side and the density in every drawn part | doc/layout.md |
+| stuck carrier | DC current per side and the density in every drawn part, `make carrier-stuck` at commit 9d6bc19: 92.7 mA into one side at ff_hot, the most used part at 92.7% of its rating | doc/layout.md |
+| supply power by block | VDD power of each block from pa at tt, the trials on the chain and the pre-drivers, `make power-split` at commit 5f567e8 | doc/power.md |
+| wire margin | pa at tt with every undrawn wire load doubled, `make wire-margin` at commit 7a2fbfb: 120.40 mW, over the specification's 120 | doc/wire_margin.md |
+| die VDD | the three attempts at die VDD under the thin-oxide rating at ff_hot, en_fall and pa at ff_hot | doc/die_vdd.md |
+| harmonics | the 3f0 trap's trial, the network's transfer at 2f0 and 3f0, and the rejection a product must add | doc/harmonics.md |
+| load mismatch | code 127 into VSWR 3:1 at eight phases at ff_hot and ss_cold, `make vswr` at commit 29b6bfd: no rating broken, no subharmonic | doc/vswr.md |
+| band edges | pa at 2.400, 2.440 and 2.4835 GHz at ss_hot and ff_hot, `make band` at commit 29b6bfd: +12.74 dBm at worst | doc/band.md |
+| sign-off cost | where each bench's CPU goes and the cuts made | doc/signoff_cost.md |
 | layout | floorplan, buses, capacitance | doc/layout.md |
 | MIM doubled | the tuning MIM doubled and the network retuned to 140 ohm, pa and model at tt, extracted array, `make mim-doubled` at commit a2662c4: the phase shift stays at 10.6 deg on transistors, and the output falls by 0.07 dB | doc/mim_doubled.md |
 | model | the real-number model, its block runs and equations, and how far it agrees with the transistors | doc/model.md |
@@ -131,7 +149,22 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
 | vswr | Code 127 into a load of VSWR 3:1, the reflection's phase set by `load_phase`: output into the load, settling, the largest k f0/8 component, and drain, cascode, thin-switch drain and die VDD maxima over the whole record (`make vswr`, outside CI). |
 
-The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 79.9 minutes of wall time in a fresh clone with an empty HOME on 8 cores (commit 0a9c6a1). For its first 45 minutes another CI run of the previous commit shared the machine. The sign-off run of coira took 42 minutes for its rows and 34 for its three planted faults. That is well over the 30 minutes aimed at. The longest parts are the sleep bench with the logic on transistors (about 20 minutes at ff_hot, and again under the ladder fault), the agreement bench (about 18 CPU minutes for the whole circuit and 3.5 for its characterisation), the model bench's 20 mismatch seeds and the binary-weight fault's 20 (about 3.5 CPU minutes each), and the pa bench (about 13 CPU minutes a corner). The commits after 0a9c6a1 change docs, plots and comments, and let the model and agreement benches share the function that makes the table. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier) are make targets outside CI.
+The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 44.9 minutes of wall time and 206 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit 9d6bc19, with one more single-thread run (the stuck-carrier record, about a minute and a half) on the machine at its start. That is over the 30 minutes and the 120 CPU-minutes aimed at, and stands on the pending list. The rows of coira took 32.9 minutes and its three planted faults 7.7. Each bench's runs below are timed from the files of their run folders in that CI, one run a core and eight at a time, so a run's minutes stand for its CPU time under that load. A lone run on an idle machine takes about half as long.
+
+| bench | runs in CI | minutes a run | minutes in all | the plan's budget a run |
+|---|---|---|---|---|
+| pa | 4 | 7.3 (tt) to 13.1 (ff_hot) | 43.1 | 6 |
+| wake | 4 | 1.2 | 4.9 | 1 |
+| sleep | 1, and 1 under ladder_header_on | 8.7, 7.5 | 16.2 | 4 |
+| model | 24 (20 seeds and 4 corners), and 1 under binary_weight_doubled | 1.6 to 2.6, mean 2.3 | 56.9 | 1.2 |
+| agree | 1 | 20.7 | 20.7 | 10 |
+| evm | 4 | 2.7 | 10.9 | 1.5 |
+| en_fall | 8 (4 corners, 2 leads) | 3.8 to 5.4, mean 4.8 | 38.1 | |
+| logic, and 1 under decoder_off_by_one | 2 | 0.04 | 0.1 | 0.1 |
+| flow | 1 | 3.4 | 3.4 | 2.1 |
+| tests, layout, the unit array's sign-off | | | about 6 | |
+
+The cuts of doc/signoff_cost.md took the model's characterisation and the sleep bench to about half their CPU and aimed the binary-weight fault at a row that runs the model once, so the faults fell from 29.3 to 7.7 minutes. The en_fall bench, new here, added 38 run-minutes, and the agreement bench, which starts behind the model's 20 seeds, ends the rows' phase. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier, VSWR, band, power split, wire margin) are make targets outside CI.
 
 ## Tools
 

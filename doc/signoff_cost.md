@@ -127,3 +127,9 @@ What is still over its budget:
 - sleep, at about 6.4 CPU-min a run against 4. With no lead-in at all its floor would be the set-up (52 s here) and 100 ns at 3.2 s a ns, about 5 CPU-min in CI. Reaching 4 needs the cost of a time step, or the number of steps that the carrier's edges force, cut by a third or more.
 - agree, at 9.3 to 12.3 against 10, since its codes 16 and 64 each run a whole clock.
 - pa at ff_hot (6.6 against 6) and perhaps at tt, while the four runs together stay within 4 times the budget.
+
+## Measured in CI
+
+The clean-clone `.ci/run` of commit 9d6bc19, on 8 cores with an empty HOME, took 44.9 minutes and 206 CPU-minutes (user and system time from `time`), against 58 minutes and about 219 CPU-minutes before the cuts. The estimate above was wrong by a factor of about two. It took each bench's CPU on this machine under a load of 5 to 8 and halved it for the CI, but the CI runs eight runs at a time on the same 8 cores and sees the same slowing. Timed from the files of each run folder in that CI, a model run took 2.3 minutes (the estimate said 1.16), a pa run 7.3 to 13.1, the sleep run 8.7 and the agreement run 20.7. The en_fall bench took 38 run-minutes in all, not the 16 assumed. README, section Verification, has the table.
+
+Both the 30 minutes and the 120 CPU-minutes are missed, and the item stands on the pending list. Where the minutes go now: the model's 25 runs (57), the pa bench's 4 (43), en_fall's 8 (38), agree (21, and it ends the rows' phase, because it starts behind the model's 20 seeds), the sleep bench and its fault (16), evm (11). Next cuts, none tried yet: the model's 20 seeded runs each repeat the driver, network and wake runs, whose figures the seed barely moves; the pa bench's code 16 runs a whole clock; en_fall runs both leads at the corners where die VDD sits 0.15 V or more under the rating.
