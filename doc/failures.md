@@ -144,3 +144,8 @@ those after it simulate the extracted array.
 - Seen: sleep bench at ff_hot, 110 ns at ngspice's default trtol, windows of one clock period from 10 and 60 ns: the total current moved by 0.0545 uA against 0.05, so no figure came out (uncommitted deck on commit 5f567e8).
 - Cause: the run starts from its operating point, and the supply's ring and a slow drift of the logic's nodes take some 30 ns to die out. Windows from 0, 10, 20 and 30 ns gave 0.93, 0.35, 0.45 and 0.42 uA, and from 40 ns on they stayed within 0.006 uA of each other.
 - Fix: a lead-in of 30 ns, so that the windows run from 30 and 80 ns (130 ns in all, against 150 before).
+
+### Two records' layouts raced each other
+- Seen: `make vswr` and `make band` started side by side both remade the layout. The second `make layout` removed build/extracted/coira_array_merged.spice while the first extraction still held the signoff folder, so its own extraction failed and all six band runs stopped with no extracted netlist (commit 29b6bfd).
+- Cause: every record target depends on the phony `layout`, which removes the merged netlist before it extracts.
+- Fix: the band sweep was rerun by hand once the layout existed, and the Makefile says to run one record target at a time.
