@@ -108,7 +108,7 @@ Against a limit near -41 dBm at 4.88 and 7.32 GHz, a product must add at least 2
 | thin-switch drain (V) | 1.517 | 0.904 | 1.98 |
 | die VDD (V) | 1.993 | 1.630 | 1.98 |
 
-No rating of the cells is exceeded at any phase. The output falls below +12 dBm at ss_cold for phases of 225 to 315 degrees, where the load is low and capacitive, so the specification's output holds into 50 ohm only. Die VDD at ff_hot is the same as into 50 ohm (Ratings and stress).
+No rating of the cells is exceeded at any phase. The output falls below +12 dBm at ss_cold for phases of 225 to 315 degrees, where the load is low and capacitive, so the specification's output holds into 50 ohm only. Die VDD at ff_hot reached 1.993 V on that design, whose snubber was half of today's and which had no soft stop, against 1.988 V into 50 ohm on the same design. The present design's figures are under Ratings and stress.
 
 ## Band edges
 
