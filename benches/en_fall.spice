@@ -9,9 +9,10 @@ COIRA die VDD at carrier start, the code step from 0 to 127 and EN falling with 
 * TIMELINE
 * As in the pa bench up to the first code edge at 760 ns, which brings code 127
 * straight from zero. EN falls after 20 ns of code 127, once the ring of the
-* carrier start has died, and the record ends 15 ns later, when the ring of
-* EN falling is down to about 3 mV with 0.75 nH leads.
-.param tcarrier=758n tfall=780n tend=795n
+* carrier start has died, and the record ends 55 ns later, once the soft
+* stop's load has let go. A record that ended 15 ns after EN fell missed the
+* top of that decay near 810 ns.
+.param tcarrier=758n tfall=780n tend=835n
 .csparam tend={tend}
 
 * CARRIER

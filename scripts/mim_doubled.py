@@ -1,6 +1,5 @@
 #!/usr/bin/env python3
 import argparse
-import re
 import shutil
 import subprocess
 import sys
@@ -11,7 +10,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import tune_network  # noqa: E402
 
 sys.path.insert(0, str(ROOT / "scripts"))
-from variant import VariantError, read_log  # noqa: E402
+from variant import VariantError, read_log, replace_once  # noqa: E402
 
 LOAD = 140.0          # ohm, differential, as benches/network.spice is tuned
 DRAIN_CAP = "0.85p"   # grounded capacitance per drain, as benches/network.spice is tuned
@@ -37,14 +36,6 @@ def make_copy(folder):
             target = folder / name
             target.parent.mkdir(parents=True, exist_ok=True)
             shutil.copy2(source, target)
-
-
-def replace_once(path, pattern, replacement):
-    text = path.read_text()
-    new, count = re.subn(pattern, replacement, text, flags=re.MULTILINE)
-    if count != 1:
-        raise VariantError(f"{path}: '{pattern}' found {count} times")
-    path.write_text(new)
 
 
 def double_mim(folder):

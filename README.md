@@ -106,7 +106,7 @@ We carry the segmented current-mode class-D^-1 polar PA of *A Highly Linear Dual
 | flow | flow/ | The kit's stock OpenROAD flow (sky130hd) on the logic at 20 MHz, with slow and fast corners and a 5% derate. The clock tree is built on the gated clock only, because buffers on the free-running CLK would draw about 19 uA in sleep at ff_hot. |
 | output network | benches/network.spice | On the die and returned to die ground: coupled inductors of Q 12 and kit MIM capacitors, 140 ohm differential at 2.44 GHz. The feed, the leakage of the primary halves and the bypass resonate the drains at 4.88 GHz with no package lead in the loop, and a 7 ohm snubber damps the resonance of the bypass with the leads near f0/2. A series trap of 1 nH and a 0.47 pF MIM from the secondary to die ground takes the third harmonic down by 13 to 28 dB (doc/harmonics.md). The output pad reaches the load through an estimated 1 nH bond wire. At tt the network ac bench gives 140.0 ohm, a loaded Q of 2.50 and 83.8% efficiency, with an even-mode resonance at 4.88 GHz (`make network`, commit b4f2b97, before the trap, ideal inductors and kit MIM models). |
 
-Every pfet is 0.18 um long: at 0.15 um the kit's pfet leaks about 40 nA/um at ff and 85 C.
+Every pfet is 0.18 um long: at 0.15 um the kit's pfet leaks about 40 nA/um at ff and 85 C. The one exception is the soft stop's share pfet (0.15 um), whose source and drain both rest at VSS in sleep, so it carries no channel leakage there.
 
 ## Operation
 

@@ -26,7 +26,7 @@ All figures are from `signoff sim signoff/coira.toml BENCH --corner ff_hot`, wit
 
 Both columns are commit c552738 (runs u_05 and u_share20_load200).
 
-The row still fails at ff_hot. EN falling now stays under 1.98 V over the record, and what is left is the ring after the carrier starts straight into code 127, the same kind of ring at the start of the record (where the logic raises SLEEP and the soft stop switches on), and the end of the precharge pulse. Each is 1 to 3 mV over the rating (1.4 and 3.2 mV at the carrier start) and lasts about a nanosecond.
+The row still fails at ff_hot. EN falling comes to within 0.5 mV of 1.98 V (its decay, below), and what is left is the ring after the carrier starts straight into code 127, the same kind of ring at the start of the record (where the logic raises SLEEP and the soft stop switches on), and the end of the precharge pulse. Each is 1 to 3 mV over the rating (1.4 and 3.2 mV at the carrier start) and lasts about a nanosecond.
 
 ## Attempts
 
@@ -73,4 +73,4 @@ The pa, wake and sleep runs were made at commit ec6d963, before the share gate g
 
 - The carrier start and the record's start are rings of a current step up. More damping capacitance would cost another 43,000 um2 of gate for each doubling.
 - The end of the precharge pulse cuts about 1 mA at the footer in well under a nanosecond.
-- The en_fall record ends 15 ns after EN falls, while the soft-stop load still draws current (die VDD is 1.977 V and rising at 795 ns). The linear model keeps die VDD under the board's VDD for the whole of a square-law decay from a 40 ns gate, but no run shows that tail.
+- The soft stop's decay. The en_fall record first ended 15 ns after EN fell, while the load still drew current (die VDD 1.977 V and rising at 795 ns), and missed the top of the decay. With the record run to 835 ns (en_fall at ff_hot, both leads, uncommitted change of commit c6b1f1a that is now the bench), die VDD after EN falls peaks at 1.9802 V at 812.6 ns with 0.5 nH and 1.9805 V at 809.7 ns with 0.75 nH, 0.2 and 0.5 mV over the rating, and is 1.9799 V at 835 ns. The record's highest point stays at the carrier start (1.9814 and 1.9832 V).

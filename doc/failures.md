@@ -128,7 +128,7 @@ those after it simulate the extracted array.
 - Fix: a series R-C across die VDD in the core, 2.2 ohm of poly and 332 pF of MOS capacitance (section VDD DAMPING). The loop's peak impedance falls to about 2.9 ohm, and the ring of each step dies within about two periods. At ff_hot with 0.5 nH leads the pa bench now peaks at 1.988 V and the en_fall bench at 2.060 V, and with 0.75 nH the en_fall bench at 2.075 V (commit 38e49b0). At the other corners the en_fall bench peaks at 1.871 and 1.884 V (tt), 1.678 and 1.690 V (ss_cold) and 1.677 and 1.689 V (ss_hot) with 0.5 and 0.75 nH (commit 8fa5f35).
 - Still open: at ff_hot the board's VDD is 1.98 V, so die VDD rests exactly at the rating whenever the core draws no current. When EN falls, or when the precharge pulse ends in the wake, the current that the leads carry has to go into the die's capacitance first, so die VDD rises above the supply whatever the damping. A linear model of the loop puts the overshoot at 1.0 to 1.6 ohm times the interrupted current for a snubber of one to four times the decoupling at its best resistance, against 2.3 ohm undamped. At ff_hot the core draws about 32 mA from VDD, and the 52 mA from VDDPA shares the ground lead. Damping alone cannot keep die VDD under 1.98 V at ff_hot.
 - Second attempt: the bias headers turn on over about 20 ns (weak enable pull-downs, commit b3ba7ac), which took the precharge peak to 1.9801 and 1.9802 V, and the damping capacitance was doubled to 664 pF, which took the carrier-start peak at 0.75 nH from 1.9957 to 1.9832 V. EN falling stayed at 2.0592 and 2.0738 V before the soft stop. The runs, and the peaks read from their records, are in doc/die_vdd.md.
-- Third attempt: a soft-stop load that SLEEP's rising edge turns on, sized to take over the core's current and let it decay over about 40 ns (section SOFT STOP). With a share gate of W 10 and a load of W 180 (commit ec6d963) the en_fall bench at ff_hot peaked at 1.9834 V with 0.5 nH leads and 1.9839 V with 0.75 nH, in a spike of about 1 ns as EN fell. With a share gate of W 20 and a load of W 200 (commit c552738) EN falling stays at 1.9771 and 1.9782 V or less with 0.5 and 0.75 nH, and the record peaks at the carrier start instead (1.9814 and 1.9832 V). The row vdd_die_en_fall of signoff/coira.toml still fails at ff_hot with both leads, by 1 to 3 mV. The runs, and the peaks read from their records, are in doc/die_vdd.md.
+- Third attempt: a soft-stop load that SLEEP's rising edge turns on, sized to take over the core's current and let it decay over about 40 ns (section SOFT STOP). With a share gate of W 10 and a load of W 180 (commit ec6d963) the en_fall bench at ff_hot peaked at 1.9834 V with 0.5 nH leads and 1.9839 V with 0.75 nH, in a spike of about 1 ns as EN fell. With a share gate of W 20 and a load of W 200 (commit c552738) the record peaks at the carrier start instead (1.9814 and 1.9832 V with 0.5 and 0.75 nH). EN falling looked to stay at 1.9782 V or less, but the record then ended 15 ns after EN fell. Run to 835 ns, the soft stop's decay reaches 1.9802 and 1.9805 V near 810 ns, so the bench now ends there. The row vdd_die_en_fall of signoff/coira.toml still fails at ff_hot with both leads, by 1 to 3 mV. The runs, and the peaks read from their records, are in doc/die_vdd.md.
 
 ### Phase shift grew when the driver chain was cut for power
 - Seen: with the third stage at 0.75 times and the output stage at 0.625 times their size, cross-coupled pairs 2 to 4 halved and the NAND's code pfet at 0.42 um, the pa bench gave 115.0 mW at tt but a phase shift of 12.27 deg at tt, 5.09 at ss_hot and 15.24 at ff_hot, against 10.6, 5.0 and 13.8 as signed (extracted array, uncommitted trial B on commit 5f567e8, doc/power.md).
