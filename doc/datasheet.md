@@ -80,7 +80,7 @@ Stress figures are maxima over the whole record of each run, wake and carrier st
 | die VDD, pa record (V) | 1.801 | 1.621 | 1.621 | 1.981 | 1.98 |
 | die VDD, EN falling, 0.5 nH leads (V) | 1.801 | 1.632 | 1.631 | 1.981 | 1.98 |
 
-At ff_hot the board's VDD is itself 1.98 V, so die VDD sits on the thin-oxide rating whenever the core draws no current, and the ring after the carrier starts straight into code 127 takes it 1 to 3 mV over for about a nanosecond (doc/die_vdd.md). The 664 pF snubber across die VDD and the soft stop, which lets the core's current die away over about 40 ns when EN falls, keep every other event under the rating. The peaks sit at most 3 mV over the board's VDD, so a product that holds VDD at 1.97 V or less would keep die VDD under the rating; that supply was not run. Die VDD is held to 1.98 V by rows of our own at every corner, and the miss at ff_hot stands on the pending list.
+At ff_hot the board's VDD is itself 1.98 V, so die VDD sits on the thin-oxide rating whenever the core draws no current, and the ring after the carrier starts straight into code 127 takes it 1 to 3 mV over for about a nanosecond (doc/die_vdd.md). The 664 pF snubber across die VDD and the soft stop, which lets the core's current die away over about 40 ns when EN falls, keep every other event within 0.5 mV of the rating (the soft stop's decay reaches 1.9805 V with 0.75 nH leads, en_fall bench run to 835 ns at ff_hot, after that CI run). The peaks sit at most 3 mV over the board's VDD, so a product that holds VDD at 1.97 V or less would keep die VDD under the rating; that supply was not run. Die VDD is held to 1.98 V by rows of our own at every corner, and the miss at ff_hot stands on the pending list.
 
 ## Harmonics
 
