@@ -9,10 +9,11 @@ COIRA die VDD at carrier start, the code step from 0 to 127 and EN falling with 
 * TIMELINE
 * As in the pa bench up to the first code edge at 760 ns, which brings code 127
 * straight from zero. EN falls after 20 ns of code 127, once the ring of the
-* carrier start has died, and the record ends 55 ns later, once the soft
-* stop's load has let go. A record that ended 15 ns after EN fell missed the
-* top of that decay near 810 ns.
-.param tcarrier=758n tfall=780n tend=835n
+* carrier start has died, and the record ends 40 ns later, past the top of
+* the soft stop's decay near 810 ns. A record that ended 15 ns after EN fell
+* missed that top. Run to 835 ns at ff_hot, die VDD only fell after 813 ns,
+* and each extra ns of the parked carrier costs about 3 s of CPU.
+.param tcarrier=758n tfall=780n tend=820n
 .csparam tend={tend}
 
 * CARRIER
