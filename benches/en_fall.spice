@@ -11,8 +11,7 @@ COIRA die VDD at carrier start, the code step from 0 to 127 and EN falling with 
 * straight from zero. EN falls after 20 ns of code 127, once the ring of the
 * carrier start has died, and the record ends 40 ns later, past the top of
 * the soft stop's decay near 810 ns. A record that ended 15 ns after EN fell
-* missed that top. Run to 835 ns at ff_hot, die VDD only fell after 813 ns,
-* and each extra ns of the parked carrier costs about 3 s of CPU.
+* missed that top. Run to 835 ns at ff_hot, die VDD only fell after 813 ns.
 .param tcarrier=758n tfall=780n tend=820n
 .csparam tend={tend}
 
