@@ -16,9 +16,22 @@ RUN_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcel
 
 all: check
 
-# The test command of CI: the tests, then the whole sign-off, then the list
-# of what is still open.
-check: test signoff pending
+# The test command of CI: the tests and both sign-offs, then the list of what
+# is still open. The tests and the unit array's sign-off take a core or two
+# for a few minutes, so they run beside the whole circuit's sign-off, each
+# into its own log, which is printed when all three have ended.
+check: logic logic-cells layout
+	mkdir -p build/check
+	status=0; \
+	$(PYTHON) -m pytest -q tests > build/check/test.log 2>&1 & test_pid=$$!; \
+	signoff run signoff/unit_array.toml > build/check/unit_array.log 2>&1 & unit_pid=$$!; \
+	signoff run $(CONFIG) > build/check/coira.log 2>&1 & coira_pid=$$!; \
+	wait $$test_pid || status=1; \
+	wait $$unit_pid || status=1; \
+	wait $$coira_pid || status=1; \
+	cat build/check/test.log build/check/unit_array.log build/check/coira.log; \
+	$(MAKE) --no-print-directory pending; \
+	exit $$status
 
 logic: build/logic/coira_logic.vvp
 

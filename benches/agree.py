@@ -13,7 +13,8 @@ import measure  # noqa: E402
 import model_bench  # noqa: E402
 
 CODES = (16, 64, 127)
-RECORD_ENDS = {16: 809e-9, 64: 859e-9, 127: 890e-9}   # each code's window ends here, as in benches/agree.spice
+RECORD_END = 810e-9   # as in benches/agree.spice
+CODE_LINE = ".param code0=0 code1=0 code2=0 code3=0 code4=1 code5=0 code6=0"
 
 
 class AgreeError(Exception):
@@ -40,20 +41,34 @@ def errors(transistors, model):
 
 # TRANSISTORS
 
-def whole_circuit(folder):
+def code_line(code):
+    if not 0 <= code < 128:
+        raise AgreeError(f"code {code} is outside 0 to 127")
+    return ".param " + " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(7))
+
+
+def whole_circuit(folder, codes=CODES):
+    """Each code's amplitude and phase from its own run of the whole circuit."""
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise AgreeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
-    body = rooted(ROOT / "benches" / "agree.spice", folder)
-    title, rest = body.split("\n", 1)
-    deck = folder / "agree_run.spice"
-    deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n.control\nset num_threads=1\n.endc\n{rest}")
-    with open(folder / "agree_run.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise AgreeError(f"ngspice failed, see {folder / 'agree_run.log'}")
-    return read_codes(folder / "agree.txt")
+    figures = {}
+    for code in codes:
+        run_folder = folder / f"code_{code:03d}"
+        run_folder.mkdir(parents=True, exist_ok=True)
+        body = rooted(ROOT / "benches" / "agree.spice", run_folder)
+        if body.count(CODE_LINE) != 1:
+            raise AgreeError("benches/agree.spice has no single code line to set")
+        title, rest = body.replace(CODE_LINE, code_line(code)).split("\n", 1)
+        deck = run_folder / "agree_run.spice"
+        deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n.control\nset num_threads=1\n.endc\n{rest}")
+        with open(run_folder / "agree_run.log", "w") as log:
+            result = subprocess.run(["ngspice", "-b", deck.name], cwd=run_folder, stdout=log, stderr=subprocess.STDOUT)
+        if result.returncode != 0:
+            raise AgreeError(f"ngspice failed, see {run_folder / 'agree_run.log'}")
+        figures[code] = read_code(run_folder / "agree.txt")
+    return figures
 
 
 def rooted(path, folder):
@@ -76,26 +91,28 @@ def rooted(path, folder):
     return "\n".join(lines) + "\n"
 
 
-def read_codes(path):
+def read_code(path):
+    """Amplitude and phase at the load over the settled end of one code's record."""
     record = measure.read(path, (*measure.PA_COLUMNS, "swdrain_p0"))
-    figures = {}
-    for code, end in RECORD_ENDS.items():
-        if record.time[-1] < end * (1 - 1e-6):
-            raise AgreeError(f"{path}: ends at {record.time[-1] * 1e9:.1f} ns, before code {code}'s window")
-        # enough for the settling windows and the subharmonic search
-        start = end - (measure.SUBHARMONIC_PERIODS + 1) / measure.F0
-        code_record = record.clip(start, end)
-        code_record.path = f"{path} (code {code})"
-        result = measure.pa_record(code_record, measure.PA_PERIODS, measure.F0, measure.LOAD)
-        figures[code] = (np.sqrt(2 * measure.LOAD * result["pout_w"]), result["phase_deg"])
-    return figures
+    if record.time[-1] < RECORD_END * (1 - 1e-6):
+        raise AgreeError(f"{path}: ends at {record.time[-1] * 1e9:.1f} ns, before {RECORD_END * 1e9:.0f} ns")
+    # enough for the settling windows and the subharmonic search
+    start = RECORD_END - (measure.SUBHARMONIC_PERIODS + 1) / measure.F0
+    code_record = record.clip(start, RECORD_END)
+    code_record.path = str(path)
+    result = measure.pa_record(code_record, measure.PA_PERIODS, measure.F0, measure.LOAD)
+    return np.sqrt(2 * measure.LOAD * result["pout_w"]), result["phase_deg"]
+
+
+def read_codes(folder, codes=CODES):
+    return {code: read_code(Path(folder) / f"code_{code:03d}" / "agree.txt") for code in codes}
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model against transistors at codes 16, 64 and 127.")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
     parser.add_argument("--table", help="a model table already made at this corner (for a rerun)")
-    parser.add_argument("--record", help="a whole-circuit record already made (for a rerun)")
+    parser.add_argument("--records", help="a run folder whose code_NNN/agree.txt records are already made (for a rerun)")
     args = parser.parse_args(argv)
     if not args.out:
         print("agree: no --out and no SIGNOFF_DIR", file=sys.stderr)
@@ -103,10 +120,12 @@ def main(argv=None):
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     try:
+        # The transistors first: the model bench at this corner has made the
+        # table by the time they end, and it is copied, not made again.
+        transistors = read_codes(args.records) if args.records else whole_circuit(folder)
         table = model_bench.model_table(args.table, folder)
         rows = model_bench.run_model(table.resolve(), folder)
         model = {code: (rows[code, 0], rows[code, 1]) for code in CODES}
-        transistors = read_codes(Path(args.record)) if args.record else whole_circuit(folder)
         gain, phase, pairs = errors(transistors, model)
     except (AgreeError, model_bench.BenchError, measure.MeasureError, OSError) as error:
         print(f"agree: {error}", file=sys.stderr)

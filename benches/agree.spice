@@ -1,4 +1,4 @@
-COIRA whole PA at codes 16, 64 and 127 into 50 ohm, for the model agreement bench
+COIRA whole PA at one code into 50 ohm, for the model agreement bench
 
 .include $ROOT/benches/board.spice
 .include $ROOT/benches/coira_logic_cosim.spice
@@ -7,12 +7,14 @@ COIRA whole PA at codes 16, 64 and 127 into 50 ohm, for the model agreement benc
 .param f0=2.44e9
 
 * TIMELINE
-* As in the pa bench: EN rises at t = 0, READY at 710 ns, and the first code
-* reaches the pre-drivers on the clock edge at 760 ns. Codes 16 and 64 run
-* for one clock each, and each record ends just before its code changes.
-* Code 127 starts on the edge at 860 ns and its record ends 30 ns later, as
-* in the pa bench.
-.param tcarrier=758n tfirst=785n tsecond=835n
+* EN rises at t = 0 and READY at 710 ns, and the code reaches the
+* pre-drivers on the clock edge at 760 ns. The carrier stays parked until
+* 780 ns, and the record ends 30 ns later, as in the pa bench.
+.param tcarrier=780n
+
+* CODE
+* One code a run. benches/agree.py writes this line for each code.
+.param code0=0 code1=0 code2=0 code3=0 code4=1 code5=0 code6=0
 
 * CARRIER
 * 0 to VDD from a 50 ohm source on each side, 30 ps edges. The carrier and the
@@ -27,10 +29,14 @@ RRFN RFNSRC RFN 50
 VCLK CLK VSS PULSE(0 {vdd} 10n 0.2n 0.2n 24.8n 50n)
 VRST RST_N VSS {vdd}
 VEN EN VSS PWL(0 0 0.2n {vdd})
-VCODE4 CODE4 VSS PWL(0 {vdd} {tfirst} {vdd} {tfirst+0.2n} 0 {tsecond} 0 {tsecond+0.2n} {vdd})
-VCODE6 CODE6 VSS PWL(0 0 {tfirst} 0 {tfirst+0.2n} {vdd})
-VCODELOW CODELOW VSS PWL(0 0 {tsecond} 0 {tsecond+0.2n} {vdd})
-XLOGIC CLK RST_N EN CODELOW CODELOW CODELOW CODELOW CODE4 CODELOW CODE6
+VCODE0 CODE0 VSS {vdd*code0}
+VCODE1 CODE1 VSS {vdd*code1}
+VCODE2 CODE2 VSS {vdd*code2}
+VCODE3 CODE3 VSS {vdd*code3}
+VCODE4 CODE4 VSS {vdd*code4}
+VCODE5 CODE5 VSS {vdd*code5}
+VCODE6 CODE6 VSS {vdd*code6}
+XLOGIC CLK RST_N EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
 + B0 B1 BIAS_EN PRECHARGE SLEEP SLEEP_B READY VDD VSS coira_logic_cosim
@@ -51,9 +57,8 @@ set wr_singlescale
 set wr_vecnames
 
 * RECORD
-* Drain, VCAS and switch voltages are taken against die ground. The codes'
-* windows end at 809, 859 and 890 ns.
-tran 1n 890n
+* Drain, VCAS and switch voltages are taken against die ground.
+tran 1n 810n
 let out = v(load)
 let carrier = v(rfpsrc) - v(rfnsrc)
 let drainp = v(drainp) - v(vss)

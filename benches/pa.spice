@@ -8,13 +8,11 @@ COIRA whole PA at code 16 and code 127 into 50 ohm
 
 * TIMELINE
 * EN rises at t = 0. The logic releases BIAS_EN at 110 ns and READY at 710 ns,
-* and the first code reaches the pre-drivers on the clock edge at 760 ns.
-* The carrier stays parked until 2 ns before that edge. Code 16 runs for one
-* clock and its record ends just before the next edge. Code 127 runs from that
-* edge, and its record ends 30 ns later (72 carrier periods): the run stops
-* there because the rest of the clock cost a fifth of the run's CPU and moved
-* the output by 0.013 dB and the phase shift by 0.09 deg at most.
-.param tcarrier=758n tswitch=785n
+* and code 16 reaches the pre-drivers on the clock edge at 760 ns. The carrier
+* stays parked until 780 ns, so code 16 runs 29 ns with the carrier before the
+* next edge, as long as code 127 needs to settle after it. Code 127 runs from
+* that edge, and its record ends 30 ns later (72 carrier periods).
+.param tcarrier=780n tswitch=785n
 
 * CARRIER
 * 0 to VDD from a 50 ohm source on each side, 30 ps edges. The carrier and the

@@ -109,8 +109,9 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        up, and with the carrier running through the wake one run costs
        about 200 CPU minutes.
      - The carrier stays parked until READY and the time step follows the
-       truncation error, so the wake takes long steps. One run holds code 16
-       for one clock and code 127 for the next.
+       truncation error, so the wake takes long steps. The pa bench's code
+       16 reaches the pre-drivers with the carrier parked, which starts 29 ns
+       before code 127's edge, and code 127 runs for 30 ns.
      - CPU time of each bench, recorded in the README: runs.
    * - R10
      - minor

@@ -1,7 +1,10 @@
 #!/usr/bin/env python3
 import argparse
+import fcntl
+import hashlib
 import os
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -461,6 +464,54 @@ def characterise(folder, env, runs=True):
     return folder / "coira_pa.table"
 
 
+# SHARED TABLES
+# The model, evm and agree benches characterise the same blocks at the same
+# corner. The first run to reach a corner and seed makes the table and leaves
+# a copy under build/characterised, keyed by a hash of everything the table
+# depends on. A run that finds the key's lock held waits for it and copies the
+# table. A run that finds no table after the lock characterises itself.
+SHARED = ROOT / "build" / "characterised"
+SOURCES = ("model/*.py", "model/*.spice", "cells/*.spice", "benches/measure.py")
+
+
+def table_key(env, root=ROOT):
+    digest = hashlib.sha256()
+    for name in ("corner", "seed", "vdd", "vddpa"):
+        digest.update(f"{name}={env[name]}\n".encode())
+    digest.update(Path(env["header"]).read_bytes())
+    # The netlist's comments name the bench that it was written for.
+    netlist = [line for line in Path(env["netlist"]).read_text().splitlines() if not line.startswith("*")]
+    digest.update("\n".join(netlist).encode())
+    for pattern in SOURCES:
+        for path in sorted(root.glob(pattern)):
+            digest.update(path.relative_to(root).as_posix().encode() + b"\0")
+            digest.update(path.read_bytes())
+    return digest.hexdigest()[:24]
+
+
+def shared_table(folder, env, shared=SHARED, make=None, root=ROOT):
+    """The table for the run folder, made here or copied from the run that made it."""
+    make = make or characterise
+    folder.mkdir(parents=True, exist_ok=True)
+    key = table_key(env, root)
+    shared.mkdir(parents=True, exist_ok=True)
+    made = shared / f"{key}.table"
+    with open(shared / f"{key}.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if made.exists():
+            shutil.copyfile(made, folder / "coira_pa.table")
+            origin = (shared / f"{key}.origin").read_text().strip()
+            (folder / "characterisation.txt").write_text(f"table {key} copied, made in {origin}\n")
+            return folder / "coira_pa.table"
+        path = make(folder, env)
+        partial = shared / f"{key}.partial"
+        shutil.copyfile(path, partial)
+        (shared / f"{key}.origin").write_text(f"{folder.resolve()}\n")
+        partial.rename(made)
+        (folder / "characterisation.txt").write_text(f"table {key} made here\n")
+        return path
+
+
 def write_solution(path, table):
     lines = ["# Drain swing, even-mode 2f0 term and mean drop of each code, from model/characterise.py",
              "code swing_v even_v drop_v"]
@@ -479,7 +530,10 @@ def main(argv=None):
         print("characterise: no --out and no SIGNOFF_DIR", file=sys.stderr)
         return 1
     try:
-        path = characterise(Path(args.out), environment(), runs=not args.solve_only)
+        if args.solve_only:
+            path = characterise(Path(args.out), environment(), runs=False)
+        else:
+            path = shared_table(Path(args.out), environment())
     except (CharacteriseError, measure.MeasureError, array_solve.SolveError) as error:
         print(f"characterise: {error}", file=sys.stderr)
         return 1

@@ -34,33 +34,33 @@ def test_errors_refuse_missing_codes_or_no_output():
         agree.errors({16: (0.0, 0.0)}, {16: (1.0, 0.0)})
 
 
-def carrier_record(path, amplitudes, phases, end=890e-9):
-    # A settled sine at the load for each code's window. The carrier is a cosine,
-    # because a square wave sampled every 5 ps moves its fundamental's phase by
-    # up to 1.5 deg with the window's alignment to the samples.
+def carrier_record(path, amplitude, phase, end=810e-9):
+    # A sine at the load from the carrier's start at 780 ns. The carrier is a
+    # cosine, because a square wave sampled every 5 ps moves its fundamental's
+    # phase by up to 1.5 deg with the window's alignment to the samples.
     f0 = 2.44e9
     time = np.arange(740e-9, end + 1e-12, 5e-12)
-    out = np.zeros_like(time)
-    starts = {16: 760e-9, 64: 810e-9, 127: 860e-9}
-    for code, start in starts.items():
-        inside = (time >= start) & (time < start + 50e-9)
-        out[inside] = amplitudes[code] * np.cos(2 * np.pi * f0 * time[inside] + np.radians(phases[code]))
+    running = time >= 780e-9
+    out = np.where(running, amplitude * np.cos(2 * np.pi * f0 * time + np.radians(phase)), 0.0)
     carrier = 1.8 * np.cos(2 * np.pi * f0 * time)
     columns = {"out": out, "carrier": carrier, "drainp": 1.5 + out, "drainn": 1.5 - out,
                "vcas": 1.7 + 0 * time, "ivddpa": 0.05 + 0 * time, "ivdd": 0.03 + 0 * time,
                "vddpa_v": 1.5 + 0 * time, "vdd_v": 1.8 + 0 * time, "vdd_die": 1.8 + 0 * time,
                "swdrain_p0": 0.5 + 0 * time}
     names = list(columns)
+    path.parent.mkdir(parents=True, exist_ok=True)
     with open(path, "w") as handle:
         handle.write("time " + " ".join(names) + "\n")
         for index, moment in enumerate(time):
             handle.write(f"{moment:.6e} " + " ".join(f"{columns[name][index]:.6e}" for name in names) + "\n")
 
 
-def test_read_codes_takes_each_codes_own_window(tmp_path):
-    path = tmp_path / "agree.txt"
-    carrier_record(path, {16: 0.4, 64: 1.3, 127: 1.9}, {16: -30.0, 64: -40.0, 127: -50.0})
-    figures = agree.read_codes(path)
+def test_read_codes_takes_each_codes_own_run(tmp_path):
+    amplitudes = {16: 0.4, 64: 1.3, 127: 1.9}
+    phases = {16: -30.0, 64: -40.0, 127: -50.0}
+    for code in agree.CODES:
+        carrier_record(tmp_path / f"code_{code:03d}" / "agree.txt", amplitudes[code], phases[code])
+    figures = agree.read_codes(tmp_path)
     assert figures[16][0] == pytest.approx(0.4, rel=1e-3)
     assert figures[64][0] == pytest.approx(1.3, rel=1e-3)
     assert figures[127][0] == pytest.approx(1.9, rel=1e-3)
@@ -68,8 +68,24 @@ def test_read_codes_takes_each_codes_own_window(tmp_path):
     assert figures[127][1] - figures[16][1] == pytest.approx(-20.0, abs=0.05)
 
 
-def test_read_codes_refuses_a_record_that_stops_early(tmp_path):
+def test_read_code_refuses_a_record_that_stops_early(tmp_path):
     path = tmp_path / "agree.txt"
-    carrier_record(path, {16: 0.4, 64: 1.3, 127: 1.9}, {16: 0.0, 64: 0.0, 127: 0.0}, end=880e-9)
+    carrier_record(path, 1.0, 0.0, end=800e-9)
     with pytest.raises(agree.AgreeError):
-        agree.read_codes(path)
+        agree.read_code(path)
+
+
+def test_read_codes_refuses_a_missing_code(tmp_path):
+    for code in (16, 127):
+        carrier_record(tmp_path / f"code_{code:03d}" / "agree.txt", 1.0, 0.0)
+    with pytest.raises(agree.measure.MeasureError):
+        agree.read_codes(tmp_path)
+
+
+def test_code_line_spells_each_bit():
+    assert agree.code_line(16) == ".param code0=0 code1=0 code2=0 code3=0 code4=1 code5=0 code6=0"
+    assert agree.code_line(127) == ".param code0=1 code1=1 code2=1 code3=1 code4=1 code5=1 code6=1"
+    assert agree.code_line(64) == ".param code0=0 code1=0 code2=0 code3=0 code4=0 code5=0 code6=1"
+    assert agree.CODE_LINE == agree.code_line(16)
+    with pytest.raises(agree.AgreeError):
+        agree.code_line(128)

@@ -132,12 +132,13 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 
 | bench | what it does |
 |---|---|
-| pa | Wakes with the carrier parked, runs code 16 for one clock and code 127 for 30 ns of the next, and writes each record as it ends. Gear integration. |
+| pa | Wakes with the carrier parked, takes code 16 on the first clock edge, starts the carrier 29 ns before the next edge and runs code 127 for 30 ns after it, and writes each record as it ends. Gear integration. |
 | en_fall | Wakes, starts the carrier straight into code 127, and lets EN fall 20 ns later with the carrier running. Prints the highest die VDD over the whole run, at 0.5 and 0.75 nH leads. |
 | wake | EN rises at t = 0 with the whole array loading VCAS, no carrier. |
 | sleep | EN low with the clock and the carrier running, 130 ns, currents from both supplies over two windows of one clock period after a 30 ns lead-in. The logic runs as its synthesized netlist of kit standard cells (Yosys, `make logic-cells`) on the die's VDD, so its leakage and the clock's charge are in the current, and it prints the logic's share apart (logic_ua). |
 | model | The model's block runs at the corner and seed (doc/model.md), then the SystemVerilog model in Icarus over every code: nonmonotonic_codes, min_step_lsb, inl_lsb, and the model's output, step, phase shift, drain efficiency and supply power. 20 mismatch seeds at tt for the monotonic row, and every corner for inl and monotonic_nominal (tt only, no mismatch). |
-| agree | The whole circuit with the extracted array at codes 16, 64 and 127 (one clock each after the wake, code 127 for 30 ns), and the model characterised on the same netlist, at tt. |
+| agree | The whole circuit with the extracted array at codes 16, 64 and 127, one run a code (the code on the first clock edge with the carrier parked, then 30 ns of carrier), and the model's table at tt on the same netlist. |
+| sleep_dc | The core alone in sleep at DC: operating point with the carrier parked and the logic's outputs forced to their sleep levels, current from both supplies (row sleep_core_dc, and the row that the ladder fault must fail). |
 | evm | 64-QAM at 1 MSym/s through the model in Icarus at 10x oversampling, with and without a static predistortion table made from the model's own table, at every corner. |
 | logic | The self-checking Icarus testbench around the model (every code decoded and registered, codes held at zero until READY, the wake sequence's timing, EN falling with CLK stopped, EN toggling in the wake; a check that never ran counts as failed) and the reset test (every output bit X or Z after RST_N asserted before any clock edge, in four cases). |
 | flow | The stock OpenROAD flow on the logic, then the routed slack at the slow and fast corners with a 5% derate: route violations and the worst of setup and hold at each corner. |

@@ -47,6 +47,8 @@ The idle array is the buses and the MIM plus 31 weight-4 cells and one each of w
 
 At a mismatch seed every run draws its own devices. The curves come from the single cells, and the scale factors compare each array cell with the single cell of its weight and side, both measured in the run that uses them.
 
+The model, evm and agree benches need the same table at the same corner. The first run to reach a corner and seed characterises, and leaves the table under build/characterised, keyed by a hash of the header, the netlist (less its comment lines), the corner, the seed, the supplies and every file of model/ and cells/ and benches/measure.py. A run that finds the key's lock held waits, then copies the table and writes which run folder made it into characterisation.txt. A run that finds no table once it holds the lock characterises itself. The agree bench runs its transistors first, so it copies the table that the model bench at tt has made meanwhile.
+
 ## Table
 
 Key and value lines, then a line starting with `code`, then 128 rows of code, amplitude (V), phase (deg), VDDPA current (mA) and VDD current (mA). The keys that the model reads are vcas_v, precharge_tau_ns, wake_tau_ns, sleep_tau_ns, ivdd_sleep_ua and ivddpa_sleep_ua. The others (corner, seed, supplies, carrier delay, network impedances, the range of the cell scale factors, the settling time of the wake run) are for the reader. Code 0 drives nothing. Its phase is that of code 1 and its currents those of the idle core. A table missing a code or one of those constants stops the model at time zero.
@@ -56,7 +58,7 @@ Key and value lines, then a line starting with `code`, then 128 rows of code, am
 | bench | what it does |
 |---|---|
 | model | Characterises at the corner and seed, runs the model in Icarus over every code after its wake, and prints nonmonotonic_codes, min_step_lsb (the smallest step over the average step), inl_lsb (largest distance from the line through codes 0 and 127), and the model's output, step, phase shift, drain efficiency and supply power. |
-| agree | At tt. The whole circuit with the extracted array runs codes 16, 64 and 127 for one clock each after the wake, as the pa bench does, and the model is characterised on the same netlist. It prints each code's amplitude and phase from both, gain_error_db and phase_error_deg, the worst of the three codes, and writes the transistor points for the datasheet's plot. |
+| agree | At tt. The whole circuit with the extracted array runs codes 16, 64 and 127, one run a code, each taken on the first clock edge with the carrier parked and then run for 30 ns of carrier, and the model is characterised on the same netlist. It prints each code's amplitude and phase from both, gain_error_db and phase_error_deg, the worst of the three codes, and writes the transistor points for the datasheet's plot. |
 | evm | 64-QAM at 1 MSym/s through the model in Icarus at 10 samples a symbol, root-raised-cosine shaping of roll-off 0.5 and 16 symbols' span, 1,000 symbols from a named seed, with a static predistortion table made from the model's own table (amplitude inverse and AM-PM pre-rotation), and without one. |
 
 ## Limits of the model
