@@ -237,15 +237,18 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        2.116 V when EN fell with the carrier running (2.149 V with 0.75 nH
        leads). The 166 pF of VDD decoupling rang with the leads at about
        374 MHz, undamped.
-     - A 2.2 ohm poly resistor in series with 332 pF of MOS capacitance
-       across die VDD damps the loop (cells/coira_core.spice). At ff_hot the
-       board's VDD is itself 1.98 V, and a lead current cut faster than
-       about L/R (5 ns) must drive die VDD above it, so the EN fall stays
-       over the rating there (doc/failures.md, *Die VDD over the thin-oxide
-       rating at ff_hot*, with the attempts).
+     - A 2.2 ohm poly resistor in series with 664 pF of MOS capacitance
+       across die VDD damps the loop, the bias headers turn on over about
+       20 ns, and a soft stop takes over the core's current as EN falls and
+       lets it decay over about 40 ns (cells/coira_core.spice,
+       cells/coira_bias.spice). At ff_hot the board's VDD is itself 1.98 V,
+       and 1.4 to 3.2 mV of ring after the carrier starts is left. Three
+       attempts (doc/die_vdd.md) leave both rows out of reach and printed
+       as unmet.
      - en_fall bench at every corner with 0.5 and 0.75 nH leads (row
        vdd_die_en_fall), and die VDD over the whole pa record (row
-       vdd_die_code_step): run in CI, missed at ff_hot and pending.
+       vdd_die_code_step): run in CI, 1.9832 and 1.981 V at ff_hot, out of
+       reach and pending.
    * - V2
      - major
      - Supply power at tt was 117.7 mW, 2.3 mW under the limit, with the

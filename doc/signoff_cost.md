@@ -133,3 +133,21 @@ What is still over its budget:
 The clean-clone `.ci/run` of commit 9d6bc19, on 8 cores with an empty HOME, took 44.9 minutes and 206 CPU-minutes (user and system time from `time`), against 58 minutes and about 219 CPU-minutes before the cuts. The estimate above was wrong by a factor of about two. It took each bench's CPU on this machine under a load of 5 to 8 and halved it for the CI, but the CI runs eight runs at a time on the same 8 cores and sees the same slowing. Timed from the files of each run folder in that CI, a model run took 2.3 minutes (the estimate said 1.16), a pa run 7.3 to 13.1, the sleep run 8.7 and the agreement run 20.7. The en_fall bench took 38 run-minutes in all, not the 16 assumed. README, section Verification, has the table.
 
 Both the 30 minutes and the 120 CPU-minutes are missed, and the item stands on the pending list. Where the minutes go now: the model's 25 runs (57), the pa bench's 4 (43), en_fall's 8 (38), agree (21, and it ends the rows' phase, because it starts behind the model's 20 seeds), the sleep bench and its fault (16), evm (11). Next cuts, none tried yet: the model's 20 seeded runs each repeat the driver, network and wake runs, whose figures the seed barely moves; the pa bench's code 16 runs a whole clock; en_fall runs both leads at the corners where die VDD sits 0.15 V or more under the rating.
+
+## Second round
+
+In the clean-clone CI of commit 9d6bc19 the rows ran from 0 to 32.6 minutes. Every run but one had ended by 25.0 minutes, and the agreement bench, which started at 11.9 minutes behind the pa runs, the sleep run and the model's 20 seeds, ran alone for the last 7.6. Its 20.7 minutes were its own characterisation and 132 ns of carrier (codes 16 and 64 for a whole clock each). The pa runs held the carrier for 82 ns, 52 of them at code 16, which needs under 30. The evm bench and the agreement bench characterised the model again at corners where the model bench had just done so, five characterisations in all. The faults' 7.7 minutes were the ladder fault's rerun of the sleep bench.
+
+| cut | bench | figures before (CI of 9d6bc19) and after | run after |
+|---|---|---|---|
+| code 16 taken on its clock edge with the carrier parked, and the carrier started at 780 ns, 29 ns before code 127's edge (82 to 60 ns of carrier) | pa | tt: pout_dbm 15.67 and 15.674, phase_shift_deg 10.62 and 10.608, step_db 13.21 and 13.211, supply_mw 117.7 and 117.73, vcas_drift_pct 0.035 and 0.034. ff_hot: pout_dbm 16.34 and 16.339, phase_shift_deg 15.08 and 15.049, step_db 11.69 and 11.703, vdd_die_max_v 1.981 and 1.981, switch_drain_max_v 1.492 and 1.480, vcas_drift_pct 0.050 and 0.051 | pa, tt and ff_hot, uncommitted change of 35b9c26 that is commit 085aa22's pa bench: 385 and 468 CPU-s |
+| one run a code, each with the code taken on the first edge and 30 ns of carrier (132 to 90 ns of carrier, and three wakes in place of one); the transistors run first, then the table is copied | agree | gain_error_db 0.3456 and 0.3486, phase_error_deg 2.201 and 2.228; transistor amplitude at codes 16, 64 and 127 0.4198, 1.400 and 1.923 V, and 0.4199, 1.399 and 1.922 V | agree, tt, same change: 894 CPU-s with its own characterisation of about 100 |
+| the characterised table made once a corner and seed, and copied by the other benches (doc/model.md, section Block runs) | model, evm, agree | model at tt: every figure as in the CI to its last digit (min_step_lsb 0.2862, inl_lsb 27.879, phase_shift_deg 8.631). evm at tt: evm_pct 0.2048 and evm_no_predistortion_pct 7.9919, as in the CI | model and evm at tt started 40 s apart, commit 085aa22: evm made the table, its whole run 159 CPU-s, and model copied it, its whole run 17 CPU-s, most of them the array's extraction that `signoff run` does once |
+| the ladder fault aimed at a new row, sleep_core_dc: the core alone in sleep at DC | the fault | 0.195 uA at ff_hot without the fault, 2359 uA with it | sleep_dc, ff_hot, without and with the patch on a copy of 085aa22: 19 CPU-s without the patch, the array's extraction included |
+| the tests and the unit array's sign-off run beside the whole circuit's sign-off in `make check` | CI | wall time only | |
+
+The pa record still holds 40 settled periods of code 127 at ff_hot, and code 16 now has 71 periods of carrier before its windows end, of which the settling test takes the last 16 and the subharmonic search the last 32.
+
+We tried two cuts on en_fall at ff_hot with the 0.75 nH lead and kept neither. ngspice's default trtol of 7 in place of 1 gave the same 1.983222 V at 318 CPU-s, so the step there is set by the carrier's edges and not by the truncation error. EN falling at 772 ns and the record ending at 812 ns gave the same peaks (1.98144 and 1.98322 V at the carrier start, 1.98020 and 1.98054 V at the top of the soft stop's decay, with 0.5 and 0.75 nH) at 315 and 322 CPU-s, no saving that the machine's load lets us see.
+
+The model's 20 seeds and the eight en_fall runs are now the largest parts. A seed must draw its own devices in every block run, and the en_fall row needs every corner at both leads, so neither is cut here.
