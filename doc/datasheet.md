@@ -97,18 +97,18 @@ Against a limit near -41 dBm at 4.88 and 7.32 GHz, a product must add at least 2
 
 ## Load mismatch
 
-`make vswr` runs code 127 into a load of VSWR 3:1 at eight phases of its reflection, at ff_hot (highest swing) and ss_cold, with the maxima taken over the whole record (doc/vswr.md, commit 29b6bfd, transistors, extracted array; this design had the VDD damping at 332 pF and no soft stop, which move only die VDD). Every run settled and none held a component at k f0/8 above -76 dBc.
+`make vswr` runs code 127 into a load of VSWR 3:1 at eight phases of its reflection, at ff_hot (highest swing) and ss_cold, with the maxima taken over the whole record (doc/vswr.md, commit 085aa22, transistors, extracted array). Every run settled and none held a component at k f0/8 above -81 dBc.
 
 | figure, worst of eight phases | ff_hot | ss_cold | rating |
 |---|---|---|---|
-| output into the mismatched load (dBm) | 13.40 to 16.61 | 11.64 to 13.59 | |
+| output into the mismatched load (dBm) | 13.40 to 16.61 | 11.65 to 13.59 | |
 | drain (V) | 5.57 | 4.22 | 10.5 (g5v0d10v5 drain) |
 | cascode gate to drain (V) | 3.71 | 2.69 | 5.5 (g5v0d10v5 gate) |
-| cascode drain to source (V) | 4.43 | 3.53 | 10.5 |
-| thin-switch drain (V) | 1.517 | 0.904 | 1.98 |
-| die VDD (V) | 1.993 | 1.630 | 1.98 |
+| cascode drain to source (V) | 4.43 | 3.54 | 10.5 |
+| thin-switch drain (V) | 1.516 | 0.903 | 1.98 |
+| die VDD (V) | 1.984 | 1.625 | 1.98 |
 
-No rating of the cells is exceeded at any phase. The output falls below +12 dBm at ss_cold for phases of 225 to 315 degrees, where the load is low and capacitive, so the specification's output holds into 50 ohm only. Die VDD at ff_hot reached 1.993 V on that design, whose snubber was half of today's and which had no soft stop, against 1.988 V into 50 ohm on the same design. The present design's figures are under Ratings and stress.
+No rating of the cells is exceeded at any phase. The output falls below +12 dBm at ss_cold for phases of 225 to 315 degrees, where the load is low and capacitive, so the specification's output holds into 50 ohm only. Die VDD at ff_hot peaks at 1.981 to 1.984 V, against 1.981 V into 50 ohm (pa bench, ff_hot, same design), and stands with the die VDD rows as out of reach (Ratings and stress). The record was taken before the bias ladder's resistance was raised and the driver's third cross-coupled pair halved, which moved the pa bench's output at ff_hot by under 0.02 dB.
 
 ## Band edges
 
