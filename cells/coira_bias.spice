@@ -1,10 +1,17 @@
 * CASCODE-GATE BIAS
-* Ladder of res_high_po units (1.41 um by 7 um, about 1.89 kohm each) on VDD,
+* Ladder of res_high_po units (1.41 um by 28 um, about 6.7 kohm each) on VDD,
 * tapped at 0.947 VDD. Five units in parallel above the tap and four in
-* series below give a Thevenin resistance of about 380 ohm, so with 74 pF on
-* VCAS the time constant is about 28 ns. A tap near VDD keeps the cascode's
-* overdrive high, which holds the unit current's spread from ss_cold to
-* ff_hot under 1.9.
+* series below give a Thevenin resistance of about 1.35 kohm, so with 74 pF
+* on VCAS the time constant is about 100 ns. A tap near VDD keeps the
+* cascode's overdrive high, which holds the unit current's spread from
+* ss_cold to ff_hot under 1.9.
+*
+* The units were 7 um long (0.41 mW at tt). At 28 um the ladder draws
+* 0.11 mW, and the header shrinks with it, so that it keeps its 5% of the
+* upper leg and the tap stays within 0.1 mV of the shorter ladder's at every
+* corner. The precharge path brings VCAS to the tap in the wake, and the
+* decoupling, not the ladder, holds VCAS at 2f0, so the longer time constant
+* costs neither.
 
 .subckt coira_bias BIAS_EN PRECHARGE VCAS VDD VSS
 
@@ -18,22 +25,22 @@ XMNP PREB PRECHARGE VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=4 ad=0.12 as=0.12 p
 XMPP PREB PRECHARGE VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.18 ad=0.7 as=0.7 pd=5.38 ps=5.38
 
 * LADDER HEADER
-* Opens the only DC path in sleep. About 20 ohm on, about 5% of the upper leg.
-XMHEAD LTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 W=96 L=0.18 nf=8 ad=13.92 as=17.4 pd=98.32 ps=122.9
+* Opens the only DC path in sleep. About 70 ohm on, about 5% of the upper leg.
+XMHEAD LTOP ENB VDD VDD sky130_fd_pr__pfet_01v8 W=27 L=0.18 nf=3 ad=5.22 as=5.22 pd=37.16 ps=37.16
 
 * LADDER
-XRA1 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=7
-XRA2 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=7
-XRA3 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=7
-XRA4 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=7
-XRA5 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=7
-XRB1 VCAS LMID VSS sky130_fd_pr__res_high_po W=1.41 L=7
-XRB2 LMID LLOW1 VSS sky130_fd_pr__res_high_po W=1.41 L=7
-XRB3 LLOW1 LLOW2 VSS sky130_fd_pr__res_high_po W=1.41 L=7
-XRB4 LLOW2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=7
+XRA1 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=28
+XRA2 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=28
+XRA3 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=28
+XRA4 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=28
+XRA5 LTOP VCAS VSS sky130_fd_pr__res_high_po W=1.41 L=28
+XRB1 VCAS LMID VSS sky130_fd_pr__res_high_po W=1.41 L=28
+XRB2 LMID LLOW1 VSS sky130_fd_pr__res_high_po W=1.41 L=28
+XRB3 LLOW1 LLOW2 VSS sky130_fd_pr__res_high_po W=1.41 L=28
+XRB4 LLOW2 VSS VSS sky130_fd_pr__res_high_po W=1.41 L=28
 
 * PRECHARGE PATH
-* The same ladder four times over, so it ends at the same tap: with the
+* Four times the ladder of 7 um units, so it ends at the same tap: with the
 * estimated header and footer resistances in its legs, its ratio is 0.949
 * against the ladder's 0.950. The footer keeps its lower leg off VCAS
 * between precharges.

@@ -61,7 +61,10 @@ XMP5N CARN S3N VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.18 nf=16 ad=20.88 as=23
 
 * CROSS-COUPLING
 * A quarter to a fifth of each stage, enough to pull the paths into
-* antiphase without slowing them.
+* antiphase without slowing them. Pair 3 is half that, a tenth of its stage,
+* which saved 0.29 mW of VDD at tt with no added phase shift. Halving pair 4
+* as well raised the phase shift from code 127 to 16 (pa bench, trials H and
+* I in doc/power.md).
 XMX1A S1N S1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
 XMX1B S1N S1P VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.18 ad=0.43 as=0.43 pd=3.58 ps=3.58
 XMX1C S1P S1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
@@ -70,10 +73,10 @@ XMX2A S2N S2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ad=0.23 as=0.23 pd=2.
 XMX2B S2N S2P VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.18 ad=0.7 as=0.7 pd=5.38 ps=5.38
 XMX2C S2P S2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XMX2D S2P S2N VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.18 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XMX3A S3N S3P VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMX3B S3N S3P VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.18 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.16
-XMX3C S3P S3N VSS VSS sky130_fd_pr__nfet_01v8 W=3 L=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
-XMX3D S3P S3N VDD VDD sky130_fd_pr__pfet_01v8 W=9 L=0.18 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.16
+XMX3A S3N S3P VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
+XMX3B S3N S3P VDD VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.18 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMX3C S3P S3N VSS VSS sky130_fd_pr__nfet_01v8 W=1.5 L=0.15 ad=0.43 as=0.43 pd=3.58 ps=3.58
+XMX3D S3P S3N VDD VDD sky130_fd_pr__pfet_01v8 W=4.5 L=0.18 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMX4A CARN CARP VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 XMX4B CARN CARP VDD VDD sky130_fd_pr__pfet_01v8 W=24 L=0.18 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 XMX4C CARP CARN VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
