@@ -138,7 +138,12 @@ those after it simulate the extracted array.
 ### Supply power over 120 mW with the undrawn wire loads doubled
 - Seen: the pa bench at tt with every wire load not yet drawn doubled (carrier lines, gate lines and the driver's stage wires, 332 fF added) gave 120.40 mW of supply power against the specification's 120 (`make wire-margin`, extracted array, doc/wire_margin.md). The design as drawn gives 117.73 mW.
 - Cause: switched capacitance on VDD costs 7.9 uW per fF at tt, and the signed design leaves 2.3 mW, about 290 fF, for everything not yet drawn.
-- Fix: none yet. The trials of doc/power.md that saved power each broke another margin (phase shift, or the output at ss_hot). The margin stays open.
+- Fix: the bias ladder's units are four times longer, with its header scaled to keep the tap, and the driver's cross-coupled pair 3 is halved (commit cfce5d1, trial I of doc/power.md). `make wire-margin` now gives 119.86 mW (commit cfce5d1), inside the limit by 0.14 mW, about 18 fF of switched load.
+
+### Phase shift grew with the carrier lines' cross-coupled pair halved
+- Seen: with cross-coupled pairs 3 and 4 of the driver halved, the pa bench gave a phase shift of 10.76 deg at tt and 15.27 at ff_hot, against 10.62 and 15.08 as signed, and 0.55 mW more VDDPA power at tt (extracted array, uncommitted trial H on commit 35b9c26, doc/power.md). Pair 4 alone halved on top of the longer bias ladder gave 10.70 deg at tt (trial J).
+- Cause: pair 4 sits on CARP and CARN. The figures moved as they do with a longer overlap of the two sides' gate on-times in trials A, B and D: the VDDPA power, the output at ss_hot (13.01 against 12.91 dBm) and the phase shift all rose. Pair 3 halved, with the longer ladder, added 0.15 mW of VDDPA at tt and no phase shift (trial I against G).
+- Fix: pair 4 stays as signed and only pair 3 is halved (trial I, commit cfce5d1).
 
 ### Sleep record cut to a 10 ns lead-in did not settle
 - Seen: sleep bench at ff_hot, 110 ns at ngspice's default trtol, windows of one clock period from 10 and 60 ns: the total current moved by 0.0545 uA against 0.05, so no figure came out (uncommitted deck on commit 5f567e8).

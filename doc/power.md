@@ -1,6 +1,6 @@
 # Supply power
 
-At code 127 the supply power is the VDDPA power of the array, through the output network, and the VDD power of the driver chain, the 66 pre-drivers and the bias ladder. The specification allows 120 mW at tt. The design as signed draws 117.73 mW there, 68.95 mW of it from VDDPA and 48.78 mW from VDD (pa bench, extracted array, commit 5f567e8). We aimed at 110 mW with the output at ss_hot held at +12.9 dBm, and did not reach it. This note gives where VDD goes, what we tried, and why the trials were not kept.
+At code 127 the supply power is the VDDPA power of the array, through the output network, and the VDD power of the driver chain, the 66 pre-drivers and the bias ladder. The specification allows 120 mW at tt, and we hold that limit with every wire load not yet drawn doubled as well. The design as signed at commit 9d6bc19 draws 117.72 mW at tt (pa bench, extracted array, rerun on commit 35b9c26, which has the same circuit). With a bias ladder of longer units and the driver's cross-coupled pair 3 halved (commit cfce5d1) it draws 117.18 mW, 68.98 mW of it from VDDPA and 48.21 mW from VDD (pa bench at tt, extracted array, trial I below). We aimed at 110 mW with the output at ss_hot held at +12.9 dBm, and did not reach it. This note gives where VDD goes, what we tried, and what was kept.
 
 ## VDD power by block
 
@@ -29,19 +29,36 @@ The pre-drivers of the selected cells take 64% of VDD at code 127, and a weight-
 
 ## Trials
 
-Each trial below is the netlist of commit 5f567e8 with the changes listed, run in an uncommitted copy through the pa bench (extracted array). The signed row takes its supply figures from the run of the table above and the others from the clean-clone CI run of the signed design (README, Results). Stage sizes are given as the nfet and pfet widths of one side in um, and S1 to S4 are the driver's stages.
+Trials A to F are the netlist of commit 5f567e8 with the changes listed, and trials G to J that of commit 35b9c26, whose circuit and pa bench are those of commit 9d6bc19. Each trial ran in an uncommitted copy through the pa bench (extracted array). The row of 5f567e8 takes its supply figures from the power split of that commit and its other figures from the clean-clone CI run of that commit. The row of 9d6bc19 takes its tt figures from a rerun of commit 35b9c26 and the others from the clean-clone CI run of 9d6bc19 (README, Results). Stage sizes are given as the nfet and pfet widths of one side in um, and S1 to S4 are the driver's stages.
 
 | trial | change | tt: supply, VDD, VDDPA (mW) | tt: phase shift (deg) | ss_hot: output (dBm), phase shift (deg) | ff_hot: step (dB), phase shift (deg) |
 |---|---|---|---|---|---|
-| signed | as signed | 117.73, 48.78, 68.95 | 10.6 | 12.94, 5.0 | 11.6, 13.8 |
+| signed, 5f567e8 | as signed | 117.73, 48.78, 68.95 | 10.6 | 12.94, 5.0 | 11.6, 13.8 |
 | A | the NAND's code pfet 0.42 um in place of wp | 117.29, 47.88, 69.42 | 10.99 | not run | not run |
 | B | A, S3 12/54, S4 20/90, cross-coupled pairs 2 to 4 halved | 115.01, 43.97, 71.04 | 12.27 | 13.24, 5.09 | 11.62, 15.24 |
 | C | B with the pre-drivers' inverter pfet 3 times its nfet | 111.68, 42.67, 69.01 | 11.76 | 13.00, 5.44 | 11.64, 15.08 |
 | D | A, S3 9.6/43.2, S4 16/72, pairs 2 to 4 halved, inverter nfet 0.7 wout | not run | not run | 13.44, 5.14 (supply 87.92, VDDPA 56.25) | not run |
 | E | S3 12/54, pairs 2 and 3 halved | 115.68, 47.70, 67.98 | 10.21 | 12.64, 4.87 | 11.63, 13.56 |
 | F | E with S4 26/117 | 115.55, 46.74, 68.81 | 10.81 | not run | not run |
+| signed, 9d6bc19 | as signed, with the 3f0 trap, the VDD damping and the soft stop | 117.72, 48.80, 68.92 | 10.62 | 12.91, 4.58 | 11.69, 15.08 |
+| G | bias ladder of 28 um units in place of 7 um, its header 27 um in 3 fingers in place of 96 um in 8 | 117.32, 48.49, 68.82 | 10.54 | not run | 11.69, 14.90 |
+| H | cross-coupled pairs 3 and 4 halved | 117.22, 47.75, 69.48 | 10.76 | 13.01, 4.44 | 11.69, 15.27 |
+| I | G with pair 3 halved, kept (commit cfce5d1) | 117.18, 48.21, 68.98 | 10.59 | 12.92, 4.47 | 11.69, 14.98 |
+| J | G with pair 4 halved | 116.95, 47.74, 69.21 | 10.70 | not run | not run |
 
-Every trial missed a margin we hold: A, B, C and F the phase shift at tt, D the efficiency and supply power that its overlap costs, E the output at ss_hot. The design stays as signed. The best of the trials on power, C, would give 111.7 mW at tt with +13.00 dBm at ss_hot, but its phase shift is 1.2 deg worse at tt, 0.4 deg at ss_hot and 1.3 deg at ff_hot.
+Trials A to F each missed a margin we hold: A, B, C and F the phase shift at tt, D the efficiency and supply power that its overlap costs, E the output at ss_hot. None of them was kept. The best of them on power, C, would give 111.7 mW at tt with +13.00 dBm at ss_hot, but its phase shift is 1.2 deg worse at tt, 0.4 deg at ss_hot and 1.3 deg at ff_hot.
+
+Trials G to J were run to recover the wire margin (section Wire margin) without touching the pre-drivers' overlap. G lengthens the bias ladder's units four times, which cuts the ladder's own draw from 0.41 to 0.11 mW at tt (operating point of the ladder alone), and shrinks the header with it so that the header keeps its 5% of the upper leg. The tap then stays within 0.1 mV of the signed ladder's at all four corners (0.9476 VDD at tt). The Thevenin resistance rises from about 380 ohm to 1.35 kohm, and the checks it could upset hold:
+
+- The wake bench gives VCAS within 1% after 0.170, 0.188, 0.196 and 0.158 us at tt, ss_cold, ss_hot and ff_hot (commit cfce5d1), against 0.162, 0.177, 0.185 and 0.152 us as signed, since the precharge path still brings VCAS to the tap.
+- The pa bench's settling test passes with vcas_drift_pct of 0.017% at tt and 0.029% at ff_hot (G), against 0.1.
+- The VCAS ripple at code 127 is 3.05% at tt and 4.28% at ff_hot (G), against 3.1 and 4.3% as signed, so the decoupling sets it and the ladder does not.
+
+G alone saves 0.40 mW at tt, short of the 0.5 mW that the wire margin needed. H halves pairs 3 and 4, as the driver bench had screened. It saves 1.05 mW of VDD but adds 0.55 mW of VDDPA, and its phase shift is worse at tt and ff_hot (failure note *Phase shift grew with the carrier lines' cross-coupled pair halved*). I and J split H between the two pairs on top of G. Pair 4, on the carrier lines, carries the phase penalty (J), and pair 3 carries none (I).
+
+We kept I. At tt it saves 0.54 mW against the signed design, 0.40 mW of it from the ladder and 0.14 mW from pair 3, and its phase shift is lower at every corner that we ran. At ss_hot it gives +12.916 dBm against +12.91, and at ff_hot 11.688 dB of step. At ss_cold the pa bench on commit cfce5d1 gives +14.28 dBm, a phase shift of 4.39 deg and a step of 15.55 dB, against +14.26 dBm, 4.40 deg and 15.5 dB as signed.
+
+The table of VDD power by block is still that of commit 5f567e8, so its bias ladder row gives the shorter ladder. scripts/power_split.py stops on the designs since then, because the VDD damping of the core belongs to none of its blocks.
 
 The driver bench (ideal supplies, drains held at 1.5 V, schematic, tt, code 127) screened the chain's changes before the pa runs. It gives VDD power of 48.56 mW for the chain as signed, 47.64 mW with A, 47.43 mW with pairs 3 and 4 halved, 45.95 mW with S4 and pairs 3 and 4 at 0.75 times, 47.57 mW with the inverter nfet at 0.7 wout, 44.43 mW with the chain of B and 42.47 mW with the chain of D and A. Every one of these chains kept CARP and CARN within 47 to 53% duty at tt, and the chains of B and D still switched at ss_cold with an ideal 1.5 V supply. The chain as signed gives CARP and CARN duties of 51.2 and 50.5% at tt, 49.4 and 51.6% at ss_cold, 51.0 and 51.4% at ss_hot and 52.3 and 50.8% at ff_hot, and at ss_cold with 1.5 V it still switches, at 47.7 and 54.6% (driver bench, schematic, commit 5f567e8's chain).
 
@@ -49,10 +66,10 @@ The driver bench (ideal supplies, drains held at 1.5 V, schematic, tt, code 127)
 
 Three figures move together with the overlap of the two sides' gate on-times: the output at ss_hot, where the slow rising gate edge leaves the cells a short on-time, the VDDPA current at tt, and the phase shift, which grows as the drains swing harder at code 127. The pre-drivers' inverter pfet sets that overlap, and so does the carrier's duty out of the chain. A cut in VDD that also lowers the overlap (E) costs output at ss_hot. E saves 1.1 mW of VDD and loses 0.30 dB at ss_hot, and the inverter buys output back at about 0.1 dB a mW (its pfet at 3 against 3.5 times the nfet moved ss_hot by 0.33 dB and tt by 3.3 mW, failure note *Supply and ground resonances at ss_cold*). A cut that raises it (A, B, D) buys output at ss_hot with VDDPA power and phase shift.
 
-The output stage adds a second effect. A selected pre-driver's NAND loads the carrier line with the Miller capacitance of its input devices, and an unselected one does not, so the carrier's delay follows the code. With the chain as signed the driver bench gives 1.3 ps less delay at code 16 than at code 127, and with the chain of B 1.9 ps, about 0.6 deg more of phase shift at tt. Trial F shows that even S4 at 0.8 times its size costs 0.6 deg at tt against trial E. The output stage is therefore the last part of the chain we would shrink, and the stages before it saved 1.1 mW in trial E.
+The output stage adds a second effect. A selected pre-driver's NAND loads the carrier line with the Miller capacitance of its input devices, and an unselected one does not, so the carrier's delay follows the code. With the chain as signed the driver bench gives 1.3 ps less delay at code 16 than at code 127, and with the chain of B 1.9 ps, about 0.6 deg more of phase shift at tt. Trial F shows that even S4 at 0.8 times its size costs 0.6 deg at tt against trial E, and the cross-coupled pair on the carrier lines behaves the same way (J, 0.16 deg at tt against G). The output stage and its pair are therefore the last parts of the chain we would shrink, and the stages before them saved 1.1 mW in trial E.
 
 What is left is the pre-drivers' 31 mW, which follow the switch's gate capacitance. The switch width against its degeneration would move that, with a new layout, and it trades the output at ss_hot against the step at ff_hot (doc/trade.md); we did not try it. A NAND whose input load does not depend on the code would let the output stage shrink without the phase penalty.
 
 ## Wire margin
 
-`make wire-margin` runs the pa bench at tt with every wire load that is not yet drawn doubled, and gives the supply power in doc/wire_margin.md. The specification's 120 mW must hold there, and with the design as signed it does not: the doubled loads add 332 fF and take the supply power from 117.73 to 120.40 mW, 2.61 mW of it from VDD (7.9 uW per fF). None of the trials above that keep the other margins saves the 0.4 mW missing, so the margin stays open until the core is drawn and its wires replace the estimates, or the supply power is recovered in the pre-drivers.
+`make wire-margin` runs the pa bench at tt with every wire load that is not yet drawn doubled, and gives the supply power in doc/wire_margin.md. The specification's 120 mW must hold there. With the design as signed it did not: the doubled loads add 332 fF and took the supply power from 117.73 to 120.40 mW (commit 7a2fbfb), 2.61 mW of it from VDD (7.9 uW per fF). With trial I the run gives 119.86 mW (commit cfce5d1), 0.14 mW inside the limit. That is about 18 fF of switched load, so anything added before the core is drawn, such as the varactor bank of the phase compensation, must find its power elsewhere, most likely in the pre-drivers' 31 mW.
