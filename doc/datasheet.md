@@ -108,7 +108,7 @@ Against a limit near -41 dBm at 4.88 and 7.32 GHz, a product must add at least 2
 | thin-switch drain (V) | 1.516 | 0.903 | 1.98 |
 | die VDD (V) | 1.984 | 1.625 | 1.98 |
 
-No rating of the cells is exceeded at any phase. The output falls below +12 dBm at ss_cold for phases of 225 to 315 degrees, where the load is low and capacitive, so the specification's output holds into 50 ohm only. Die VDD at ff_hot peaks at 1.981 to 1.984 V, against 1.981 V into 50 ohm (pa bench, ff_hot, same design), and stands with the die VDD rows as out of reach (Ratings and stress). The record was taken before the bias ladder's resistance was raised and the driver's third cross-coupled pair halved, which moved the pa bench's output at ff_hot by under 0.02 dB.
+No rating of the cells is exceeded at any phase. The output falls below +12 dBm at ss_cold for phases of 225 to 315 degrees, where the load is low and capacitive, so the specification's output holds into 50 ohm only. Die VDD at ff_hot peaks at 1.981 to 1.984 V, against 1.981 V into 50 ohm (pa bench, ff_hot, same design), and stands with the die VDD rows as out of reach (Ratings and stress). The record was taken before the bias ladder's resistance was raised and the driver's third cross-coupled pair halved, which moved the pa bench's output at ff_hot from 16.339 to 16.334 dBm (doc/power.md, trial I).
 
 ## Band edges
 
