@@ -256,12 +256,15 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
      - VDD power by block (doc/power.md): the pre-drivers of the selected
        cells take 31.2 mW of 48.8, the driver chain 17.2, the cross-coupled
        pairs 0.7. Six trials on the chain and the pre-drivers saved up to
-       6 mW, and each lost the output at ss_hot or the phase shift, so the
-       design stands as signed. The switch width, with a new layout, is the
-       lever left.
+       6 mW, and each lost the output at ss_hot or the phase shift. Four
+       more (G to J) kept a bias ladder of four times the resistance and
+       the driver's third cross-coupled pair halved, 0.54 mW less at tt
+       with the phase shift lower at every corner run. The switch width,
+       with a new layout, is the lever left for 110 mW.
      - ``make power-split`` and ``make wire-margin`` (doc/power.md,
-       doc/wire_margin.md): run. 110 mW and the wire margin's 120 mW
-       (120.40 mW) are missed and pending.
+       doc/wire_margin.md): run. The wire margin is met at 119.86 mW
+       (commit cfce5d1). 110 mW is missed at 117.18 mW, out of reach after
+       ten recorded trials, and pending.
    * - V3
      - major
      - The pa measurement could not see a subharmonic: 0.5 V at f0/2, f0/4

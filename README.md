@@ -99,7 +99,7 @@ We carry the segmented current-mode class-D^-1 polar PA of *A Highly Linear Dual
 | AND pre-driver | cells/coira_predriver.spice | NAND and inverter, one per cell and side, the inverter sized with the cell's gate. Its pfet ratio sets the output at ss_hot against the supply power at tt. |
 | unit cells | cells/coira_cell.spice | Switch of 3.375 um and cascode of 9 um per unit weight, the width that the trade map chose (doc/trade.md). |
 | unit array | cells/coira_array.spice, layout/coira_array.py | 33 separate cells a side in a common-centroid order, the 0.40 pF MIM across the drains and 5.6 pF of VCAS decoupling along the mirror axis. Drawn by a klayout.db script and rated for 100 mA of stuck carrier a side (doc/layout.md). |
-| cascode bias | cells/coira_bias.spice | res_high_po ladder tapped at 0.947 VDD, 380 ohm at the tap, 74 pF on VCAS, a precharge ladder of the same ratio, and a pull-down that grounds VCAS in sleep.. The headers' enable pull-downs are weak, so the ladder and precharge turn on over about 20 ns and do not step the VDD lead current. |
+| cascode bias | cells/coira_bias.spice | res_high_po ladder of 28 um units tapped at 0.947 VDD, 1.35 kohm at the tap and 0.11 mW at tt, 74 pF on VCAS, a precharge ladder of the same ratio, and a pull-down that grounds VCAS in sleep. The headers' enable pull-downs are weak, so the ladder and precharge turn on over about 20 ns and do not step the VDD lead current. |
 | core | cells/coira_core.spice | The level above, with 166 pF of VDD decoupling in 1 um fingers, the drawn VCAS routing's 0.70 ohm between the bias and the array, a 2.2 ohm and 664 pF snubber across die VDD (86,240 um2 of MOS gate) that damps the decoupling's ring with the leads, and a soft stop: a load from VDD to VSS that takes over the core's current when SLEEP rises and lets it decay over about 40 ns, so that the leads' current is not cut faster than their L/R (doc/die_vdd.md). |
 | logic | rtl/coira_logic.sv, rtl/coira_decoder.sv, rtl/coira_wake.sv, rtl/coira_clock_gate.sv | Code registered on the 20 MHz clock, decoded to T0..T30, B0 and B1, and the wake sequencer. |
 | model | model/coira_pa.sv, model/characterise.py, model/array_solve.py | The real-number SystemVerilog model of the whole IP, logic included, and the block runs and solve that write its per-code table at each corner and seed (doc/model.md). |
