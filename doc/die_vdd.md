@@ -63,6 +63,8 @@ The pa bench at ff_hot (run pa_ff_hot, commit ec6d963, 0.5 nH leads) holds the f
 
 The pa bench's highest die VDD (row vdd_die_code_step) still misses 1.98 V by 1 mV.
 
+The longer bias ladder and the halved cross-coupled pair 3 of commit cfce5d1, kept for supply power (doc/power.md, trial I), raise the carrier-start peak of the en_fall bench at ff_hot to 1.9817 V with 0.5 nH leads and 1.9835 V with 0.75 nH, 0.3 mV above the figures of the table. The ladder alone gives 1.9816 and 1.9834 V (trial G). The pa bench at ff_hot still peaks at 1.981 V.
+
 The wake bench at ff_hot (run wake_ff_hot, circuit of commit ec6d963) settles VCAS within 1% in 0.152 us, against 0.137 us in the README's run of commit 0a9c6a1, because the bias headers now turn on over about 20 ns.
 
 The sleep bench at ff_hot (run sleep_ff_hot, commit ec6d963, logic as kit cells) gives 0.394 uA from both supplies (0.388 uA from VDD), as in the README's run of commit 0a9c6a1, so the soft stop's load and store add no measurable leakage.

@@ -58,6 +58,8 @@ G alone saves 0.40 mW at tt, short of the 0.5 mW that the wire margin needed. H 
 
 We kept I. At tt it saves 0.54 mW against the signed design, 0.40 mW of it from the ladder and 0.14 mW from pair 3, and its phase shift is lower at every corner that we ran. At ss_hot it gives +12.916 dBm against +12.91, and at ff_hot 11.688 dB of step. At ss_cold the pa bench on commit cfce5d1 gives +14.28 dBm, a phase shift of 4.39 deg and a step of 15.55 dB, against +14.26 dBm, 4.40 deg and 15.5 dB as signed.
 
+The kept change moves one row of our own that is still open. The en_fall bench at ff_hot peaks at 1.9817 V with 0.5 nH leads and 1.9835 V with 0.75 nH on commit cfce5d1, against 1.9814 and 1.9832 V as signed, at the same carrier start (763 to 764 ns). G alone gives 1.9816 and 1.9834 V, so the longer ladder adds 0.2 mV and pair 3 0.1 mV. The pa bench's highest die VDD at ff_hot stays at 1.981 V.
+
 The table of VDD power by block is still that of commit 5f567e8, so its bias ladder row gives the shorter ladder. scripts/power_split.py stops on the designs since then, because the VDD damping of the core belongs to none of its blocks.
 
 The driver bench (ideal supplies, drains held at 1.5 V, schematic, tt, code 127) screened the chain's changes before the pa runs. It gives VDD power of 48.56 mW for the chain as signed, 47.64 mW with A, 47.43 mW with pairs 3 and 4 halved, 45.95 mW with S4 and pairs 3 and 4 at 0.75 times, 47.57 mW with the inverter nfet at 0.7 wout, 44.43 mW with the chain of B and 42.47 mW with the chain of D and A. Every one of these chains kept CARP and CARN within 47 to 53% duty at tt, and the chains of B and D still switched at ss_cold with an ideal 1.5 V supply. The chain as signed gives CARP and CARN duties of 51.2 and 50.5% at tt, 49.4 and 51.6% at ss_cold, 51.0 and 51.4% at ss_hot and 52.3 and 50.8% at ff_hot, and at ss_cold with 1.5 V it still switches, at 47.7 and 54.6% (driver bench, schematic, commit 5f567e8's chain).
