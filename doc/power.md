@@ -48,6 +48,8 @@ Trials A to F are the netlist of commit 5f567e8 with the changes listed, and tri
 
 Trials A to F each missed a margin we hold: A, B, C and F the phase shift at tt, D the efficiency and supply power that its overlap costs, E the output at ss_hot. None of them was kept. The best of them on power, C, would give 111.7 mW at tt with +13.00 dBm at ss_hot, but its phase shift is 1.2 deg worse at tt, 0.4 deg at ss_hot and 1.3 deg at ff_hot.
 
+The driver bench (ideal supplies, drains held at 1.5 V, schematic, tt, code 127) screened the chain's changes before the pa runs. It gives VDD power of 48.56 mW for the chain as signed, 47.64 mW with A, 47.43 mW with pairs 3 and 4 halved, 45.95 mW with S4 and pairs 3 and 4 at 0.75 times, 47.57 mW with the inverter nfet at 0.7 wout, 44.43 mW with the chain of B and 42.47 mW with the chain of D and A. Every one of these chains kept CARP and CARN within 47 to 53% duty at tt, and the chains of B and D still switched at ss_cold with an ideal 1.5 V supply. The chain as signed gives CARP and CARN duties of 51.2 and 50.5% at tt, 49.4 and 51.6% at ss_cold, 51.0 and 51.4% at ss_hot and 52.3 and 50.8% at ff_hot, and at ss_cold with 1.5 V it still switches, at 47.7 and 54.6% (driver bench, schematic, commit 5f567e8's chain).
+
 Trials G to J were run to recover the wire margin (section Wire margin) without touching the pre-drivers' overlap. G lengthens the bias ladder's units four times, which cuts the ladder's own draw from 0.41 to 0.11 mW at tt (operating point of the ladder alone), and shrinks the header with it so that the header keeps its 5% of the upper leg. The tap then stays within 0.1 mV of the signed ladder's at all four corners (0.9476 VDD at tt). The Thevenin resistance rises from about 380 ohm to 1.35 kohm, and the checks it could upset hold:
 
 - The wake bench gives VCAS within 1% after 0.170, 0.188, 0.196 and 0.158 us at tt, ss_cold, ss_hot and ff_hot (commit cfce5d1), against 0.162, 0.177, 0.185 and 0.152 us as signed, since the precharge path still brings VCAS to the tap.
@@ -61,8 +63,6 @@ We kept I. At tt it saves 0.54 mW against the signed design, 0.40 mW of it from 
 The kept change moves one row of our own that is still open. The en_fall bench at ff_hot peaks at 1.9817 V with 0.5 nH leads and 1.9835 V with 0.75 nH on commit cfce5d1, against 1.9814 and 1.9832 V as signed, at the same carrier start (763 to 764 ns). G alone gives 1.9816 and 1.9834 V, so the longer ladder adds 0.2 mV and pair 3 0.1 mV. The pa bench's highest die VDD at ff_hot stays at 1.981 V.
 
 The table of VDD power by block is still that of commit 5f567e8, so its bias ladder row gives the shorter ladder. scripts/power_split.py stops on the designs since then, because the VDD damping of the core belongs to none of its blocks.
-
-The driver bench (ideal supplies, drains held at 1.5 V, schematic, tt, code 127) screened the chain's changes before the pa runs. It gives VDD power of 48.56 mW for the chain as signed, 47.64 mW with A, 47.43 mW with pairs 3 and 4 halved, 45.95 mW with S4 and pairs 3 and 4 at 0.75 times, 47.57 mW with the inverter nfet at 0.7 wout, 44.43 mW with the chain of B and 42.47 mW with the chain of D and A. Every one of these chains kept CARP and CARN within 47 to 53% duty at tt, and the chains of B and D still switched at ss_cold with an ideal 1.5 V supply. The chain as signed gives CARP and CARN duties of 51.2 and 50.5% at tt, 49.4 and 51.6% at ss_cold, 51.0 and 51.4% at ss_hot and 52.3 and 50.8% at ff_hot, and at ss_cold with 1.5 V it still switches, at 47.7 and 54.6% (driver bench, schematic, commit 5f567e8's chain).
 
 ## Why 110 mW is out of reach with these levers
 
