@@ -79,4 +79,4 @@ The pa, wake and sleep runs were made at commit ec6d963, before the share gate g
 
 ## Where the rows stand
 
-After three attempts the rows vdd_die_en_fall and vdd_die_code_step stand as out of reach, with their attempts listed in signoff/coira.toml, and stay printed as unmet on the pending list. At ff_hot the board's VDD is the rating itself, so any ring left after a current step up shows as an excess. What is left is 1.4 to 3.2 mV at the carrier start, and another halving of it would cost some 43,000 um2 of gate for each doubling of the damping capacitance. The pa bench now takes code 16 with the carrier parked and starts the carrier at 780 ns, and its highest die VDD at ff_hot is still 1.981 V (pa, ff_hot, commit 085aa22's bench).
+After three attempts the rows vdd_die_en_fall and vdd_die_code_step stand as out of reach, with their attempts listed in signoff/coira.toml, and stay printed as unmet on the pending list. At ff_hot the board's VDD is the rating itself, so any ring left after a current step up shows as an excess. What is left is 1.7 to 3.5 mV at the carrier start (1.9817 and 1.9835 V with the ladder and pair of commit cfce5d1), and another halving of it would cost some 43,000 um2 of gate for each doubling of the damping capacitance. The pa bench now takes code 16 with the carrier parked and starts the carrier at 780 ns, and its highest die VDD at ff_hot is still 1.981 V (pa, ff_hot, commit 085aa22's bench).
