@@ -1,10 +1,10 @@
-Table: pa bench at the band's edges and centre, f0 in Hz, extracted array. Written by scripts/records_table.py from make band at commit 29b6bfd (the sweep run by hand after the layout, whose second copy had raced the vswr record's).
+Table: pa bench at the band's edges and centre, f0 in Hz, extracted array. Written by scripts/records_table.py from make band at commit ba063fb.
 
 | corner | f0 | output (dBm) | drain efficiency (%) | efficiency from both supplies (%) | phase shift 127 to 16 (deg) | step 127 over 16 (dB) | supply (mW) |
 |---|---|---|---|---|---|---|---|
-| ss_hot | 2400000000.0 | 13.01 | 42.5 | 23.7 | 4.1 | 15.8 | 84.2 |
-| ss_hot | 2440000000.0 | 12.91 | 41.2 | 23.0 | 4.6 | 15.9 | 85.1 |
-| ss_hot | 2483500000.0 | 12.74 | 39.2 | 21.8 | 5.0 | 16.0 | 86.0 |
-| ff_hot | 2400000000.0 | 16.34 | 52.9 | 30.2 | 14.2 | 11.9 | 142.8 |
-| ff_hot | 2440000000.0 | 16.34 | 53.0 | 29.9 | 15.1 | 11.7 | 143.8 |
-| ff_hot | 2483500000.0 | 16.32 | 52.2 | 29.4 | 15.3 | 11.6 | 145.8 |
+| ss_hot | 2400000000.0 | 13.02 | 42.5 | 23.9 | 4.0 | 15.8 | 83.9 |
+| ss_hot | 2440000000.0 | 12.92 | 41.2 | 23.1 | 4.5 | 15.9 | 84.8 |
+| ss_hot | 2483500000.0 | 12.75 | 39.2 | 22.0 | 4.9 | 16.0 | 85.7 |
+| ff_hot | 2400000000.0 | 16.34 | 52.9 | 30.3 | 14.1 | 11.9 | 142.0 |
+| ff_hot | 2440000000.0 | 16.33 | 52.9 | 30.1 | 14.9 | 11.7 | 142.9 |
+| ff_hot | 2483500000.0 | 16.32 | 52.1 | 29.6 | 15.1 | 11.6 | 144.9 |

@@ -112,14 +112,14 @@ No rating of the cells is exceeded at any phase. The output falls below +12 dBm 
 
 ## Band edges
 
-`make band` runs the pa bench at 2.400, 2.440 and 2.4835 GHz at ss_hot and ff_hot (doc/band.md, commit 29b6bfd, transistors, extracted array).
+`make band` runs the pa bench at 2.400, 2.440 and 2.4835 GHz at ss_hot and ff_hot (doc/band.md, commit ba063fb, transistors, extracted array).
 
 | figure | ss_hot 2.400 | ss_hot 2.4835 | ff_hot 2.400 | ff_hot 2.4835 |
 |---|---|---|---|---|
-| output at code 127 (dBm) | 13.01 | 12.74 | 16.34 | 16.32 |
-| drain efficiency (%) | 42.5 | 39.2 | 52.9 | 52.2 |
-| efficiency from both supplies (%) | 23.7 | 21.8 | 30.2 | 29.4 |
-| phase shift, code 127 to 16 (deg) | 4.1 | 5.0 | 14.2 | 15.3 |
+| output at code 127 (dBm) | 13.02 | 12.75 | 16.34 | 16.32 |
+| drain efficiency (%) | 42.5 | 39.2 | 52.9 | 52.1 |
+| efficiency from both supplies (%) | 23.9 | 22.0 | 30.3 | 29.6 |
+| phase shift, code 127 to 16 (deg) | 4.0 | 4.9 | 14.1 | 15.1 |
 
 The network is tuned at 2.44 GHz, and the output falls by 0.17 dB toward the upper band edge at ss_hot.
 
