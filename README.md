@@ -73,12 +73,12 @@ The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml`
 | package leads | output, efficiency and phase at tt and ss_hot over leads of 0.25 to 0.75 nH and drain capacitance within 10%, extracted array: +12.70 dBm at worst (ss_hot, 0.25 nH, +10%). The runs started at commit c34e259; the table names 8c07a30, which changes no circuit or bench deck | doc/leads.md |
 | unit-cell mismatch | sigma of the weight-4, weight-2 and weight-1 cells' currents over 20 seeds | doc/mismatch.md |
 | stuck carrier | DC current per side and the density in every drawn part, `make carrier-stuck` at commit 9d6bc19: 92.7 mA into one side at ff_hot, the most used part at 92.7% of its rating | doc/layout.md |
-| supply power by block | VDD power of each block from pa at tt, the trials on the chain and the pre-drivers, `make power-split` at commit 5f567e8 | doc/power.md |
-| wire margin | pa at tt with every undrawn wire load doubled, `make wire-margin` at commit 7a2fbfb: 120.40 mW, over the specification's 120 | doc/wire_margin.md |
+| supply power by block | VDD power of each block from pa at tt (`make power-split` at commit 5f567e8), and the trials A to J on the chain, the pre-drivers and the bias ladder | doc/power.md |
+| wire margin | pa at tt with every undrawn wire load doubled, `make wire-margin` at commit cfce5d1: 119.86 mW, within the specification's 120 | doc/wire_margin.md |
 | die VDD | the three attempts at die VDD under the thin-oxide rating at ff_hot, en_fall and pa at ff_hot | doc/die_vdd.md |
 | harmonics | the 3f0 trap's trial, the network's transfer at 2f0 and 3f0, and the rejection a product must add | doc/harmonics.md |
-| load mismatch | code 127 into VSWR 3:1 at eight phases at ff_hot and ss_cold, `make vswr` at commit 29b6bfd: no rating broken, no subharmonic | doc/vswr.md |
-| band edges | pa at 2.400, 2.440 and 2.4835 GHz at ss_hot and ff_hot, `make band` at commit 29b6bfd: +12.74 dBm at worst | doc/band.md |
+| load mismatch | code 127 into VSWR 3:1 at eight phases at ff_hot and ss_cold, `make vswr` at commit 085aa22: no rating broken, no subharmonic, die VDD up to 1.984 V at ff_hot | doc/vswr.md |
+| band edges | pa at 2.400, 2.440 and 2.4835 GHz at ss_hot and ff_hot, `make band` at commit ba063fb: +12.75 dBm at worst | doc/band.md |
 | sign-off cost | where each bench's CPU goes and the cuts made | doc/signoff_cost.md |
 | layout | floorplan, buses, capacitance | doc/layout.md |
 | MIM doubled | the tuning MIM doubled and the network retuned to 140 ohm, pa and model at tt, extracted array, `make mim-doubled` at commit a2662c4: the phase shift stays at 10.6 deg on transistors, and the output falls by 0.07 dB | doc/mim_doubled.md |
