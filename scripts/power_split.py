@@ -21,6 +21,8 @@ DRIVER_LABELS = (("s1", "driver, first stage (NAND and NOR)"), ("s2", "driver, s
                  ("x1", "driver, cross-coupled pair 1 (S1)"), ("x2", "driver, cross-coupled pair 2 (S2)"),
                  ("x3", "driver, cross-coupled pair 3 (S3)"), ("x4", "driver, cross-coupled pair 4 (CARP, CARN)"))
 CELLS = 33
+SUPPLY_PARTS = ("XDAMPING", "XMSTORECHG", "XMSHAREP", "XMSTOP")
+REMAINDER = "decoupling, damping, soft stop and leads (VDD power less the blocks)"
 
 
 # NETLIST
@@ -67,7 +69,9 @@ def core_group(name):
         return f"pd{match.group(1).lower()}{match.group(2)}"
     if name.upper() == "XBIAS":
         return "bias"
-    if name.upper() == "XDRV" or re.fullmatch(r"XCD\d+", name, flags=re.IGNORECASE):
+    # The driver splits its own VDD. The decoupling, the damping and the soft
+    # stop draw next to no power while awake, so they stay in the remainder.
+    if name.upper() in ("XDRV", *SUPPLY_PARTS) or re.fullmatch(r"XCD\d+", name, flags=re.IGNORECASE):
         return None
     raise VariantError(f"core instance {name} on VDD belongs to no block")
 
@@ -140,7 +144,7 @@ def table_rows(powers, totals):
         rows.append((label, values))
     rows.append(("bias ladder", [powers[code]["bias"] for code in CODES]))
     blocks = [sum(powers[code].values()) for code in CODES]
-    rows.append(("decoupling and leads (VDD power less the blocks)", [totals[code] - blocks[index]
+    rows.append((REMAINDER, [totals[code] - blocks[index]
                                                                        for index, code in enumerate(CODES)]))
     rows.append(("VDD power", [totals[code] for code in CODES]))
     return rows

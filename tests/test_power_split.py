@@ -52,6 +52,8 @@ def test_core_instances():
     assert power_split.core_group("XPDN31") == "pdn31"
     assert power_split.core_group("XBIAS") == "bias"
     assert power_split.core_group("XCD12") is None
+    assert power_split.core_group("XDAMPING") is None
+    assert power_split.core_group("XMSTOP") is None
     with pytest.raises(VariantError):
         power_split.core_group("XLOGIC")
 
@@ -103,7 +105,7 @@ def test_rows_split_selected_from_unselected():
     assert rows["pre-drivers of selected cells"][1] == pytest.approx(2 * 0.1 * (1 + 2 + 3 + 4))
     assert rows["pre-drivers of unselected cells"][1] == pytest.approx(2 * 0.1 * sum(range(5, 34)))
     blocks = 6.0 + 2 * 0.1 * sum(range(1, 34)) + 0.2
-    assert rows["decoupling and leads (VDD power less the blocks)"][0] == pytest.approx(200.0 - blocks)
+    assert rows[power_split.REMAINDER][0] == pytest.approx(200.0 - blocks)
 
 
 # DOC
