@@ -12,20 +12,20 @@ CODE[6:0], EN, CLK 20 MHz ──► decoder and wake sequencer ─┘      BIAS_
 
 ## Results
 
-All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone with an empty HOME at commit 9d6bc19. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa, wake and en_fall benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The verdict is SIGNOFF OPEN: every row of the specification is met at its corners and seeds and every planted fault is caught, and the two rows of our own on die VDD miss at ff_hot by 1 and 3 mV and stand on the pending list. The stretch row inl is missed and printed.
+All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone with an empty HOME at commit 2ecef2b. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa, wake, agree and en_fall benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The verdict is SIGNOFF OPEN: every row of the specification is met at its corners and seeds and every planted fault is caught, and the two rows of our own on die VDD miss at ff_hot by 1 to 4 mV, stand as out of reach after three attempts (doc/die_vdd.md) and are on the pending list. The stretch row inl is missed and printed.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | specification |
 |---|---|---|---|---|---|
-| output at code 127 (dBm), extracted | 15.67 | 14.26 | 12.91 | 16.34 | +12 or more |
-| drain efficiency at code 127 (%), extracted | 53.6 | 49.5 | 41.2 | 53.0 | 25 or more |
-| phase shift, code 127 to 16 (deg), extracted | 10.6 | 4.4 | 4.6 | 15.1 | 20 or less |
-| supply power at code 127 (mW) | 117.7 | 90.0 | 85.1 | 143.8 | 120 or less, at tt |
+| output at code 127 (dBm), extracted | 15.67 | 14.29 | 12.92 | 16.33 | +12 or more |
+| drain efficiency at code 127 (%), extracted | 53.5 | 49.5 | 41.2 | 52.9 | 25 or more |
+| phase shift, code 127 to 16 (deg), extracted | 10.6 | 4.4 | 4.5 | 14.9 | 20 or less |
+| supply power at code 127 (mW) | 117.2 | 89.9 | 84.8 | 142.9 | 120 or less, at tt |
 | output step, code 127 over code 16 (dB) | 13.2 | 15.5 | 15.9 | 11.7 | 10 to 24 |
-| wake, VCAS within 1% (us) | 0.162 | 0.177 | 0.185 | 0.152 | 2 or less |
-| sleep current, both supplies, logic as kit cells (uA) | | | | 0.402 | 5 or less, at ff_hot |
+| wake, VCAS within 1% (us) | 0.170 | 0.188 | 0.196 | 0.158 | 2 or less |
+| sleep current, both supplies, logic as kit cells (uA) | | | | 0.391 | 5 or less, at ff_hot |
 | model: codes that fail to rise, 20 mismatch seeds | 0 in every seed | | | | 0 |
-| model against the extracted whole circuit, codes 16, 64 and 127: gain (dB), phase (deg) | 0.35, 2.20 | | | | 0.5, 3 |
-| model: INL before predistortion (LSB), stretch | 27.9 | 11.9 | 10.9 | 36.5 | 1 or less (missed) |
+| model against the extracted whole circuit, codes 16, 64 and 127: gain (dB), phase (deg) | 0.36, 2.30 | | | | 0.5, 3 |
+| model: INL before predistortion (LSB), stretch | 27.8 | 11.7 | 10.7 | 36.5 | 1 or less (missed) |
 | model: EVM of 64-QAM with predistortion (%), stretch | 0.20 | 0.17 | 0.16 | 0.23 | 4 or less |
 | logic bench: failed or missing checks; reset test: unknown outputs | 0; 0 | | | | 0; 0 |
 | flow: route violations; worst slack at the slow and fast corners (ns) | 0; 0.297, 0.110 | | | | 0; 0 or more |
@@ -34,37 +34,38 @@ Rows of our own, from the same run:
 
 | row | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
-| die VDD over the pa record (V) | 1.801 | 1.621 | 1.621 | 1.981 (pending) | 1.98 or less |
-| die VDD over the en_fall record, 0.5 and 0.75 nH leads (V) | 1.801, 1.803 | 1.632, 1.628 | 1.631, 1.629 | 1.981, 1.983 (pending) | 1.98 or less |
-| thin-switch drain over the pa record (V) | 1.214 | 0.900 | 1.157 | 1.492 | 1.98 or less |
+| die VDD over the pa record (V) | 1.801 | 1.621 | 1.621 | 1.981 (out of reach) | 1.98 or less |
+| die VDD over the en_fall record, 0.5 and 0.75 nH leads (V) | 1.802, 1.803 | 1.632, 1.629 | 1.631, 1.628 | 1.982, 1.984 (out of reach) | 1.98 or less |
+| thin-switch drain over the pa record (V) | 1.195 | 0.874 | 1.121 | 1.480 | 1.98 or less |
 | model without mismatch: codes that fail to rise | 0 | | | | 0 |
+| core in sleep at DC, both supplies (uA) | 0.0010 | 0.0005 | 0.0048 | 0.184 | 2 or less |
 
 Design checks from the same run (extracted array, the model's rows from the model bench at each corner without mismatch):
 
 | check | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VDDPA power (mW) | 68.9 | 53.9 | 47.5 | 81.3 |
-| VDD power (mW) | 48.8 | 36.1 | 37.6 | 62.5 |
-| efficiency from both supplies at code 127 (%) | 31.4 | 29.7 | 23.0 | 29.9 |
+| VDDPA power (mW) | 69.0 | 54.2 | 47.6 | 81.3 |
+| VDD power (mW) | 48.2 | 35.7 | 37.2 | 61.7 |
+| efficiency from both supplies at code 127 (%) | 31.5 | 29.8 | 23.1 | 30.1 |
 | lowest drain voltage (V) | 0.17 | 0.26 | 0.34 | 0.12 |
-| highest drain voltage over the record (V) | 4.16 | 3.22 | 2.86 | 4.76 |
-| even-mode 2f0 amplitude (V) | 0.76 | 0.39 | 0.25 | 0.97 |
-| second harmonic at the load (dBc) | -46.4 | -36.0 | -41.4 | -50.5 |
-| third harmonic at the load (dBc) | -58.5 | -39.3 | -38.6 | -39.5 |
-| largest component at k f0/8 (dBc) | -88.1 | -82.4 | -79.3 | -82.9 |
-| VCAS ripple behind the routing, peak to peak (%) | 3.1 | 1.3 | 1.4 | 4.3 |
-| VDD ripple at the die, peak to peak (mV) | 11.7 | 8.2 | 7.6 | 14.4 |
-| model: output at code 127 (dBm) | 15.51 | 14.18 | 12.65 | 16.02 |
-| model: phase shift, code 127 to 16 (deg) | 8.6 | 2.9 | 0.5 | 11.1 |
+| highest drain voltage over the record (V) | 4.17 | 3.24 | 2.88 | 4.77 |
+| even-mode 2f0 amplitude (V) | 0.77 | 0.41 | 0.26 | 0.97 |
+| second harmonic at the load (dBc) | -46.8 | -35.3 | -41.0 | -52.0 |
+| third harmonic at the load (dBc) | -58.5 | -39.6 | -38.7 | -39.4 |
+| largest component at k f0/8 (dBc) | -88.5 | -83.3 | -80.6 | -79.0 |
+| VCAS ripple behind the routing, peak to peak (%) | 3.1 | 1.4 | 1.4 | 4.3 |
+| VDD ripple at the die, peak to peak (mV) | 11.7 | 8.2 | 7.6 | 14.5 |
+| model: output at code 127 (dBm) | 15.52 | 14.19 | 12.66 | 16.03 |
+| model: phase shift, code 127 to 16 (deg) | 8.6 | 2.9 | 0.1 | 11.2 |
 | model: step, code 127 over 16 (dB) | 13.4 | 15.8 | 16.1 | 11.6 |
-| model: supply power at code 127 (mW) | 118.6 | 92.3 | 86.7 | 143.6 |
-| model: EVM without predistortion (%) | 8.0 | 3.5 | 3.7 | 11.1 |
+| model: supply power at code 127 (mW) | 118.3 | 92.2 | 86.5 | 143.0 |
+| model: EVM without predistortion (%) | 8.0 | 3.4 | 3.6 | 11.1 |
 
-Over the 20 mismatch seeds the model's smallest step is 0.278 to 0.290 LSB, at the top codes, where the output compresses. The sleep current holds 0.196 uA of the logic, averaged over a clock period. The flow's setup slack is 11.97 ns at the slow corner and 13.87 ns at the fast one, and its hold slack sets both worst figures.
+Over the 20 mismatch seeds the model's smallest step is 0.279 to 0.291 LSB, at the top codes, where the output compresses. The sleep current holds 0.196 uA of the logic, averaged over a clock period. The flow's setup slack is 11.97 ns at the slow corner and 13.87 ns at the fast one, and its hold slack sets both worst figures.
 
-The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot, and a supply power of 110 mW at tt before anything is added. ss_hot gives +12.91 dBm and ff_hot 11.7 dB. The supply power stays at 117.7 mW: the pre-drivers of the selected cells take 31.2 of the 48.8 mW from VDD, and six trials on the driver chain and the pre-drivers each gave up the output at ss_hot or the phase shift (doc/power.md). With every wire load not yet drawn doubled the supply power is 120.40 mW, over the specification's 120 (doc/wire_margin.md). Both stand on the pending list. The 3f0 trap of the output network lowers the third harmonic by 13 to 28 dB and adds 1.4 deg of phase shift at ff_hot (doc/harmonics.md). The VDD damping and the soft stop hold die VDD to the thin-oxide rating except for 1 to 3 mV at ff_hot, where the board's VDD is itself 1.98 V (doc/die_vdd.md). The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
+The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot, and a supply power of 110 mW at tt before anything is added. ss_hot gives +12.92 dBm and ff_hot 11.7 dB. The supply power is 117.2 mW. Ten trials on the driver chain, the pre-drivers, the bias ladder and the cross-coupled pairs each gave up the output at ss_hot or the phase shift or saved too little, and the kept one (a bias ladder of four times the resistance and the driver's third cross-coupled pair halved) saves 0.54 mW (doc/power.md). With every wire load not yet drawn doubled the supply power is 119.86 mW, inside the specification's 120 (doc/wire_margin.md). 110 mW stands on the pending list. The 3f0 trap of the output network lowers the third harmonic by 13 to 28 dB and adds 1.4 deg of phase shift at ff_hot (doc/harmonics.md). The VDD damping and the soft stop hold die VDD to the thin-oxide rating except for 1 to 4 mV at ff_hot, where the board's VDD is itself 1.98 V (doc/die_vdd.md). The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
 
-The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` (the same `.ci/run`, commit 9d6bc19), which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
+The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` (the same `.ci/run`, commit 2ecef2b), which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
 
 | record | what it shows | note |
 |---|---|---|

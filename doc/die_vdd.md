@@ -30,21 +30,13 @@ The row still fails at ff_hot. EN falling comes to within 0.5 mV of 1.98 V (its 
 
 ## Attempts
 
-We made three attempts. The first, the damping network of 332 pF, is recorded in the failure note *Die VDD over the thin-oxide rating at ff_hot* (doc/failures.md). It left 2.060 and 2.075 V when EN fell.
+We made three attempts, each recorded in a note of its own, and the rows vdd_die_en_fall and vdd_die_code_step of signoff/coira.toml name them as out of reach.
 
-Attempt 2 targeted the wake's precharge inrush and the loop's damping:
-
-- The enable pull-downs were made weak (commit b3ba7ac). The precharge header had switched on in about a nanosecond and stepped the VDD lead current by about 20 mA. With the slow turn-on, the en_fall record peaks at 1.9801 and 1.9802 V between 100 and 250 ns (run a2_precharge, commit b3ba7ac, 0.5 and 0.75 nH), and the wake's highest point is now the end of the precharge pulse at 312 ns (1.9811 and 1.9814 V). EN falling was unchanged (2.0592 and 2.0738 V) and carrier start too (1.9904 and 1.9957 V).
-- The damping capacitance was doubled to 664 pF with the resistance kept at 2.2 ohm. A linear model of the loop (board supply, two leads of 0.1 ohm each, decoupling and snubber, current stepped) gives that resistance as the best for both leads at this capacitance, and no ring over the board's VDD after a step up. With 0.75 nH the carrier-start peak fell from 1.9957 to 1.9832 V (run s_snub664, an uncommitted copy of b3ba7ac with the first soft stop below).
-
-Attempt 3 targeted EN falling:
-
-- The first soft stop had a share gate of W 2 and a load of W 240. EN falling fell to 2.0359 and 2.0399 V (run a3_softstop, an uncommitted copy of b3ba7ac). The waveform showed a spike of about 1 ns at 781 ns, because the load's gate rose late through the small share gate, then a dip to 1.937 and 1.933 V because the load drew more than the core had, and a ring back to 1.990 V at 786 ns with 0.75 nH. The load also switched on at the start of the record, where the logic raises SLEEP, and gave 1.9829 and 1.9858 V there.
-- With the doubled damping alone, EN falling gave 2.0339 V at 0.75 nH (run s_snub664).
-- A share gate of W 10 and a load of W 180 then gave 1.9839 V at 0.75 nH (run t_snub664_fastshare, an uncommitted copy of b3ba7ac holding the circuit of commit ec6d963) and 1.9834 V at 0.5 nH (run t_05, commit ec6d963). A spike of about 1 ns was left as EN fell (781.2 to 781.4 ns), 14 mV over the level before it.
-- A share gate of W 20 and a load of W 200 (commit c552738) removed that spike. EN falling then peaks at 1.9771 and 1.9782 V with 0.5 and 0.75 nH, at the end of the record, and the record's highest point moves to the carrier start. This is the circuit that was kept.
-
-Each en_fall run took 4.7 to 5.5 CPU-minutes a lead. On the shared machine the pa run took about 18 CPU-minutes, the sleep run about 28 and the wake run about 3.
+| attempt | what | note | highest die VDD at ff_hot after it, 0.5 and 0.75 nH |
+|---|---|---|---|
+| 1 | 2.2 ohm and 332 pF across die VDD | doc/die_vdd/attempt_1.md | EN falling, 2.060 and 2.075 V |
+| 2 | bias headers turned on over 20 ns, damping doubled to 664 pF | doc/die_vdd/attempt_2.md | EN falling, 2.0592 and 2.0738 V; carrier start at 0.75 nH, 1.9832 V |
+| 3 | soft stop, share gate W 20 and load W 200 | doc/die_vdd/attempt_3.md | carrier start, 1.9814 and 1.9832 V |
 
 ## Side effects
 
