@@ -151,22 +151,23 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
 | vswr | Code 127 into a load of VSWR 3:1, the reflection's phase set by `load_phase`: output into the load, settling, the largest k f0/8 component, and drain, cascode, thin-switch drain and die VDD maxima over the whole record (`make vswr`, outside CI). |
 
-The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 44.9 minutes of wall time and 206 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit 9d6bc19, with one more single-thread run (the stuck-carrier record, about a minute and a half) on the machine at its start. That is over the 30 minutes and the 120 CPU-minutes aimed at, and stands on the pending list. The rows of coira took 32.9 minutes and its three planted faults 7.7. Each bench's runs below are timed from the files of their run folders in that CI, one run a core and eight at a time, so a run's minutes stand for its CPU time under that load. A lone run on an idle machine takes about half as long.
+The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 29.2 minutes of wall time and 168 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit 2ecef2b. `make check` runs the tests and the unit array's sign-off beside the whole circuit's. The rows of coira took 25.2 minutes and its three planted faults 3.6. The wall time is within the 30 minutes aimed at, and the CPU is over the 120 CPU-minutes and stands on the pending list (doc/signoff_cost.md). Each bench's runs below are timed from the files of their run folders in that CI, one run a core and eight or more at a time, so a run's minutes are its wall time under that load and somewhat above its CPU time.
 
 | bench | runs in CI | minutes a run | minutes in all | the plan's budget a run |
 |---|---|---|---|---|
-| pa | 4 | 7.3 (tt) to 13.1 (ff_hot) | 43.1 | 6 |
-| wake | 4 | 1.2 | 4.9 | 1 |
-| sleep | 1, and 1 under ladder_header_on | 8.7, 7.5 | 16.2 | 4 |
-| model | 24 (20 seeds and 4 corners), and 1 under binary_weight_doubled | 1.6 to 2.6, mean 2.3 | 56.9 | 1.2 |
-| agree | 1 | 20.7 | 20.7 | 10 |
-| evm | 4 | 2.7 | 10.9 | 1.5 |
-| en_fall | 8 (4 corners, 2 leads) | 3.8 to 5.4, mean 4.8 | 38.1 | |
-| logic, and 1 under decoder_off_by_one | 2 | 0.04 | 0.1 | 0.1 |
-| flow | 1 | 3.4 | 3.4 | 2.1 |
-| tests, layout, the unit array's sign-off | | | about 6 | |
+| pa | 4 | 7.1 (ss_hot) to 10.1 (ff_hot) | 33.6 | 6 |
+| wake | 4, beside the tests and the unit array | 2.3 to 2.5 | 9.6 | 1 |
+| sleep | 1 | 8.1 | 8.1 | 4 |
+| sleep_dc | 4, and 4 under ladder_header_on | 0.2 | 0.9 | |
+| model | 24 (20 seeds and 4 corners), and 1 under binary_weight_doubled | 1.7 to 2.2, mean 2.0 | 48.4 | 1.2 |
+| agree | 1 | 14.2 | 14.2 | 10 |
+| evm | 4, each copying the model bench's table | 0.5 to 1.3 | 3.1 | 1.5 |
+| en_fall | 8 (4 corners, 2 leads) | 4.8 to 6.8, mean 5.6 | 44.7 | |
+| logic, and 1 under decoder_off_by_one | 2 | 0.03 | 0.1 | 0.1 |
+| flow | 1 | 2.2 | 2.2 | 2.1 |
+| tests; the unit array's sign-off | 1; 1 | 3.2; 4.5, both wall time beside the rows | | |
 
-The cuts of doc/signoff_cost.md took the model's characterisation and the sleep bench to about half their CPU and aimed the binary-weight fault at a row that runs the model once, so the faults fell from 29.3 to 7.7 minutes. The en_fall bench, new here, added 38 run-minutes, and the agreement bench, which starts behind the model's 20 seeds, ends the rows' phase. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier, VSWR, band, power split, wire margin) are make targets outside CI.
+The second round of cuts (doc/signoff_cost.md) starts the pa bench's carrier 29 ns before code 127's edge, runs the agreement bench one code a run, lets the evm and agree benches copy the table that the model bench makes at the same corner, and aims the ladder fault at a row that takes an operating point. CI fell from 44.9 to 29.2 minutes and from 206 to 168 CPU-minutes. The model's 20 seeds and the eight en_fall runs are now the largest parts. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier, VSWR, band, power split, wire margin) are make targets outside CI.
 
 ## Tools
 
@@ -200,4 +201,4 @@ python3 benches/tune_network.py --resistance 140 --drain-cap 0.85p --output buil
 
 The tuner solves the network of the network ac bench with numpy. It sizes the shunt and series MIMs for the load, scales both windings only where the MIMs alone cannot reach it, and sets the feed for the even-mode resonance at 4.88 GHz. A variant differs from benches/network.spice only in its `.param` lines.
 
-The test command, which CI runs, is `make check`: the tests, then the array drawn and extracted, then `signoff run` whole on signoff/unit_array.toml and on signoff/coira.toml, then the list of open items.
+The test command, which CI runs, is `make check`: the array drawn and extracted and the logic built, then the tests and `signoff run` whole on signoff/unit_array.toml and on signoff/coira.toml side by side, each into its own log under build/check, which is printed when all three have ended, then the list of open items.
