@@ -329,8 +329,11 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        aimed at the row monotonic_nominal, which runs the model once, and
        the pa, agree and sleep records shortened (doc/signoff_cost.md).
      - CPU-minutes of every bench and CI's wall time in the README, from a
-       clean-clone run: run. 44.9 minutes and 206 CPU-minutes at commit
-       9d6bc19, over the 30 and 120 aimed at, and pending.
+       clean-clone run: run. After a second round of cuts (the pa and
+       agree records shortened, tables shared between benches, the ladder
+       fault aimed at a DC row), 29.2 minutes and 168 CPU-minutes at commit
+       2ecef2b: within the 30 minutes, over the 120 CPU-minutes, and
+       pending.
    * - P4
      - major
      - A bank of 15 cap_var units on S1 stops the N path at words 8 to 15 at

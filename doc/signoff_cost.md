@@ -151,3 +151,9 @@ The pa record still holds 40 settled periods of code 127 at ff_hot, and code 16 
 We tried two cuts on en_fall at ff_hot with the 0.75 nH lead and kept neither. ngspice's default trtol of 7 in place of 1 gave the same 1.983222 V at 318 CPU-s, so the step there is set by the carrier's edges and not by the truncation error. EN falling at 772 ns and the record ending at 812 ns gave the same peaks (1.98144 and 1.98322 V at the carrier start, 1.98020 and 1.98054 V at the top of the soft stop's decay, with 0.5 and 0.75 nH) at 315 and 322 CPU-s, no saving that the machine's load lets us see.
 
 The model's 20 seeds and the eight en_fall runs are now the largest parts. A seed must draw its own devices in every block run, and the en_fall row needs every corner at both leads, so neither is cut here.
+
+## Measured in CI, second round
+
+The clean-clone `.ci/run` of commit 2ecef2b, on 8 cores with an empty HOME, took 29.2 minutes and 168 CPU-minutes (165.8 user and 2.4 system, from `time`). The tests took 3.2 minutes and the unit array's sign-off 4.5, both beside the whole circuit's rows, which took 25.2 minutes, and the faults 3.6. Timed from the files of each run folder, the pa runs took 7.1 to 10.1 minutes (33.6 in all, against 43.1), the agreement bench 14.2 (20.7), the evm runs 0.5 to 1.3 each since they copied the model bench's tables (3.1 in all, against 10.9), and the ladder fault 0.2 a corner in place of the sleep bench's 7.5. The agreement bench started at 10.5 minutes and ended at 24.8, and the last en_fall run at 24.9, so neither now waits on the other. The wake runs took 2.4 minutes each, twice their figure before, because they ran beside the tests, the unit array and the layout's build at the start.
+
+The wall time is within the 30 minutes. The CPU is not within 120 CPU-minutes. What is left is mostly rows that the specification and the die VDD row fix in number: the model's 20 seeds at about 2 minutes each, each of which must draw its own devices in every block run, and en_fall's eight runs at 4.8 to 6.8 minutes, four corners at two leads. The CI's total less en_fall's 44.7 run-minutes is about 123 CPU-minutes, an estimate, since run-minutes are wall time under load. Both rounds and the en_fall trials of the second are the attempts, and the item stays on the pending list with the figures of this run.
