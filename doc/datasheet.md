@@ -39,61 +39,62 @@ Each corner of the sign-off pairs the process with its supplies and temperature:
 
 ## Sequences
 
-- Wake. EN rises and opens the logic's clock gate. Two flops synchronise EN, then BIAS_EN connects the bias ladder and PRECHARGE pulls VCAS through a low-resistance path for four clocks. READY rises 12 clocks after BIAS_EN, 0.71 us after EN at 20 MHz (the pa bench's timeline, logic in d_cosim), and codes are held at zero until then. VCAS is within 1% of its final value 0.152 to 0.185 us after EN (wake bench, transistors, extracted array, CI run of commit 9d6bc19), well before READY. The ladder and precharge headers turn on over about 20 ns, so that the VDD lead current does not step.
+- Wake. EN rises and opens the logic's clock gate. Two flops synchronise EN, then BIAS_EN connects the bias ladder and PRECHARGE pulls VCAS through a low-resistance path for four clocks. READY rises 12 clocks after BIAS_EN, 0.71 us after EN at 20 MHz (the pa bench's timeline, logic in d_cosim), and codes are held at zero until then. VCAS is within 1% of its final value 0.158 to 0.196 us after EN (wake bench, transistors, extracted array, CI run of commit 2ecef2b), well before READY. The ladder and precharge headers turn on over about 20 ns, so that the VDD lead current does not step.
 - Transmit. Each code is registered on CLK, decoded to T0..T30, B0 and B1, and gates the carrier in the pre-drivers. The output follows the code from the clock edge that registers it.
 - Sleep. When EN falls, every code line, BIAS_EN and READY clear and SLEEP rises at once, with no clock edge needed, so CLK and the carrier may stop with EN. The carrier is parked, the ladder is disconnected from VDD and VCAS is pulled to ground. No flop toggles in sleep. As SLEEP rises, an on-die soft-stop load takes over the core's supply current and lets it die away over about 40 ns, so that the package leads' current is not cut faster than their L/R.
 - The carrier must run whenever EN is high and a code is set. A carrier stopped high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot, which the drawn buses carry within the kit's DC ratings, the most used part at 92.7% (`make carrier-stuck` at commit 9d6bc19, transistors, extracted array).
 
 ## Results
 
-Every figure below comes from `signoff run signoff/coira.toml` in the clean-clone CI run of commit 9d6bc19. Transistor figures have every analog block on transistors, with the unit array extracted from its layout (capacitance only) and the driver, pre-drivers and bias on their schematics with estimated wire loads. Model figures come from the real-number model, characterised in the same run at the same corner (doc/model.md).
+Every figure below comes from `signoff run signoff/coira.toml` in the clean-clone CI run of commit 2ecef2b. Transistor figures have every analog block on transistors, with the unit array extracted from its layout (capacitance only) and the driver, pre-drivers and bias on their schematics with estimated wire loads. Model figures come from the real-number model, characterised in the same run at the same corner (doc/model.md).
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
-| output at code 127 (dBm) | 15.67 | 14.26 | 12.91 | 16.34 | +12 or more | pa bench, transistors, extracted array |
-| drain efficiency at code 127 (%) | 53.6 | 49.5 | 41.2 | 53.0 | 25 or more | pa bench, transistors, extracted array |
-| efficiency from both supplies at code 127 (%) | 31.4 | 29.7 | 23.0 | 29.9 | | pa bench, transistors, extracted array |
-| phase shift, code 127 to 16 (deg) | 10.6 | 4.4 | 4.6 | 15.1 | 20 or less | pa bench, transistors, extracted array |
+| output at code 127 (dBm) | 15.67 | 14.29 | 12.92 | 16.33 | +12 or more | pa bench, transistors, extracted array |
+| drain efficiency at code 127 (%) | 53.5 | 49.5 | 41.2 | 52.9 | 25 or more | pa bench, transistors, extracted array |
+| efficiency from both supplies at code 127 (%) | 31.5 | 29.8 | 23.1 | 30.1 | | pa bench, transistors, extracted array |
+| phase shift, code 127 to 16 (deg) | 10.6 | 4.4 | 4.5 | 14.9 | 20 or less | pa bench, transistors, extracted array |
 | step, code 127 over 16 (dB) | 13.2 | 15.5 | 15.9 | 11.7 | 10 to 24 | pa bench, transistors, extracted array |
-| supply power at code 127 (mW) | 117.7 | 90.0 | 85.1 | 143.8 | 120 or less at tt | pa bench, transistors, extracted array |
-| VCAS within 1%, from EN (us) | 0.162 | 0.177 | 0.185 | 0.152 | 2 or less | wake bench, transistors, extracted array |
-| sleep current, both supplies (uA) | | | | 0.402 | 5 or less at ff_hot | sleep bench, transistors, logic as its synthesized kit cells |
+| supply power at code 127 (mW) | 117.2 | 89.9 | 84.8 | 142.9 | 120 or less at tt | pa bench, transistors, extracted array |
+| VCAS within 1%, from EN (us) | 0.170 | 0.188 | 0.196 | 0.158 | 2 or less | wake bench, transistors, extracted array |
+| sleep current, both supplies (uA) | | | | 0.391 | 5 or less at ff_hot | sleep bench, transistors, logic as its synthesized kit cells |
 | codes that fail to rise, 20 mismatch seeds | 0 | | | | 0 | model bench, model |
-| INL before predistortion (LSB) | 27.9 | 11.9 | 10.9 | 36.5 | 1 or less, stretch, missed | model bench, model |
+| INL before predistortion (LSB) | 27.8 | 11.7 | 10.7 | 36.5 | 1 or less, stretch, missed | model bench, model |
 | EVM, 64-QAM at 1 MSym/s, with predistortion (%) | 0.20 | 0.17 | 0.16 | 0.23 | 4 or less, stretch | evm bench, model |
-| EVM without predistortion (%) | 8.0 | 3.5 | 3.7 | 11.1 | | evm bench, model |
-| model against transistors, codes 16, 64, 127: gain (dB), phase (deg) | 0.35, 2.20 | | | | 0.5, 3 | agree bench, model and extracted transistors |
+| EVM without predistortion (%) | 8.0 | 3.4 | 3.6 | 11.1 | | evm bench, model |
+| model against transistors, codes 16, 64, 127: gain (dB), phase (deg) | 0.36, 2.30 | | | | 0.5, 3 | agree bench, model and extracted transistors |
 | logic: failed checks, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic bench, Icarus |
 | logic routed: violations; slack slow, fast (ns) | 0; 0.297, 0.110 | | | | 0; 0 or more | flow bench, stock OpenROAD flow, sky130hd |
 
-The output compresses toward code 127, so the amplitude is far from a straight line in the code (the INL row). A static predistortion table, made from the model's own table at the corner, inverts the amplitude and pre-rotates the AM-PM, and brings the EVM under 0.3% at every corner. The model's phase shift from code 127 to 16 is 1.5 to 4.1 degrees smaller than the transistors' at every corner (8.6 against 10.6 degrees at tt), so a predistortion table made from the model leaves some of the transistors' AM-PM in place.
+The output compresses toward code 127, so the amplitude is far from a straight line in the code (the INL row). A static predistortion table, made from the model's own table at the corner, inverts the amplitude and pre-rotates the AM-PM, and brings the EVM under 0.3% at every corner. The model's phase shift from code 127 to 16 is 1.5 to 4.4 degrees smaller than the transistors' at every corner (8.6 against 10.6 degrees at tt), so a predistortion table made from the model leaves some of the transistors' AM-PM in place.
 
 
 ## Ratings and stress
 
-Stress figures are maxima over the whole record of each run, wake and carrier start included (pa bench, code 16 then code 127 into 50 ohm, clean-clone CI run of commit 9d6bc19, transistors, extracted array; en_fall bench, EN falling with the carrier running at code 127, same run).
+Stress figures are maxima over the whole record of each run, wake and carrier start included (pa bench, code 16 then code 127 into 50 ohm, clean-clone CI run of commit 2ecef2b, transistors, extracted array; en_fall bench, EN falling with the carrier running at code 127, same run).
 
 | node, against die ground | tt | ss_cold | ss_hot | ff_hot | rating |
 |---|---|---|---|---|---|
-| thin-switch drain (V) | 1.214 | 0.900 | 1.157 | 1.492 | 1.98 |
-| cascode drain (V) | 4.16 | 3.22 | 2.86 | 4.76 | 10.5 |
+| thin-switch drain (V) | 1.195 | 0.874 | 1.121 | 1.480 | 1.98 |
+| cascode drain (V) | 4.17 | 3.24 | 2.88 | 4.77 | 10.5 |
 | die VDD, pa record (V) | 1.801 | 1.621 | 1.621 | 1.981 | 1.98 |
-| die VDD, EN falling, 0.5 nH leads (V) | 1.801 | 1.632 | 1.631 | 1.981 | 1.98 |
+| die VDD, en_fall record, 0.5 nH leads (V) | 1.802 | 1.632 | 1.631 | 1.982 | 1.98 |
+| die VDD, en_fall record, 0.75 nH leads (V) | 1.803 | 1.629 | 1.628 | 1.984 | 1.98 |
 
-At ff_hot the board's VDD is itself 1.98 V, so die VDD sits on the thin-oxide rating whenever the core draws no current, and the ring after the carrier starts straight into code 127 takes it 1 to 3 mV over for about a nanosecond (doc/die_vdd.md). The 664 pF snubber across die VDD and the soft stop, which lets the core's current die away over about 40 ns when EN falls, keep every other event within 0.5 mV of the rating (the soft stop's decay reaches 1.9805 V with 0.75 nH leads, en_fall bench run to 835 ns at ff_hot, after that CI run). The peaks sit at most 3 mV over the board's VDD, so a product that holds VDD at 1.97 V or less would keep die VDD under the rating; that supply was not run. Die VDD is held to 1.98 V by rows of our own at every corner, and the miss at ff_hot stands on the pending list.
+At ff_hot the board's VDD is itself 1.98 V, so die VDD sits on the thin-oxide rating whenever the core draws no current, and the ring after the carrier starts straight into code 127 takes it 1.7 to 3.5 mV over for about a nanosecond (doc/die_vdd.md). The 664 pF snubber across die VDD and the soft stop, which lets the core's current die away over about 40 ns when EN falls, keep every other event within 0.5 mV of the rating (the soft stop's decay reached 1.9805 V with 0.75 nH leads in an en_fall record run to 835 ns at ff_hot on the design before the power trial of doc/power.md). The peaks sit at most 4 mV over the board's VDD, so a product that holds VDD at 1.97 V or less would keep die VDD under the rating; that supply was not run. Die VDD is held to 1.98 V by rows of our own at every corner, and the miss at ff_hot stands as out of reach after three attempts and on the pending list.
 
 ## Harmonics
 
-The on-die network carries a trap for 3f0, a series 1 nH and 0.47 pF MIM from the secondary to die ground (doc/harmonics.md). It costs 0.02 dB or less of output at every corner and adds about 1.4 degrees of phase shift at ff_hot. The levels at the load come from the pa bench at code 127 into 50 ohm (clean-clone CI run of commit 9d6bc19, transistors, extracted array).
+The on-die network carries a trap for 3f0, a series 1 nH and 0.47 pF MIM from the secondary to die ground (doc/harmonics.md). It costs 0.02 dB or less of output at every corner and adds about 1.4 degrees of phase shift at ff_hot. The levels at the load come from the pa bench at code 127 into 50 ohm (clean-clone CI run of commit 2ecef2b, transistors, extracted array).
 
 | figure | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| second harmonic (dBc) | -46.4 | -36.0 | -41.4 | -50.5 |
-| third harmonic (dBc) | -58.5 | -39.3 | -38.6 | -39.5 |
-| second harmonic at the load (dBm) | -30.7 | -21.8 | -28.5 | -34.2 |
-| third harmonic at the load (dBm) | -42.8 | -25.0 | -25.7 | -23.1 |
+| second harmonic (dBc) | -46.8 | -35.3 | -41.0 | -52.0 |
+| third harmonic (dBc) | -58.5 | -39.6 | -38.7 | -39.4 |
+| second harmonic at the load (dBm) | -31.1 | -21.0 | -28.1 | -35.7 |
+| third harmonic at the load (dBm) | -42.9 | -25.3 | -25.8 | -23.1 |
 
-Against a limit near -41 dBm at 4.88 and 7.32 GHz, a product must add at least 20 dB of rejection at 2f0 (19.2 dB at ss_cold) and 18 dB at 3f0 (17.9 dB at ff_hot) between the pad and the antenna, with margin for load mismatch, whose harmonics were not measured.
+Against a limit near -41 dBm at 4.88 and 7.32 GHz, a product must add at least 20 dB of rejection at 2f0 (20.0 dB at ss_cold) and 18 dB at 3f0 (17.9 dB at ff_hot) between the pad and the antenna, with margin for load mismatch, whose harmonics were not measured.
 
 ## Load mismatch
 
