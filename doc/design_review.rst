@@ -332,7 +332,8 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        clean-clone run: run. After a second round of cuts (the pa and
        agree records shortened, tables shared between benches, the ladder
        fault aimed at a DC row), 29.2 minutes and 168 CPU-minutes at commit
-       2ecef2b: within the 30 minutes, over the 120 CPU-minutes, and
+       2ecef2b, and 31.1 minutes and 188 CPU-minutes in a second run of
+       the same design: at the 30 minutes, over the 120 CPU-minutes, and
        pending.
    * - P4
      - major

@@ -151,7 +151,7 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
 | vswr | Code 127 into a load of VSWR 3:1, the reflection's phase set by `load_phase`: output into the load, settling, the largest k f0/8 component, and drain, cascode, thin-switch drain and die VDD maxima over the whole record (`make vswr`, outside CI). |
 
-The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 29.2 minutes of wall time and 168 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit 2ecef2b. `make check` runs the tests and the unit array's sign-off beside the whole circuit's. The rows of coira took 25.2 minutes and its three planted faults 3.6. The wall time is within the 30 minutes aimed at, and the CPU is over the 120 CPU-minutes and stands on the pending list (doc/signoff_cost.md). Each bench's runs below are timed from the files of their run folders in that CI, one run a core and eight or more at a time, so a run's minutes are its wall time under that load and somewhat above its CPU time.
+The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 29.2 minutes of wall time and 168 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit 2ecef2b. `make check` runs the tests and the unit array's sign-off beside the whole circuit's. The rows of coira took 25.2 minutes and its three planted faults 3.6. A second clean-clone run, at commit 090213f, which changes no circuit or bench, printed the same figures and took 31.1 minutes and 188 CPU-minutes, every run 15 to 20% slower than in the first, so the wall time sits at the 30 minutes aimed at rather than within it, and the CPU is over the 120 CPU-minutes. Both stand on the pending list (doc/signoff_cost.md). Each bench's runs below are timed from the files of their run folders in that CI, one run a core and eight or more at a time, so a run's minutes are its wall time under that load and somewhat above its CPU time.
 
 | bench | runs in CI | minutes a run | minutes in all | the plan's budget a run |
 |---|---|---|---|---|
@@ -167,7 +167,7 @@ The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults
 | flow | 1 | 2.2 | 2.2 | 2.1 |
 | tests; the unit array's sign-off | 1; 1 | 3.2; 4.5, both wall time beside the rows | | |
 
-The second round of cuts (doc/signoff_cost.md) starts the pa bench's carrier 29 ns before code 127's edge, runs the agreement bench one code a run, lets the evm and agree benches copy the table that the model bench makes at the same corner, and aims the ladder fault at a row that takes an operating point. CI fell from 44.9 to 29.2 minutes and from 206 to 168 CPU-minutes. The model's 20 seeds and the eight en_fall runs are now the largest parts. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier, VSWR, band, power split, wire margin) are make targets outside CI.
+The second round of cuts (doc/signoff_cost.md) starts the pa bench's carrier 29 ns before code 127's edge, runs the agreement bench one code a run, lets the evm and agree benches copy the table that the model bench makes at the same corner, and aims the ladder fault at a row that takes an operating point. CI fell from 44.9 to 29.2 minutes and from 206 to 168 CPU-minutes (31.1 and 188 in the second run). The model's 20 seeds and the eight en_fall runs are now the largest parts. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier, VSWR, band, power split, wire margin) are make targets outside CI.
 
 ## Tools
 

@@ -156,6 +156,6 @@ The model's 20 seeds and the eight en_fall runs are now the largest parts. A see
 
 The clean-clone `.ci/run` of commit 2ecef2b, on 8 cores with an empty HOME, took 29.2 minutes and 168 CPU-minutes (165.8 user and 2.4 system, from `time`). The tests took 3.2 minutes and the unit array's sign-off 4.5, both beside the whole circuit's rows, which took 25.2 minutes, and the faults 3.6. Timed from the files of each run folder, the pa runs took 7.1 to 10.1 minutes (33.6 in all, against 43.1), the agreement bench 14.2 (20.7), the evm runs 0.5 to 1.3 each since they copied the model bench's tables (3.1 in all, against 10.9), and the ladder fault 0.2 a corner in place of the sleep bench's 7.5. The agreement bench started at 10.5 minutes and ended at 24.8, and the last en_fall run at 24.9, so neither now waits on the other. The wake runs took 2.4 minutes each, twice their figure before, because they ran beside the tests, the unit array and the layout's build at the start.
 
-The wall time is within the 30 minutes. The CPU is not within 120 CPU-minutes. What is left is mostly rows that the specification and the die VDD row fix in number: the model's 20 seeds at about 2 minutes each, each of which must draw its own devices in every block run, and en_fall's eight runs at 4.8 to 6.8 minutes, four corners at two leads. The CI's total less en_fall's 44.7 run-minutes is about 123 CPU-minutes, an estimate, since run-minutes are wall time under load. Both rounds and the en_fall trials of the second are the attempts, and the item stays on the pending list with the figures of this run.
+A second clean-clone run, at commit 090213f, which changes no circuit, bench or model, printed the same figures to the last digit and took 31.1 minutes and 188 CPU-minutes (185.5 user and 2.6 system). Every run was 15 to 20% slower than in the first (a model run 2.41 minutes against 2.02, a pa run 9.8 against 8.4), with nothing else on the machine of ours, so the machine's speed moves the totals by that much. The wall time thus sits at the 30 minutes rather than within them. The CPU is not within 120 CPU-minutes. What is left is mostly rows that the specification and the die VDD row fix in number: the model's 20 seeds at about 2 minutes each, each of which must draw its own devices in every block run, and en_fall's eight runs at 4.8 to 6.8 minutes, four corners at two leads. The CI's total less en_fall's 44.7 run-minutes is about 123 CPU-minutes, an estimate, since run-minutes are wall time under load. Both rounds and the en_fall trials of the second are the attempts, and the item stays on the pending list with the figures of this run.
 
 One more trial, on the model's wake run, was not kept. With ngspice's largest step at 5 ns in place of the print step's 0.5 ns, the wake run at tt took 17.1 CPU-s for 216 time points against 28.9 CPU-s for 1452 (the wake run deck of the CI run of commit 2ecef2b, run alone). About 12 s of a model run of some 2 minutes would go, 5 CPU-minutes over the CI, and the wake constants would need reading between the solver's points, since the earlier trial at fixed steps of 2 and 5 ns moved the precharge time constant by up to 1 ns.
