@@ -62,7 +62,8 @@ XMP5N CARN S3N VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.18 nf=16 ad=20.88 as=23
 * CROSS-COUPLING
 * A quarter to a fifth of each stage, enough to pull the paths into
 * antiphase without slowing them. Pair 3 is half that, a tenth of its stage,
-* which saved 0.29 mW of VDD at tt with no added phase shift. Pair 4 halved
+* which saved 0.28 mW of VDD at tt, and the phase shift stayed under the
+* full pair's at every corner run. Pair 4 halved
 * raised the phase shift from code 127 to 16 (pa bench, trials H and J in
 * doc/power.md), so it stays a quarter of the output stage.
 XMX1A S1N S1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58

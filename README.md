@@ -151,21 +151,21 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
 | vswr | Code 127 into a load of VSWR 3:1, the reflection's phase set by `load_phase`: output into the load, settling, the largest k f0/8 component, and drain, cascode, thin-switch drain and die VDD maxima over the whole record (`make vswr`, outside CI). |
 
-The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 29.2 minutes of wall time and 168 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit 2ecef2b. `make check` runs the tests and the unit array's sign-off beside the whole circuit's. The rows of coira took 25.2 minutes and its three planted faults 3.6. A second clean-clone run, at commit 090213f, which changes no circuit or bench, printed the same figures and took 31.1 minutes and 188 CPU-minutes, every run 15 to 20% slower than in the first, so the wall time sits at the 30 minutes aimed at rather than within it, and the CPU is over the 120 CPU-minutes. Both stand on the pending list (doc/signoff_cost.md). Each bench's runs below are timed from the files of their run folders in that CI, one run a core and eight or more at a time, so a run's minutes are its wall time under that load and somewhat above its CPU time.
+The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 31.1 minutes of wall time and 188 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit 090213f, the last clean-clone run. The run before it, at commit 2ecef2b with the same circuits and benches, printed the same figures in 29.2 minutes and 168 CPU-minutes, every run there 15 to 20% faster, so the machine's speed moves the totals by that much. `make check` runs the tests and the unit array's sign-off beside the whole circuit's. In the last run the rows of coira took 27.6 minutes and its three planted faults 3.1. The wall time sits at the 30 minutes aimed at rather than within them, and the CPU is over the 120 CPU-minutes. Both stand on the pending list (doc/signoff_cost.md). Each bench's runs below are timed from the files of their run folders in the last run, one run a core and eight or more at a time, so a run's minutes are its wall time under that load and somewhat above its CPU time.
 
 | bench | runs in CI | minutes a run | minutes in all | the plan's budget a run |
 |---|---|---|---|---|
-| pa | 4 | 7.1 (ss_hot) to 10.1 (ff_hot) | 33.6 | 6 |
-| wake | 4, beside the tests and the unit array | 2.3 to 2.5 | 9.6 | 1 |
-| sleep | 1 | 8.1 | 8.1 | 4 |
+| pa | 4 | 8.4 (ss_hot) to 11.5 (ff_hot) | 39.3 | 6 |
+| wake | 4, beside the tests and the unit array | 2.5 to 2.6 | 10.1 | 1 |
+| sleep | 1 | 9.4 | 9.4 | 4 |
 | sleep_dc | 4, and 4 under ladder_header_on | 0.2 | 0.9 | |
-| model | 24 (20 seeds and 4 corners), and 1 under binary_weight_doubled | 1.7 to 2.2, mean 2.0 | 48.4 | 1.2 |
-| agree | 1 | 14.2 | 14.2 | 10 |
-| evm | 4, each copying the model bench's table | 0.5 to 1.3 | 3.1 | 1.5 |
-| en_fall | 8 (4 corners, 2 leads) | 4.8 to 6.8, mean 5.6 | 44.7 | |
+| model | 24 (20 seeds and 4 corners), and 1 under binary_weight_doubled | 2.1 to 2.7, mean 2.4 | 57.9 | 1.2 |
+| agree | 1 | 15.3 | 15.3 | 10 |
+| evm | 4, each copying the model bench's table | 0.8 to 1.6 | 4.7 | 1.5 |
+| en_fall | 8 (4 corners, 2 leads) | 5.1 to 6.7, mean 5.8 | 46.7 | |
 | logic, and 1 under decoder_off_by_one | 2 | 0.03 | 0.1 | 0.1 |
-| flow | 1 | 2.2 | 2.2 | 2.1 |
-| tests; the unit array's sign-off | 1; 1 | 3.2; 4.5, both wall time beside the rows | | |
+| flow | 1 | 3.1 | 3.1 | 2.1 |
+| tests; the unit array's sign-off | 1; 1 | 3.3; 4.9, both wall time beside the rows | | |
 
 The second round of cuts (doc/signoff_cost.md) starts the pa bench's carrier 29 ns before code 127's edge, runs the agreement bench one code a run, lets the evm and agree benches copy the table that the model bench makes at the same corner, and aims the ladder fault at a row that takes an operating point. CI fell from 44.9 to 29.2 minutes and from 206 to 168 CPU-minutes (31.1 and 188 in the second run). The model's 20 seeds and the eight en_fall runs are now the largest parts. `signoff run` does not run the design checks with no row (cell, network, driver, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier, VSWR, band, power split, wire margin) are make targets outside CI.
 
