@@ -63,9 +63,9 @@ XMP5N CARN S3N VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.18 nf=16 ad=20.88 as=23
 * A quarter to a fifth of each stage, enough to pull the paths into
 * antiphase without slowing them. Pair 3 is half that, a tenth of its stage,
 * which saved 0.28 mW of VDD at tt, and the phase shift stayed under the
-* full pair's at every corner run. Pair 4 halved
-* raised the phase shift from code 127 to 16 (pa bench, trials H and J in
-* doc/power.md), so it stays a quarter of the output stage.
+* signed design's at every corner run (trial I in doc/power.md). Pair 4
+* halved raised the phase shift from code 127 to 16 (trials H and J), so it
+* stays a quarter of the output stage.
 XMX1A S1N S1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
 XMX1B S1N S1P VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.18 ad=0.43 as=0.43 pd=3.58 ps=3.58
 XMX1C S1P S1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
