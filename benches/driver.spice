@@ -27,7 +27,8 @@ VLOW LOW 0 0
 XCORE RFP RFN
 + HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
 + HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH HIGH
-+ HIGH HIGH HIGH LOW LOW HIGH DRAINP DRAINN VDD 0 coira_core
++ HIGH HIGH LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
++ HIGH LOW LOW HIGH DRAINP DRAINN VDD 0 coira_core
 
 .control
 save v(rfpsrc) v(rfnsrc) v(xcore.carp) v(xcore.carn) v(vdd)

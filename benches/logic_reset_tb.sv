@@ -16,6 +16,10 @@ module logic_reset_probe (
 
   logic [30:0]      T;
   logic [1:0]       B;
+  logic [14:0]      PH;
+  logic             PT_EN = 1'b0;
+  logic             PT_DATA = 1'b0;
+  logic             PT_SHIFT = 1'b0;
   logic             BIAS_EN;
   logic             PRECHARGE;
   logic             SLEEP;

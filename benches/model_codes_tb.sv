@@ -16,6 +16,7 @@ module model_codes_tb;
 
   coira_pa #(.TABLE(TABLE)) dut (
     .CLK (clock), .RST_N (reset_n), .EN (enable), .CODE (code),
+    .PT_EN (1'b0), .PT_DATA (1'b0), .PT_SHIFT (1'b0), .PH (),
     .T (thermometer), .B (binary), .BIAS_EN (bias_en), .PRECHARGE (precharge),
     .SLEEP (sleep), .SLEEP_B (sleep_b), .READY (ready),
     .AMPLITUDE_V (amplitude), .PHASE_DEG (phase), .VCAS_V (vcas),

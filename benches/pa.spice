@@ -29,10 +29,12 @@ VRST RST_N VSS {vdd}
 VEN EN VSS PWL(0 0 0.2n {vdd})
 VCODEHIGH CODEHIGH VSS {vdd}
 VCODESTEP CODESTEP VSS PWL(0 0 {tswitch} 0 {tswitch+0.2n} {vdd})
-XLOGIC CLK RST_N EN CODESTEP CODESTEP CODESTEP CODESTEP CODEHIGH CODESTEP CODESTEP
+VPTOFF PTOFF VSS 0   $ phase compensation off, table not loaded
+XLOGIC CLK RST_N EN CODESTEP CODESTEP CODESTEP CODESTEP CODEHIGH CODESTEP CODESTEP PTOFF PTOFF PTOFF
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
-+ B0 B1 BIAS_EN PRECHARGE SLEEP SLEEP_B READY VDD VSS coira_logic_cosim
++ B0 B1 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14
++ BIAS_EN PRECHARGE SLEEP SLEEP_B READY VDD VSS coira_logic_cosim
 
 * TIME STEP
 * Truncation error, not a fixed step, sets the step, so the parked wake takes

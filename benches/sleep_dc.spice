@@ -47,6 +47,21 @@ RT29 T0 T29 1
 RT30 T0 T30 1
 RB0 T0 B0 1
 RB1 T0 B1 1
+RPH0 T0 PH0 1
+RPH1 T0 PH1 1
+RPH2 T0 PH2 1
+RPH3 T0 PH3 1
+RPH4 T0 PH4 1
+RPH5 T0 PH5 1
+RPH6 T0 PH6 1
+RPH7 T0 PH7 1
+RPH8 T0 PH8 1
+RPH9 T0 PH9 1
+RPH10 T0 PH10 1
+RPH11 T0 PH11 1
+RPH12 T0 PH12 1
+RPH13 T0 PH13 1
+RPH14 T0 PH14 1
 VBIASEN BIAS_EN VSS 0
 VPRECHARGE PRECHARGE VSS 0
 VSLEEP SLEEP VSS {vdd}

@@ -6,10 +6,11 @@
 .subckt coira_core RFP RFN
 + T0 T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15
 + T16 T17 T18 T19 T20 T21 T22 T23 T24 T25 T26 T27 T28 T29 T30
-+ B0 B1 BIAS_EN PRECHARGE SLEEP SLEEP_B DRAINP DRAINN VDD VSS
++ B0 B1 PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14
++ BIAS_EN PRECHARGE SLEEP SLEEP_B DRAINP DRAINN VDD VSS
 
 * CARRIER
-XDRV RFP RFN SLEEP SLEEP_B CARP CARN VDD VSS coira_driver
+XDRV RFP RFN SLEEP SLEEP_B PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14 CARP CARN VDD VSS coira_driver
 CWCP CARP VSS 60f   $ estimate, 300 um of met2 past 33 pre-drivers
 CWCN CARN VSS 60f
 

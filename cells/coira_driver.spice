@@ -16,7 +16,9 @@
 * The pfets are 0.18 um long. At 0.15 um the pfet leaks about 40 nA/um at ff
 * and 85 C, 300 times more.
 
-.subckt coira_driver RFP RFN SLEEP SLEEP_B CARP CARN VDD VSS
+.subckt coira_driver RFP RFN SLEEP SLEEP_B
++ PH0 PH1 PH2 PH3 PH4 PH5 PH6 PH7 PH8 PH9 PH10 PH11 PH12 PH13 PH14
++ CARP CARN VDD VSS
 
 * FIRST STAGE, P PATH
 * The second stage is 33 um of gate. The 50 ohm source drives about 45 fF

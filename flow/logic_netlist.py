@@ -17,8 +17,9 @@ SUPPLIES = {"VPWR": "VDD", "VPB": "VDD", "VGND": "VSS", "VNB": "VSS"}
 CONSTANTS = {"0": "VSS", "1": "VDD"}
 
 # Subcircuit ports, in the order of coira_logic_cosim, so that either can stand in a deck
-PORTS = (["CLK", "RST_N", "EN"] + [f"CODE[{bit}]" for bit in range(7)] + [f"T[{bit}]" for bit in range(31)]
-         + ["B[0]", "B[1]", "BIAS_EN", "PRECHARGE", "SLEEP", "SLEEP_B", "READY"])
+PORTS = (["CLK", "RST_N", "EN"] + [f"CODE[{bit}]" for bit in range(7)] + ["PT_EN", "PT_DATA", "PT_SHIFT"]
+         + [f"T[{bit}]" for bit in range(31)] + ["B[0]", "B[1]"] + [f"PH[{bit}]" for bit in range(15)]
+         + ["BIAS_EN", "PRECHARGE", "SLEEP", "SLEEP_B", "READY"])
 
 
 class NetlistError(Exception):

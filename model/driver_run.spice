@@ -28,7 +28,8 @@ VCODE CODE 0 {vdd}
 XCORE RFP RFN
 + CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE
 + CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE CODE
-+ CODE CODE HIGH LOW LOW HIGH DRAINP DRAINN VDD 0 coira_core
++ CODE CODE LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
++ HIGH LOW LOW HIGH DRAINP DRAINN VDD 0 coira_core
 
 * Steps of 5 ps at most: the delays come within 0.01 ps of a run at 1 ps, at a
 * third of its CPU.

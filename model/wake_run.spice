@@ -25,7 +25,8 @@ VLOW LOW 0 0
 XCORE RFP RFN
 + LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
 + LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
-+ LOW LOW BIAS_EN PRECHARGE SLEEP SLEEP_B DRAINP DRAINN VDD 0 coira_core
++ LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW LOW
++ BIAS_EN PRECHARGE SLEEP SLEEP_B DRAINP DRAINN VDD 0 coira_core
 
 .control
 set num_threads=1

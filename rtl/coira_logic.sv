@@ -8,8 +8,12 @@ module coira_logic #(
   input  logic        RST_N,
   input  logic        EN,
   input  logic [6:0]  CODE,
+  input  logic        PT_EN,
+  input  logic        PT_DATA,
+  input  logic        PT_SHIFT,
   output logic [30:0] T,
   output logic [1:0]  B,
+  output logic [14:0] PH,
   output logic        BIAS_EN,
   output logic        PRECHARGE,
   output logic        SLEEP,
@@ -51,5 +55,7 @@ module coira_logic #(
     .T       (T),
     .B       (B)
   );
+
+  assign PH = '0;
 
 endmodule

@@ -49,18 +49,21 @@ def test_kit_ports_follow_continuation_lines():
 
 
 def test_pins_in_the_kit_order_with_supplies():
-    # Bit 12 is T[0], the eleventh port. Bit 900 is an inner net.
-    text = convert({"$flop": flop(900, 12)})
+    # Bit 15 is T[0], the fourteenth port. Bit 900 is an inner net.
+    text = convert({"$flop": flop(900, 15)})
     assert instances(text) == [["X1", "CLK", "n900", "RST_N", "VSS", "VSS", "VDD", "VDD", "T0",
                                 "sky130_fd_sc_hd__dfrtp_1"]]
 
 
 def test_subcircuit_ports_match_the_cosim_order():
-    header = next(line for line in convert({"$flop": flop(900, 12)}).splitlines() if line.startswith(".subckt"))
+    header = next(line for line in convert({"$flop": flop(900, 15)}).splitlines() if line.startswith(".subckt"))
     words = header.split()
     assert words[1] == "coira_logic"
     assert words[2:6] == ["CLK", "RST_N", "EN", "CODE0"]
-    assert words[-9:] == ["B0", "B1", "BIAS_EN", "PRECHARGE", "SLEEP", "SLEEP_B", "READY", "VDD", "VSS"]
+    assert words[11:15] == ["CODE6", "PT_EN", "PT_DATA", "PT_SHIFT"]
+    assert words[45:48] == ["T30", "B0", "B1"]
+    assert words[-22:] == ([f"PH{bit}" for bit in range(15)]
+                           + ["BIAS_EN", "PRECHARGE", "SLEEP", "SLEEP_B", "READY", "VDD", "VSS"])
 
 
 def test_constants_go_to_the_rails():
