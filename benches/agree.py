@@ -47,8 +47,12 @@ def code_line(code):
     return ".param " + " ".join(f"code{bit}={(code >> bit) & 1}" for bit in range(7))
 
 
-def whole_circuit(folder, codes=CODES):
-    """Each code's amplitude and phase from its own run of the whole circuit."""
+def whole_circuit(folder, codes=CODES, edit=None):
+    """Each code's amplitude and phase from its own run of the whole circuit.
+
+    edit(name, text), if given, changes the deck and each project file that
+    it includes, by file name, before the run.
+    """
     header = os.environ.get("SIGNOFF_HEADER")
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
@@ -57,7 +61,7 @@ def whole_circuit(folder, codes=CODES):
     for code in codes:
         run_folder = folder / f"code_{code:03d}"
         run_folder.mkdir(parents=True, exist_ok=True)
-        body = rooted(ROOT / "benches" / "agree.spice", run_folder)
+        body = rooted(ROOT / "benches" / "agree.spice", run_folder, edit)
         if body.count(CODE_LINE) != 1:
             raise AgreeError("benches/agree.spice has no single code line to set")
         title, rest = body.replace(CODE_LINE, code_line(code)).split("\n", 1)
@@ -71,7 +75,7 @@ def whole_circuit(folder, codes=CODES):
     return figures
 
 
-def rooted(path, folder):
+def rooted(path, folder, edit=None):
     """A deck's text with $ROOT spelled out, in it and in the project files that it includes.
 
     ngspice expands $ROOT in an include's path but not inside a model's
@@ -79,13 +83,15 @@ def rooted(path, folder):
     included project file is copied into the run folder with $ROOT replaced.
     """
     text = path.read_text().replace("$ROOT", str(ROOT))
+    if edit:
+        text = edit(path.name, text)
     lines = []
     for line in text.splitlines():
         fields = line.split()
         if len(fields) == 2 and fields[0].lower() == ".include" and fields[1].startswith(str(ROOT)):
             included = Path(fields[1])
             copy = folder.resolve() / f"{included.parent.name}_{included.name}"
-            copy.write_text(rooted(included, folder))
+            copy.write_text(rooted(included, folder, edit))
             line = f".include {copy}"
         lines.append(line)
     return "\n".join(lines) + "\n"

@@ -132,6 +132,13 @@ def uncorrected_codes(baseband, table):
     return np.rint(FULL_CODE * wanted).astype(int), np.angle(baseband)
 
 
+def amplitude_codes(baseband, table):
+    """The amplitude inverse alone, for a PA whose phase table takes up the AM-PM."""
+    wanted = table.full_scale_v * np.abs(baseband) / np.abs(baseband).max()
+    codes = np.argmin(np.abs(table.amplitude_v[None, :] - wanted[:, None]), axis=1)
+    return codes, np.angle(baseband)
+
+
 def predistorted_codes(baseband, table):
     wanted = table.full_scale_v * np.abs(baseband) / np.abs(baseband).max()
     codes = np.argmin(np.abs(table.amplitude_v[None, :] - wanted[:, None]), axis=1)
@@ -181,13 +188,15 @@ def run_tool(command, what):
     return result
 
 
-def icarus_model(table_path, folder):
+def icarus_model(table_path, folder, words=None):
+    """The model in Icarus, with the phase table loaded from words and PT_EN high if words is given."""
     folder = Path(folder)
-    program = folder / "evm_bench.vvp"
+    program = folder / ("evm_bench_words.vvp" if words else "evm_bench.vvp")
     sources = [ROOT / "model" / "coira_pa.sv", *sorted((ROOT / "rtl").glob("*.sv")), BENCH]
+    loaded = [f'-Pcoira_evm_bench.WORDS="{Path(words).resolve()}"'] if words else []
     run_tool(["iverilog", "-g2012", "-s", "coira_evm_bench",
-              f'-Pcoira_evm_bench.TABLE="{Path(table_path).resolve()}"', "-o", str(program), *map(str, sources)],
-             "iverilog")
+              f'-Pcoira_evm_bench.TABLE="{Path(table_path).resolve()}"', *loaded, "-o", str(program),
+              *map(str, sources)], "iverilog")
 
     def run(codes, name):
         code_path = folder / f"evm_codes_{name}.txt"
@@ -238,12 +247,15 @@ def demodulate(output, symbols, taps, oversampling=OVERSAMPLING, skip=SPAN_SYMBO
     return 100 * np.sqrt(best[0]), best[1], best[2] - nominal
 
 
-def measure(table, model, symbol_count=SYMBOLS + 2 * SPAN_SYMBOLS, seed=SYMBOL_SEED):
+MAPPINGS = {"predistorted": predistorted_codes, "uncorrected": uncorrected_codes}
+
+
+def measure(table, model, symbol_count=SYMBOLS + 2 * SPAN_SYMBOLS, seed=SYMBOL_SEED, mappings=MAPPINGS):
     symbols = qam64(symbol_count, seed)
     taps = rrc()
     baseband = shape(symbols, taps)
     results = {}
-    for name, mapping in (("predistorted", predistorted_codes), ("uncorrected", uncorrected_codes)):
+    for name, mapping in mappings.items():
         codes, commanded = mapping(baseband, table)
         amplitude, phase_deg = model(codes, name)
         lag = path_lag(amplitude, table.amplitude_v[codes])

@@ -2,7 +2,8 @@
 `timescale 1ns / 1ps
 
 module coira_evm_bench #(
-  parameter TABLE = "coira_pa.table"
+  parameter TABLE = "coira_pa.table",
+  parameter WORDS = ""                       // phase table to load, with PT_EN high
 );
 
   localparam real CLOCK_NS          = 50.0;  // 20 MHz amplitude clock
@@ -13,6 +14,7 @@ module coira_evm_bench #(
   logic        rst_n = 1'b1;
   logic        en    = 1'b1;
   logic [6:0]  code  = '0;
+  logic        pt_en = 1'b0;
   logic [30:0] thermometer;
   logic [1:0]  binary;
   logic        bias_en;
@@ -33,7 +35,7 @@ module coira_evm_bench #(
     .RST_N       (rst_n),
     .EN          (en),
     .CODE        (code),
-    .PT_EN       (1'b0),
+    .PT_EN       (pt_en),
     .PT_DATA     (1'b0),
     .PT_SHIFT    (1'b0),
     .PH          (),
@@ -89,6 +91,13 @@ module coira_evm_bench #(
       clocks++;
       if (clocks > WAKE_LIMIT)
         $fatal(1, "coira_evm_bench: no READY within %0d clocks", WAKE_LIMIT);
+    end
+
+    // PHASE TABLE
+    // By the backdoor, once the reset has cleared it.
+    if (WORDS != "") begin
+      $readmemh(WORDS, dut.logic_block.phase_table.words);
+      pt_en = 1'b1;
     end
 
     // CODE STREAM

@@ -3,6 +3,7 @@ import argparse
 import fcntl
 import hashlib
 import os
+import pickle
 import re
 import shutil
 import subprocess
@@ -430,6 +431,11 @@ def grid_points(env):
             for swing in SWINGS for even in EVENS for drop in MEAN_DROPS]
 
 
+def block_runs(folder, env):
+    """The driver, network and wake runs."""
+    return {"driver": driver_run(folder, env), "network": network_run(folder, env), "wake": wake_run(folder, env)}
+
+
 def characterise(folder, env, runs=True):
     """The block runs, unless runs is False and the folder holds them, then the solve and the table."""
     folder.mkdir(parents=True, exist_ok=True)
@@ -437,9 +443,8 @@ def characterise(folder, env, runs=True):
     probe = [(SWINGS[0] * env["vddpa"], 0.0, 0.0)]
     grid = grid_points(env)
     if runs:
-        driver = driver_run(folder, env)
-        network = network_run(folder, env)
-        wake = wake_run(folder, env)
+        blocks = shared_blocks(folder, env)
+        driver = blocks["driver"]
         # Alignment: one small swing, to find the phase of the selected cell's current
         probe_folder.mkdir(exist_ok=True)
         point = cell_runs(probe_folder, env, driver, 0.0, probe, off_predrivers=True)[0]
@@ -447,14 +452,14 @@ def characterise(folder, env, runs=True):
         points = cell_runs(folder, env, driver, align, grid)
         p_side, n_side = array_dc_run(folder, env)
     else:
-        driver = driver_results(folder)
-        network = network_results((folder / "network_run.log").read_text())
-        wake = wake_results(folder)
+        blocks = pickle.loads((folder / BLOCKS).read_bytes())
+        driver = blocks["driver"]
         point = read_cell_runs(probe_folder, probe)[0]
         align = array_solve.alignment(point)
         points = read_cell_runs(folder, grid)
         p_side, n_side = array_dc_currents(folder / "array_dc.txt")
 
+    network, wake = blocks["network"], blocks["wake"]
     single_dc = single_dc_currents(folder)
     cells = array_solve.CellGrid(SWINGS, EVENS, MEAN_DROPS, env["vddpa"], align, points, point)
     scale = array_solve.cell_scales(p_side, n_side, single_dc)
@@ -501,15 +506,69 @@ def shared_table(folder, env, shared=SHARED, make=None, root=ROOT):
         if made.exists():
             shutil.copyfile(made, folder / "coira_pa.table")
             origin = (shared / f"{key}.origin").read_text().strip()
-            (folder / "characterisation.txt").write_text(f"table {key} copied, made in {origin}\n")
+            with open(folder / "characterisation.txt", "a") as note:
+                note.write(f"table {key} copied, made in {origin}\n")
             return folder / "coira_pa.table"
         path = make(folder, env)
         partial = shared / f"{key}.partial"
         shutil.copyfile(path, partial)
         (shared / f"{key}.origin").write_text(f"{folder.resolve()}\n")
         partial.rename(made)
-        (folder / "characterisation.txt").write_text(f"table {key} made here\n")
+        with open(folder / "characterisation.txt", "a") as note:
+            note.write(f"table {key} made here\n")
         return path
+
+
+# SHARED BLOCKS
+# The driver, network and wake runs are made once a corner on its nominal
+# devices, by the first run to need them, and every seed at that corner takes
+# them. Their mismatch moves every code's output alike (the carrier's duty
+# cycle and VCAS), so it moves neither the code steps nor the phase shift. The
+# cell runs and the array DC run, which hold the spread between codes, still
+# take each seed's own devices. At a seed the header differs from the nominal
+# one only in its title, the mismatch switch and the seed.
+BLOCKS = "blocks.pickle"
+
+
+def nominal_header(env, folder):
+    text = Path(env["header"]).read_text()
+    lines = text.splitlines()
+    if lines and lines[0].startswith("*"):
+        lines = lines[1:]
+    text = "\n".join(line for line in lines if not re.match(r"^\.option\s+seed\s*=", line, re.IGNORECASE)) + "\n"
+    text, count = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=0", text,
+                          flags=re.IGNORECASE | re.MULTILINE)
+    if count != 1:
+        raise CharacteriseError(f"{env['header']}: {count} MC_MM_SWITCH lines, not one")
+    path = folder / "nominal_header.spice"
+    path.write_text(text)
+    return path
+
+
+def shared_blocks(folder, env, shared=SHARED, make=None, root=ROOT):
+    """The corner's block runs on nominal devices, made in the folder or taken from the run that made them."""
+    make = make or block_runs
+    nominal = dict(env, header=str(nominal_header(env, folder)), seed="nominal")
+    key = table_key(nominal, root)
+    shared.mkdir(parents=True, exist_ok=True)
+    made = shared / f"{key}.blocks"
+    with open(shared / f"{key}.blocks.lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        if made.exists():
+            shutil.copyfile(made, folder / BLOCKS)
+            origin = (shared / f"{key}.blocks.origin").read_text().strip()
+            with open(folder / "characterisation.txt", "a") as note:
+                note.write(f"blocks {key} copied, made in {origin}\n")
+            return pickle.loads((folder / BLOCKS).read_bytes())
+        blocks = make(folder, nominal)
+        (folder / BLOCKS).write_bytes(pickle.dumps(blocks))
+        partial = shared / f"{key}.blocks.partial"
+        shutil.copyfile(folder / BLOCKS, partial)
+        (shared / f"{key}.blocks.origin").write_text(f"{folder.resolve()}\n")
+        partial.rename(made)
+        with open(folder / "characterisation.txt", "a") as note:
+            note.write(f"blocks {key} made here\n")
+        return blocks
 
 
 def write_solution(path, table):

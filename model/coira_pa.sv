@@ -10,6 +10,7 @@ module coira_pa_array #(
   input  logic        PRECHARGE,
   input  logic [30:0] T,
   input  logic [1:0]  B,
+  input  logic [14:0] PH,                       // varactor bank, thermometer
   output real         AMPLITUDE_V,              // fundamental at the 50 ohm load, peak
   output real         PHASE_DEG,                // against the carrier source
   output real         VCAS_V,
@@ -30,6 +31,9 @@ module coira_pa_array #(
   real sleep_tau_ns;                            // VCAS through the sleep pull-down
   real ivdd_sleep_ma;
   real ivddpa_sleep_ma;
+  real carrier_hz;
+  real bank_delay_ps [0:15];                    // from word 0, at this corner
+  bit  bank_known;
 
   initial read_table();
 
@@ -47,14 +51,16 @@ module coira_pa_array #(
     real    supply;
     bit     in_rows;
     int     keys;
+    real    delay [0:15];
 
     file = $fopen(TABLE, "r");
     if (file == 0)
       $fatal(1, "coira_pa: cannot open table %s", TABLE);
 
-    rows    = 0;
-    keys    = 0;
-    in_rows = 0;
+    rows       = 0;
+    keys       = 0;
+    in_rows    = 0;
+    bank_known = 0;
     while (!$feof(file)) begin
       line = "";
       void'($fgets(line, file));
@@ -75,12 +81,26 @@ module coira_pa_array #(
           in_rows = 1;
           continue;
         end
+
+        // The phase bench adds the bank's delay at each word to its copy of the table.
+        if (key == "bank_delay_ps") begin
+          count = $sscanf(line, "%s %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f %f", key,
+                          delay[0], delay[1], delay[2], delay[3], delay[4], delay[5], delay[6], delay[7],
+                          delay[8], delay[9], delay[10], delay[11], delay[12], delay[13], delay[14], delay[15]);
+          if (count != 17)
+            $fatal(1, "coira_pa: %s: bank_delay_ps needs 16 numbers: %s", TABLE, line);
+          foreach (delay[word])
+            bank_delay_ps[word] = delay[word];
+          bank_known = 1;
+          continue;
+        end
         // Words such as the corner's name are for the reader. Each constant
         // that the model uses must carry a number.
         if (count < 1)
           $fatal(1, "coira_pa: %s: unreadable line: %s", TABLE, line);
         if (count != 2 && (key == "vcas_v" || key == "precharge_tau_ns" || key == "wake_tau_ns" ||
-                           key == "sleep_tau_ns" || key == "ivdd_sleep_ua" || key == "ivddpa_sleep_ua"))
+                           key == "sleep_tau_ns" || key == "ivdd_sleep_ua" || key == "ivddpa_sleep_ua" ||
+                           key == "carrier_hz"))
           $fatal(1, "coira_pa: %s: no number for %s", TABLE, key);
         if (key == "vcas_v")           begin vcas_final_v     = value; keys++; end
         if (key == "precharge_tau_ns") begin precharge_tau_ns = value; keys++; end
@@ -88,18 +108,33 @@ module coira_pa_array #(
         if (key == "sleep_tau_ns")     begin sleep_tau_ns     = value; keys++; end
         if (key == "ivdd_sleep_ua")    begin ivdd_sleep_ma    = value / 1000.0; keys++; end
         if (key == "ivddpa_sleep_ua")  begin ivddpa_sleep_ma  = value / 1000.0; keys++; end
+        if (key == "carrier_hz")       begin carrier_hz       = value; keys++; end
       end
     end
     $fclose(file);
 
-    if (rows != 128 || keys != 6)
-      $fatal(1, "coira_pa: %s: %0d of 128 codes and %0d of 6 constants", TABLE, rows, keys);
+    if (rows != 128 || keys != 7)
+      $fatal(1, "coira_pa: %s: %0d of 128 codes and %0d of 7 constants", TABLE, rows, keys);
   endtask
 
   // ARRAY CODE
   // Weight 4 for each thermometer line, 2 and 1 for the binary lines.
   int array_code;
   assign array_code = 4 * $countones(T) + 2 * B[1] + B[0];
+
+  // BANK
+  // The bank delays the carrier, and a delay of d turns the output by
+  // -360 f0 d degrees. A word with no delay from the table stops the model.
+  int word;
+  assign word = $countones(PH);
+
+  always @(word)
+    if (word != 0 && !bank_known)
+      $fatal(1, "coira_pa: word %0d with no bank_delay_ps in %s", word, TABLE);
+
+  function automatic real bank_phase_deg(int value);
+    return value == 0 ? 0.0 : -360.0 * carrier_hz * bank_delay_ps[value] * 1e-12;
+  endfunction
 
   // VCAS
   // First-order approach to the tap through whichever path is on:
@@ -132,7 +167,7 @@ module coira_pa_array #(
   always_comb begin
     VCAS_V      = vcas;
     AMPLITUDE_V = SLEEP ? 0.0 : amplitude_v[array_code] * settled(vcas);
-    PHASE_DEG   = phase_deg[array_code];
+    PHASE_DEG   = phase_deg[array_code] + bank_phase_deg(word);
     IVDD_MA     = SLEEP ? ivdd_sleep_ma : ivdd_ma[array_code];
     IVDDPA_MA   = SLEEP ? ivddpa_sleep_ma : ivddpa_ma[array_code];
   end
@@ -193,6 +228,7 @@ module coira_pa #(
     .PRECHARGE   (PRECHARGE),
     .T           (T),
     .B           (B),
+    .PH          (PH),
     .AMPLITUDE_V (AMPLITUDE_V),
     .PHASE_DEG   (PHASE_DEG),
     .VCAS_V      (VCAS_V),

@@ -257,3 +257,17 @@ def test_command_without_folder_fails(tmp_path):
                             text=True, cwd=ROOT, env=environment)
     assert result.returncode == 1
     assert "no run folder" in result.stderr
+
+
+def test_amplitude_codes_invert_the_amplitude_and_leave_the_phase():
+    amplitude = np.linspace(0.0, 2.0, evm.CODES) ** 0.8
+    phase = np.linspace(0.0, -12.0, evm.CODES)
+    table = evm.Table(Path("table"), amplitude, phase, [])
+    baseband = np.array([2.0 * np.exp(1j * 0.3), 1.0 * np.exp(-1j * 1.2)])
+    codes, commanded = evm.amplitude_codes(baseband, table)
+    assert codes[0] == 127
+    assert table.amplitude_v[codes[1]] == pytest.approx(table.full_scale_v / 2, rel=0.02)
+    assert commanded == pytest.approx(np.angle(baseband))
+    # the full predistortion turns the same codes by their phase
+    _, rotated = evm.predistorted_codes(baseband, table)
+    assert rotated[1] - commanded[1] == pytest.approx(-np.radians(phase[codes[1]] - phase[127]))

@@ -99,3 +99,59 @@ def test_runs_at_once_make_the_table_once(tmp_path):
     assert len(calls) == 1
     texts = {(tmp_path / name / "coira_pa.table").read_text() for name in ("model", "evm", "agree")}
     assert len(texts) == 1
+
+
+# BLOCKS SHARED BY THE SEEDS
+
+NOMINAL = "* tt\n.param MC_MM_SWITCH=0\n.param mismatch_factor=1\n.option seed=1 \n.temp 27\n"
+
+
+def seeded(seed):
+    return f"* tt sample {seed}\n.param MC_MM_SWITCH=1\n.param mismatch_factor=1\n.option seed={seed} \n.temp 27\n"
+
+
+def fake_blocks(calls):
+    def make(folder, env):
+        calls.append((folder, Path(env["header"]).read_text(), env["seed"]))
+        return {"made in": folder.name}
+    return make
+
+
+def test_every_seed_takes_the_nominal_blocks(tmp_path):
+    root, env = project(tmp_path)
+    shared = tmp_path / "shared"
+    calls = []
+    results = []
+    for name, text in (("seed_3", seeded(3)), ("nominal", NOMINAL), ("seed_7", seeded(7))):
+        header = tmp_path / f"{name}.spice"
+        header.write_text(text)
+        folder = tmp_path / name
+        folder.mkdir()
+        results.append(characterise.shared_blocks(folder, {**env, "header": str(header), "seed": name},
+                                                  shared, fake_blocks(calls), root))
+    assert len(calls) == 1
+    folder, header, seed = calls[0]
+    assert folder == tmp_path / "seed_3" and seed == "nominal"
+    assert "MC_MM_SWITCH=0" in header and "seed" not in header and "sample" not in header
+    assert results == [{"made in": "seed_3"}] * 3
+    assert "copied" in (tmp_path / "seed_7" / "characterisation.txt").read_text()
+
+
+def test_blocks_of_another_corner_are_made_again(tmp_path):
+    root, env = project(tmp_path)
+    shared = tmp_path / "shared"
+    header = tmp_path / "header_seed.spice"
+    header.write_text(seeded(3))
+    calls = []
+    for corner in ("tt", "ff_hot"):
+        folder = tmp_path / corner
+        folder.mkdir()
+        characterise.shared_blocks(folder, {**env, "corner": corner, "header": str(header)}, shared,
+                                   fake_blocks(calls), root)
+    assert len(calls) == 2
+
+
+def test_a_header_without_the_mismatch_switch_fails(tmp_path):
+    root, env = project(tmp_path)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.shared_blocks(tmp_path, env, tmp_path / "shared", fake_blocks([]), root)
