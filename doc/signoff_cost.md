@@ -159,3 +159,16 @@ The clean-clone `.ci/run` of commit 2ecef2b, on 8 cores with an empty HOME, took
 A second clean-clone run, at commit 090213f, which changes no circuit, bench or model, printed the same figures to the last digit and took 31.1 minutes and 188 CPU-minutes (185.5 user and 2.6 system). Every run was 15 to 20% slower than in the first (a model run 2.41 minutes against 2.02, a pa run 9.8 against 8.4), with nothing else on the machine of ours, so the machine's speed moves the totals by that much. The wall time thus sits at the 30 minutes rather than within them. The CPU is not within 120 CPU-minutes. What is left is mostly rows that the specification and the die VDD row fix in number: the model's 20 seeds at about 2 minutes each, each of which must draw its own devices in every block run, and en_fall's eight runs at 4.8 to 6.8 minutes, four corners at two leads. The CI's total less en_fall's 44.7 run-minutes is about 123 CPU-minutes, an estimate, since run-minutes are wall time under load. Both rounds and the en_fall trials of the second are the attempts, and the item stays on the pending list with the figures of this run.
 
 One more trial, on the model's wake run, was not kept. With ngspice's largest step at 5 ns in place of the print step's 0.5 ns, the wake run at tt took 17.1 CPU-s for 216 time points against 28.9 CPU-s for 1452 (the wake run deck of the CI run of commit 2ecef2b, run alone). About 12 s of a model run of some 2 minutes would go, 5 CPU-minutes over the CI, and the wake constants would need reading between the solver's points, since the earlier trial at fixed steps of 2 and 5 ns moved the precharge time constant by up to 1 ns.
+
+## Third round
+
+Phase compensation adds the phase bench, two transistor corners and four model corners, and a larger logic to the sleep bench, so the rows must shrink again.
+
+The driver, network and wake runs of the model's characterisation are now made once a corner on the corner's nominal devices, by the first run that needs them, and the 20 seeds take them from build/characterised (doc/model.md, section Block runs). Their mismatch moves every code's output alike, through the carrier's duty cycle and VCAS. The cell runs and the array's DC run, which hold the spread between codes, still draw each seed's own devices. Seeds 1 and 2 at tt, nominal blocks against the seed's own (model bench, commit 0a1cdcd, against the clean-clone CI of commit 090213f):
+
+| seed | min_step_lsb | phase_shift_deg | pout_dbm |
+|---|---|---|---|
+| 1 | 0.2851 and 0.2842 | 8.681 and 8.701 | 15.516 and 15.517 |
+| 2 | 0.2869 and 0.2872 | 8.703 and 8.695 | 15.521 and 15.520 |
+
+A seed's run took 97 s of wall time with eleven runs on the eight cores, against 144 s in the CI, where its driver and wake runs took 24 and 33 s. A first trial that took the cell runs from the nominal devices too was not kept: the two seeds then gave a min_step_lsb of 0.2872 and 0.2882, so the spread between codes had gone with the cells' own mismatch.
