@@ -12,12 +12,12 @@ module logic_reset_probe (
   output int         SAMPLES
 );
 
-  localparam int WIDTH = 38;
+  localparam int WIDTH = 53;
 
   logic [30:0]      T;
   logic [1:0]       B;
   logic [14:0]      PH;
-  logic             PT_EN = 1'b0;
+  logic             PT_EN = 1'b1;  // a table left unknown by reset shows on PH
   logic             PT_DATA = 1'b0;
   logic             PT_SHIFT = 1'b0;
   logic             BIAS_EN;
@@ -30,7 +30,7 @@ module logic_reset_probe (
 
   coira_logic logic_block (.*);
 
-  assign outputs = {T, B, BIAS_EN, PRECHARGE, SLEEP, SLEEP_B, READY};
+  assign outputs = {T, B, PH, BIAS_EN, PRECHARGE, SLEEP, SLEEP_B, READY};
 
   // SAMPLING
   // Every 5 ns, offset from the clock edges, so no sample falls on an edge.

@@ -1,4 +1,4 @@
-// Self-checking bench of the COIRA segment decoder and wake sequencer inside the real-number model.
+// Self-checking bench of the COIRA segment decoder, phase table and wake sequencer inside the real-number model.
 `timescale 1ns / 1ps
 
 module logic_tb;
@@ -11,7 +11,7 @@ module logic_tb;
   localparam int  WAKE_CYCLES      = 12;    // BIAS_EN to READY
   localparam int  READY_EDGE       = BIAS_EDGE + WAKE_CYCLES;
   localparam real STOPPED_NS       = 300.0; // clock held after EN falls with it
-  localparam real LIMIT_NS         = 100e3; // the sequence takes about 30 us
+  localparam real LIMIT_NS         = 400e3; // the sequence takes about 140 us
 
   // CHECKS
   // Each must run at least once, and one that never ran counts as failed.
@@ -33,6 +33,13 @@ module logic_tb;
     SLEEP_CLOCK_STOPPED_LOW,  // EN falls as CLK stops low
     EN_FALL_CLEARS,           // EN falls during the wake or while transmitting
     WAKE_RESTART,             // full wake timing after EN toggled during the wake
+    PHASE_ZERO_UNTIL_READY,
+    TABLE_READBACK,           // PH for every code from a table loaded through the port
+    PHASE_OFF_WORD_ZERO,      // PT_EN low with a table loaded
+    PHASE_ENABLE_REGISTERED,  // PT_EN toggled in the high phase acts on the next edge
+    WORD_WITH_CODE,           // code and word change together on one edge
+    LOAD_EN_FALL,             // EN falls during a load, which resumes after the wake
+    RESET_CLEARS_TABLE,
     CHECK_COUNT
   } check_t;
 
@@ -80,18 +87,44 @@ module logic_tb;
     return (32'd1 << code[6:2]) - 32'd1;
   endfunction
 
+  // The bench's own image of the table's 128-bit shift chain. Bit 127 is
+  // entry 0's most significant bit, the first of a full load.
+  logic [127:0] chain = '0;
+  logic         sampled_enable = 1'b0;  // PT_EN at the last rising edge
+
+  always @(posedge CLK)
+    sampled_enable = PT_EN;
+
+  function automatic logic [3:0] entry(int index);
+    return chain[127 - 4 * index -: 4];
+  endfunction
+
+  function automatic logic [3:0] phase_word(logic [6:0] code, logic enabled);
+    int lower;
+    int upper;
+    if (!enabled)
+      return 4'd0;
+    lower = entry(code[6:2]);
+    upper = code[6:2] == 31 ? lower : entry(code[6:2] + 1);
+    return code[1] ? 4'((lower + upper + 1) / 2) : 4'(lower);
+  endfunction
+
+  function automatic logic [14:0] phase_lines(logic [3:0] word);
+    return (16'd1 << word) - 16'd1;
+  endfunction
+
   function automatic bit asleep();
-    return T === '0 && B === '0 && BIAS_EN === 1'b0 && PRECHARGE === 1'b0 &&
+    return T === '0 && B === '0 && PH === '0 && BIAS_EN === 1'b0 && PRECHARGE === 1'b0 &&
            SLEEP === 1'b1 && SLEEP_B === 1'b0 && READY === 1'b0;
   endfunction
 
   function automatic bit shows(logic [6:0] code);
-    return T === thermometer(code) && B === code[1:0];
+    return T === thermometer(code) && B === code[1:0] && PH === phase_lines(phase_word(code, sampled_enable));
   endfunction
 
   function automatic string state();
-    return $sformatf("T %h B %b BIAS_EN %b PRECHARGE %b SLEEP %b SLEEP_B %b READY %b amplitude %g V",
-                     T, B, BIAS_EN, PRECHARGE, SLEEP, SLEEP_B, READY, AMPLITUDE_V);
+    return $sformatf("T %h B %b PH %h BIAS_EN %b PRECHARGE %b SLEEP %b SLEEP_B %b READY %b amplitude %g V",
+                     T, B, PH, BIAS_EN, PRECHARGE, SLEEP, SLEEP_B, READY, AMPLITUDE_V);
   endfunction
 
   // GATED CLOCK EDGES
@@ -103,9 +136,9 @@ module logic_tb;
   // SAMPLER
   // Icarus misreads $isunknown of a concatenation wider than 32 bits, so the
   // outputs are gathered into one vector first.
-  logic [37:0] outputs;
+  logic [52:0] outputs;
 
-  assign outputs = {T, B, BIAS_EN, PRECHARGE, SLEEP, SLEEP_B, READY};
+  assign outputs = {T, B, PH, BIAS_EN, PRECHARGE, SLEEP, SLEEP_B, READY};
 
   // Every nanosecond, half a nanosecond away from every change the bench makes.
   initial begin
@@ -118,6 +151,7 @@ module logic_tb;
       if (READY === 1'b0) begin
         check(AMPLITUDE_ZERO_UNTIL_READY, AMPLITUDE_V == 0.0, state());
         check(CODES_ZERO_UNTIL_READY, T === '0 && B === '0, state());
+        check(PHASE_ZERO_UNTIL_READY, PH === '0, state());
       end
       #1;
     end
@@ -201,6 +235,79 @@ module logic_tb;
     end
   endtask
 
+  // TABLE LOAD
+  typedef enum int {RAMP, STRIDE, STRIDE_INVERTED} pattern_t;
+
+  // Entry 0 in bits 127 to 124, in the order of a load.
+  function automatic logic [127:0] table_image(pattern_t pattern);
+    logic [127:0] image;
+    logic [3:0]   word;
+    for (int i = 0; i < 32; i++) begin
+      case (pattern)
+        RAMP:    word = 4'(i / 2);      // equal and rising neighbours
+        STRIDE:  word = 4'(7 * i + 3);  // steps of +7 and -9, so every mean rounds
+        default: word = ~4'(7 * i + 3);
+      endcase
+      image[127 - 4 * i -: 4] = word;
+    end
+    return image;
+  endfunction
+
+  // Bits first to first + count - 1 of an image, one a clock, changed in the
+  // low phase. The edge that shifts the last bit registers the phase lines
+  // from the table before that shift, so one more clock follows.
+  task automatic shift_bits(logic [127:0] image, int first, int count);
+    for (int n = first; n < first + count; n++) begin
+      PT_DATA  = image[127 - n];
+      PT_SHIFT = 1'b1;
+      cycle();
+      chain = {chain[126:0], image[127 - n]};
+    end
+    PT_SHIFT = 1'b0;
+    PT_DATA  = 1'b0;
+    cycle();
+  endtask
+
+  // PHASE SWEEP
+  // Every code in ascending order, set in the low phase before its edge or in
+  // the high phase after the edge before. Where the word moves, the segment
+  // and phase lines must both show the old code before the edge and the new
+  // one after it.
+  task automatic phase_sweep(check_t name, bit in_high_phase);
+    logic [6:0] earlier;
+    bit         moves;
+
+    earlier = CODE;
+    if (in_high_phase) begin
+      #(HALF_PERIOD_NS - 1) CLK = 1'b1;
+      #10 CODE = 7'd0;
+      #(HALF_PERIOD_NS - 10) CLK = 1'b0;
+      #1;
+    end
+
+    for (int code = 0; code < 128; code++) begin
+      if (!in_high_phase)
+        CODE = code;
+      #(HALF_PERIOD_NS - 2);
+      moves = phase_word(earlier, sampled_enable) != phase_word(7'(code), PT_EN);
+      if (moves)
+        check(WORD_WITH_CODE, shows(earlier), $sformatf("code %0d earlier the edge: %s", code, state()));
+      #1 CLK = 1'b1;
+      #1 check(name, shows(code), $sformatf("code %0d, word %0d: %s", code, phase_word(code, sampled_enable), state()));
+      if (moves)
+        check(WORD_WITH_CODE, shows(code), $sformatf("code %0d after the edge: %s", code, state()));
+      earlier = code;
+      if (in_high_phase && code < 127) begin
+        #9 CODE = code + 1;
+        #1 check(REGISTERED, shows(earlier), $sformatf("code %0d set in the high phase: %s", code + 1, state()));
+        #(HALF_PERIOD_NS - 11) CLK = 1'b0;
+      end else begin
+        #(HALF_PERIOD_NS - 1) CLK = 1'b0;
+      end
+      #1;
+    end
+  endtask
+
   // WATCHDOG
   // The model's VCAS step never stops, so a bench that misses its $finish
   // would run for ever. It stops here with an error instead.
@@ -213,6 +320,9 @@ module logic_tb;
   logic [6:0] previous;
   real        last_amplitude;
   int         toggle_edges [6] = '{1, 2, 3, 5, 14, 15};
+  int         cut_bits [2] = '{37, 90};
+  int         shifted;
+  logic [127:0] image;
   int         failed;
   check_t     name;
 
@@ -326,6 +436,79 @@ module logic_tb;
     wake(WAKE_RESTART, ALREADY_RAISED);
     drop_enable(1'b0);
     sleep_cycles(8);
+
+    // Three tables loaded through the port, with PT_EN low and then high, and
+    // read back at every code
+    wake(WAKE_TIMING, RAISE_IN_LOW);
+    shift_bits(table_image(RAMP), 0, 128);
+    PT_EN = 1'b1;
+    phase_sweep(TABLE_READBACK, 1'b0);
+    shift_bits(table_image(STRIDE), 0, 128);
+    phase_sweep(TABLE_READBACK, 1'b1);
+    shift_bits(table_image(STRIDE_INVERTED), 0, 128);
+    phase_sweep(TABLE_READBACK, 1'b0);
+
+    // PT_EN low gives word 0 with the table loaded
+    PT_EN = 1'b0;
+    phase_sweep(PHASE_OFF_WORD_ZERO, 1'b0);
+    phase_sweep(PHASE_OFF_WORD_ZERO, 1'b1);
+
+    // PT_EN falls and rises in the high phase, and acts on the next edge
+    CODE = 7'd93;
+    cycle();
+    foreach (cut_bits[i]) begin
+      #(HALF_PERIOD_NS - 1) CLK = 1'b1;
+      #10 PT_EN = !PT_EN;
+      #1 check(PHASE_ENABLE_REGISTERED, PH === phase_lines(phase_word(CODE, !PT_EN)), state());
+      #(HALF_PERIOD_NS - 11) CLK = 1'b0;
+      #(HALF_PERIOD_NS - 1) check(PHASE_ENABLE_REGISTERED, PH === phase_lines(phase_word(CODE, !PT_EN)), state());
+      #1 CLK = 1'b1;
+      #1 check(PHASE_ENABLE_REGISTERED, PH === phase_lines(phase_word(CODE, PT_EN)) &&
+                                        phase_word(CODE, 1'b1) != 0, state());
+      #(HALF_PERIOD_NS - 1) CLK = 1'b0;
+      #1;
+    end
+
+    // EN falls during a load, in the high phase and then in the low phase.
+    // Edges in sleep with PT_SHIFT high must shift nothing, and the load
+    // resumes after the wake where it stopped.
+    PT_EN = 1'b1;
+    foreach (cut_bits[i]) begin
+      image = table_image(i == 0 ? STRIDE : RAMP);
+      shift_bits(image, 0, cut_bits[i]);
+      shifted = cut_bits[i];
+      PT_SHIFT = 1'b1;
+      PT_DATA  = image[127 - shifted];
+      drop_enable(i == 0);
+      if (i == 0) begin
+        // The edge before EN fell shifted one bit.
+        chain = {chain[126:0], image[127 - shifted]};
+        shifted++;
+      end
+      PT_DATA = !image[127 - shifted];
+      sleep_cycles(4);
+      PT_SHIFT = 1'b0;
+      wake(WAKE_RESTART, RAISE_IN_LOW);
+      phase_sweep(LOAD_EN_FALL, 1'b0);
+      shift_bits(image, shifted, 128 - shifted);
+      phase_sweep(LOAD_EN_FALL, 1'b1);
+    end
+
+    // RST_N asserted while transmitting clears the table
+    CODE = 7'd93;
+    cycle();
+    #4 RST_N = 1'b0;
+    #1 check(RESET_CLEARS_TABLE, asleep(), state());
+    chain = '0;
+    #(HALF_PERIOD_NS - 6) CLK = 1'b1;
+    #(HALF_PERIOD_NS) CLK = 1'b0;
+    #1;
+    sleep_cycles(4);
+    RST_N = 1'b1;
+    wake(WAKE_RESTART, ALREADY_RAISED);
+    phase_sweep(RESET_CLEARS_TABLE, 1'b0);
+    drop_enable(1'b0);
+    sleep_cycles(4);
 
     // SUMMARY
     failed = 0;

@@ -1,4 +1,4 @@
-// Segment and wake logic of the COIRA PA driver.
+// Segment, phase and wake logic of the COIRA PA driver.
 `timescale 1ns / 1ps
 
 module coira_logic #(
@@ -56,6 +56,16 @@ module coira_logic #(
     .B       (B)
   );
 
-  assign PH = '0;
+  coira_phase_table phase_table (
+    .CLK      (gated_clock),
+    .RST_N    (RST_N),
+    .CLEAR_N  (awake),
+    .READY    (READY),
+    .CODE     (CODE),
+    .PT_EN    (PT_EN),
+    .PT_DATA  (PT_DATA),
+    .PT_SHIFT (PT_SHIFT),
+    .PH       (PH)
+  );
 
 endmodule
