@@ -154,3 +154,13 @@ those after it simulate the extracted array.
 - Seen: `make vswr` and `make band` started side by side both remade the layout. The second `make layout` removed build/extracted/coira_array_merged.spice while the first extraction still held the signoff folder, so its own extraction failed and all six band runs stopped with no extracted netlist (commit 29b6bfd).
 - Cause: every record target depends on the phony `layout`, which removes the merged netlist before it extracts.
 - Fix: the band sweep was rerun by hand once the layout existed, and the Makefile says to run one record target at a time.
+
+### Phase table unknown after a reset held from power-up
+- Seen: with PT_EN high in the reset test, reset_unknowns = 45 (cases held, enable_unknown and enable_high, the 15 lines of PH each), logic bench in Icarus on the first table, uncommitted on commit 862fc12.
+- Cause: the table's flops waited on a falling edge of RST_N, and a reset held low from time zero gives none in simulation, so the table stayed unknown and reached PH once READY rose. Silicon clears on the level.
+- Fix: the table's clear is RST_N passed through always_comb, which runs once at time zero, as the wake sequencer's wake_request does. reset_unknowns = 0 (commit 6cbb173), and the netlist is the same gates.
+
+### Phase table's inputs had no port budget
+- Seen: flow/coira_logic.sdc gave input delays to RST_N, EN and CODE only, so the paths from PT_EN, PT_DATA and PT_SHIFT into the table were not timed (read before the first flow run with the table, commit 6cbb173).
+- Cause: the ports came into the logic after the SDC was written.
+- Fix: the three ports take the same 10 ns and 0 ns budgets as CODE (commit a9d3cdb).
