@@ -158,7 +158,7 @@ those after it simulate the extracted array.
 ### Phase table unknown after a reset held from power-up
 - Seen: with PT_EN high in the reset test, reset_unknowns = 45 (cases held, enable_unknown and enable_high, the 15 lines of PH each), logic bench in Icarus on the first table, uncommitted on commit 862fc12.
 - Cause: the table's flops waited on a falling edge of RST_N, and a reset held low from time zero gives none in simulation, so the table stayed unknown and reached PH once READY rose. Silicon clears on the level.
-- Fix: the table's clear is RST_N passed through always_comb, which runs once at time zero, as the wake sequencer's wake_request does. reset_unknowns = 0 (commit 6cbb173), and the netlist is the same gates.
+- Fix: the table's clear is RST_N passed through always_comb, which runs once at time zero, as the wake sequencer's wake_request does. reset_unknowns = 0 (commit 6cbb173).
 
 ### Phase table's inputs had no port budget
 - Seen: flow/coira_logic.sdc gave input delays to RST_N, EN and CODE only, so the paths from PT_EN, PT_DATA and PT_SHIFT into the table were not timed (read before the first flow run with the table, commit 6cbb173).
