@@ -21,18 +21,122 @@
 + CARP CARN VDD VSS
 
 * FIRST STAGE, P PATH
-* The second stage is 33 um of gate. The 50 ohm source drives about 45 fF
-* here and about 60 fF on the N path, a time constant of 3 ps at most.
-XMN1P S1P RFP NANDMID VSS sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.16
-XMN2P NANDMID SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 W=9 L=0.15 nf=2 ad=1.3 as=2.61 pd=9.58 ps=19.16
-XMP1P S1P RFP VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
-XMP2P S1P SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=0.18 nf=2 ad=2.9 as=5.8 pd=20.58 ps=41.16
+* Both first stages act as inverters with their sleep device out of the way:
+* the series sleep device is three to four times the signal device, and the
+* parallel one only holds the node in sleep. With the signed NAND and NOR (a
+* series pair of equal devices) and the bank in place, the N path stopped
+* at words 8 to 15 at ss, -40 C and 1.5 V, because the stacked pfets lost
+* most of their drive there. The pull-ups are sized so that the carrier's
+* duty cycle moves by less than 2.5% from word 0 to word 15 at every corner:
+* stronger ones pull the duty down with the word at ss and 85 C, weaker ones
+* stop the N path at 1.5 V.
+XMN1P S1P RFP NANDMID VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
+XMN2P NANDMID SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=4 ad=2.61 as=3.92 pd=18.58 ps=27.58   $ three times the signal device, so the pair acts as one of about 4.5 um
+XMP1P S1P RFP VDD VDD sky130_fd_pr__pfet_01v8 W=22 L=0.18 nf=2 ad=3.19 as=6.38 pd=22.58 ps=44.58
+XMP2P S1P SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds S1P high in sleep only
 
 * FIRST STAGE, N PATH
-XMP1N S1N RFN NORMID VDD sky130_fd_pr__pfet_01v8 W=36 L=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74   $ series pair, 18 um a device in effect, against 4.5 um of nfet
-XMP2N NORMID SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=36 L=0.18 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+XMP1N S1N RFN NORMID VDD sky130_fd_pr__pfet_01v8 W=26 L=0.18 nf=3 ad=3.77 as=6.28 pd=26.58 ps=43.91
+XMP2N NORMID SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=104 L=0.18 nf=12 ad=15.1 as=17.6 pd=104.6 ps=121.9   $ four times the signal pfet, static gate, so the stack costs little at 1.5 V
 XMN1N S1N RFN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
-XMN2N S1N SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
+XMN2N S1N SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds S1N low in sleep only
+
+* PHASE BANK
+* Fifteen equal cap_var_lvt units on each of S1P and S1N, thermometer-coded.
+* PH[k] high puts the plates of unit k at VSS (accumulation, high
+* capacitance); PH[k] low, the word-0 and sleep state, puts them at VDD. Each
+* plate has its own inverter, so that the P and N units carry no current of
+* each other's path.
+XVP0 S1P PLP0 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN0 S1N PLN0 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN0 PLP0 PH0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP0 PLP0 PH0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN0 PLN0 PH0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP0 PLN0 PH0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP1 S1P PLP1 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN1 S1N PLN1 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN1 PLP1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP1 PLP1 PH1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN1 PLN1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP1 PLN1 PH1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP2 S1P PLP2 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN2 S1N PLN2 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN2 PLP2 PH2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP2 PLP2 PH2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN2 PLN2 PH2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP2 PLN2 PH2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP3 S1P PLP3 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN3 S1N PLN3 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN3 PLP3 PH3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP3 PLP3 PH3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN3 PLN3 PH3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP3 PLN3 PH3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP4 S1P PLP4 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN4 S1N PLN4 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN4 PLP4 PH4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP4 PLP4 PH4 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN4 PLN4 PH4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP4 PLN4 PH4 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP5 S1P PLP5 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN5 S1N PLN5 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN5 PLP5 PH5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP5 PLP5 PH5 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN5 PLN5 PH5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP5 PLN5 PH5 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP6 S1P PLP6 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN6 S1N PLN6 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN6 PLP6 PH6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP6 PLP6 PH6 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN6 PLN6 PH6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP6 PLN6 PH6 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP7 S1P PLP7 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN7 S1N PLN7 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN7 PLP7 PH7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP7 PLP7 PH7 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN7 PLN7 PH7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP7 PLN7 PH7 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP8 S1P PLP8 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN8 S1N PLN8 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN8 PLP8 PH8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP8 PLP8 PH8 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN8 PLN8 PH8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP8 PLN8 PH8 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP9 S1P PLP9 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN9 S1N PLN9 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN9 PLP9 PH9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP9 PLP9 PH9 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN9 PLN9 PH9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP9 PLN9 PH9 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP10 S1P PLP10 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN10 S1N PLN10 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN10 PLP10 PH10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP10 PLP10 PH10 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN10 PLN10 PH10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP10 PLN10 PH10 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP11 S1P PLP11 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN11 S1N PLN11 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN11 PLP11 PH11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP11 PLP11 PH11 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN11 PLN11 PH11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP11 PLN11 PH11 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP12 S1P PLP12 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN12 S1N PLN12 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN12 PLP12 PH12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP12 PLP12 PH12 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN12 PLN12 PH12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP12 PLN12 PH12 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP13 S1P PLP13 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN13 S1N PLN13 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN13 PLP13 PH13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP13 PLP13 PH13 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN13 PLN13 PH13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP13 PLN13 PH13 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XVP14 S1P PLP14 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVN14 S1N PLN14 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XMIPN14 PLP14 PH14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMIPP14 PLP14 PH14 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMINN14 PLN14 PH14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMINP14 PLN14 PH14 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * SECOND STAGE
 XMN3P S2P S1P VSS VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
@@ -68,10 +172,10 @@ XMP5N CARN S3N VDD VDD sky130_fd_pr__pfet_01v8 W=144 L=0.18 nf=16 ad=20.88 as=23
 * signed design's at every corner run (trial I in doc/power.md). Pair 4
 * halved raised the phase shift from code 127 to 16 (trials H and J), so it
 * stays a quarter of the output stage.
-XMX1A S1N S1P VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
-XMX1B S1N S1P VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.18 ad=0.43 as=0.43 pd=3.58 ps=3.58
-XMX1C S1P S1N VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.14 as=0.14 pd=1.58 ps=1.58
-XMX1D S1P S1N VDD VDD sky130_fd_pr__pfet_01v8 W=1.5 L=0.18 ad=0.43 as=0.43 pd=3.58 ps=3.58
+XMX1A S1N S1P VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ twice the signed pair: the bank's slow edges let the paths drift apart at 1.5 V
+XMX1B S1N S1P VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
+XMX1C S1P S1N VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMX1D S1P S1N VDD VDD sky130_fd_pr__pfet_01v8 W=3 L=0.18 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XMX2A S2N S2P VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
 XMX2B S2N S2P VDD VDD sky130_fd_pr__pfet_01v8 W=2.4 L=0.18 ad=0.7 as=0.7 pd=5.38 ps=5.38
 XMX2C S2P S2N VSS VSS sky130_fd_pr__nfet_01v8 W=0.8 L=0.15 ad=0.23 as=0.23 pd=2.18 ps=2.18
