@@ -12,7 +12,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure  # noqa: E402
 import model_bench  # noqa: E402
 
-CODES = (16, 64, 127)
+CODES = (16, 64, 127)   # the specification's codes, and the default
 RECORD_END = 810e-9   # as in benches/agree.spice
 CODE_LINE = ".param code0=0 code1=0 code2=0 code3=0 code4=1 code5=0 code6=0"
 
@@ -108,11 +108,27 @@ def read_codes(folder, codes=CODES):
     return {code: read_code(Path(folder) / f"code_{code:03d}" / "agree.txt") for code in codes}
 
 
+def parse_codes(text):
+    """A comma-separated list of codes, or the specification's codes when empty."""
+    if not text:
+        return CODES
+    try:
+        codes = tuple(sorted({int(field) for field in text.split(",")}))
+    except ValueError:
+        raise AgreeError(f"codes '{text}' are not whole numbers separated by commas")
+    for code in codes:
+        code_line(code)
+    return codes
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Model against transistors at codes 16, 64 and 127.")
     parser.add_argument("--out", default=os.environ.get("SIGNOFF_DIR"), help="run folder")
     parser.add_argument("--table", help="a model table already made at this corner (for a rerun)")
     parser.add_argument("--records", help="a run folder whose code_NNN/agree.txt records are already made (for a rerun)")
+    # signoff runs the bench with no arguments, so make agree-corners passes its codes in the environment
+    parser.add_argument("--codes", default=os.environ.get("AGREE_CODES", ""),
+                        help="codes, with commas between them (default 16,64,127)")
     args = parser.parse_args(argv)
     if not args.out:
         print("agree: no --out and no SIGNOFF_DIR", file=sys.stderr)
@@ -120,12 +136,13 @@ def main(argv=None):
     folder = Path(args.out)
     folder.mkdir(parents=True, exist_ok=True)
     try:
+        codes = parse_codes(args.codes)
         # The transistors first: the model bench at this corner has made the
         # table by the time they end, and it is copied, not made again.
-        transistors = read_codes(args.records) if args.records else whole_circuit(folder)
+        transistors = read_codes(args.records, codes) if args.records else whole_circuit(folder, codes)
         table = model_bench.model_table(args.table, folder)
         rows = model_bench.run_model(table.resolve(), folder)
-        model = {code: (rows[code, 0], rows[code, 1]) for code in CODES}
+        model = {code: (rows[code, 0], rows[code, 1]) for code in codes}
         gain, phase, pairs = errors(transistors, model)
     except (AgreeError, model_bench.BenchError, measure.MeasureError, OSError) as error:
         print(f"agree: {error}", file=sys.stderr)
@@ -134,13 +151,16 @@ def main(argv=None):
     with open(folder / "agree_points.txt", "w") as handle:
         handle.write("# Whole circuit on transistors, as run by benches/agree.py\n")
         handle.write("code amplitude_v phase_deg\n")
-        for code in CODES:
+        for code in codes:
             handle.write(f"{code} {transistors[code][0]:.6f} {transistors[code][1]:.4f}\n")
     for code, gain_db, phase_deg in pairs:
         print(f"transistor_amplitude_{code}_v = {transistors[code][0]:.5f}")
         print(f"model_amplitude_{code}_v = {model[code][0]:.5f}")
         print(f"transistor_phase_{code}_deg = {transistors[code][1]:.3f}")
         print(f"model_phase_{code}_deg = {model[code][1]:.3f}")
+        if codes != CODES:
+            print(f"gain_error_{code}_db = {gain_db:.4f}")
+            print(f"phase_error_{code}_deg = {phase_deg:.4f}")
     print(f"gain_error_db = {gain:.4f}")
     print(f"phase_error_deg = {phase:.4f}")
     return 0

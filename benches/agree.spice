@@ -52,7 +52,7 @@ XLOGIC CLK RST_N EN CODE0 CODE1 CODE2 CODE3 CODE4 CODE5 CODE6
 .control
 save v(load) v(rfpsrc) v(rfnsrc) v(drainp) v(drainn) v(xcore.vcas) v(vss)
 + i(vvddpa) i(vvdd) v(vddpaboard) v(vddboard) v(vdd)
-+ v(xcore.xarray.xp0.mid)
++ v(xcore.xarray.xp0.mid) v(xcore.carp) v(xcore.carn) v(xcore.gatep0) v(xcore.gaten0)
 set wr_singlescale
 set wr_vecnames
 
@@ -70,6 +70,12 @@ let vddpa_v = v(vddpaboard)
 let vdd_v = v(vddboard)
 let vdd_die = v(vdd) - v(vss)
 let swdrain_p0 = v(xcore.xarray.xp0.mid) - v(vss)
+* carrier and gate phases, for the model's block runs
+let carp = v(xcore.carp) - v(vss)
+let carn = v(xcore.carn) - v(vss)
+let gatep0 = v(xcore.gatep0) - v(vss)
+let gaten0 = v(xcore.gaten0) - v(vss)
 wrdata agree.txt out carrier drainp drainn vcas ivddpa ivdd vddpa_v vdd_v vdd_die swdrain_p0
++ carp carn gatep0 gaten0
 .endc
 .end
