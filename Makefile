@@ -12,7 +12,7 @@ CROSSED_CORNERS := ss_cold_lowrc ff_hot_lowsupply ff_cold sf fs tt_cold tt_hot
 CROSSED_BENCHES := driver cell wake network sleep pa
 RUN_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- cells benches signoff corners scripts model rtl layout), with uncommitted changes)
 
-.PHONY: all check logic logic-cells flow pa wake sleep en-fall cell network model agree leads layout layout-png trade carrier-stuck vswr band mismatch crossed mim-doubled power-split wire-margin plots test signoff pending lock clean
+.PHONY: all check logic logic-cells flow pa wake sleep en-fall cell network model agree agree-corners leads layout layout-png trade carrier-stuck vswr band mismatch crossed mim-doubled power-split wire-margin plots test signoff pending lock clean
 
 all: check
 
@@ -72,6 +72,19 @@ model:
 
 agree: logic layout
 	signoff sim $(CONFIG) agree --corner tt
+
+# The agree bench at codes 16, 32, 64 and 127 at every corner, three corners
+# at a time, and its table in build/agree_corners/table.md. The bench takes
+# the codes from AGREE_CODES, so the CI row keeps its three codes.
+AGREE_CORNERS := tt ss_cold ss_hot ff_hot
+AGREE_CODES := 16,32,64,127
+
+agree-corners: logic layout
+	-AGREE_CODES=$(AGREE_CODES) signoff sim $(CONFIG) agree --corner $(subst $(space),$(comma),$(AGREE_CORNERS)) \
+		-j 3 --out build/agree_corners
+	$(PYTHON) benches/agree.py --collect build/agree_corners/spec/agree --corners "$(AGREE_CORNERS)" \
+		--output build/agree_corners/table.md --run "make agree-corners at commit $(RUN_COMMIT), extracted array"
+	cat build/agree_corners/table.md
 
 # The pa bench at tt and ss_hot over package leads of 0.25 to 0.75 nH and drain
 # capacitance within 10%, recorded in doc/leads.md. Ten runs, two and then

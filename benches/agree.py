@@ -15,6 +15,7 @@ import model_bench  # noqa: E402
 CODES = (16, 64, 127)   # the specification's codes, and the default
 RECORD_END = 810e-9   # as in benches/agree.spice
 CODE_LINE = ".param code0=0 code1=0 code2=0 code3=0 code4=1 code5=0 code6=0"
+SUPPLY_LINE = ".param vdd=1.8 vddpa=1.5"
 
 
 class AgreeError(Exception):
@@ -53,14 +54,17 @@ def whole_circuit(folder, codes=CODES):
     netlist = os.environ.get("SIGNOFF_NETLIST")
     if not header or not netlist:
         raise AgreeError("SIGNOFF_HEADER and SIGNOFF_NETLIST must be set")
+    supplies = supply_line(os.environ.get("SIGNOFF_VDD"), os.environ.get("SIGNOFF_VDDPA"))
     figures = {}
     for code in codes:
         run_folder = folder / f"code_{code:03d}"
         run_folder.mkdir(parents=True, exist_ok=True)
         body = rooted(ROOT / "benches" / "agree.spice", run_folder)
-        if body.count(CODE_LINE) != 1:
-            raise AgreeError("benches/agree.spice has no single code line to set")
-        title, rest = body.replace(CODE_LINE, code_line(code)).split("\n", 1)
+        if body.count(CODE_LINE) != 1 or body.count(SUPPLY_LINE) != 1:
+            raise AgreeError("benches/agree.spice has no single code line or supply line to set")
+        # The deck's supplies come after the header and would win over the corner's.
+        body = body.replace(CODE_LINE, code_line(code)).replace(SUPPLY_LINE, supplies)
+        title, rest = body.split("\n", 1)
         deck = run_folder / "agree_run.spice"
         deck.write_text(f"{title}\n.include {header}\n.include {netlist}\n.control\nset num_threads=1\n.endc\n{rest}")
         with open(run_folder / "agree_run.log", "w") as log:
@@ -69,6 +73,15 @@ def whole_circuit(folder, codes=CODES):
             raise AgreeError(f"ngspice failed, see {run_folder / 'agree_run.log'}")
         figures[code] = read_code(run_folder / "agree.txt")
     return figures
+
+
+def supply_line(vdd, vddpa):
+    """The deck's supply parameters at the corner that signoff names."""
+    try:
+        vdd, vddpa = float(vdd), float(vddpa)
+    except (TypeError, ValueError):
+        raise AgreeError("SIGNOFF_VDD and SIGNOFF_VDDPA must be set to numbers")
+    return f".param vdd={vdd:g} vddpa={vddpa:g}"
 
 
 def rooted(path, folder):
@@ -108,6 +121,76 @@ def read_codes(folder, codes=CODES):
     return {code: read_code(Path(folder) / f"code_{code:03d}" / "agree.txt") for code in codes}
 
 
+# TABLE OVER CORNERS
+
+CODES_HEADER = "code transistor_amplitude_v transistor_phase_deg model_amplitude_v model_phase_deg gain_error_db phase_error_deg"
+
+
+def write_codes(path, transistors, model, pairs):
+    lines = [CODES_HEADER]
+    for code, gain_db, phase_deg in pairs:
+        lines.append(f"{code} {transistors[code][0]:.6f} {transistors[code][1]:.4f} "
+                     f"{model[code][0]:.6f} {model[code][1]:.4f} {gain_db:.4f} {phase_deg:.4f}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def read_codes_file(path):
+    """Rows of one corner's agree_codes.txt, keyed by code."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise AgreeError(f"{path}: unreadable ({error})")
+    if not lines or " ".join(lines[0]) != CODES_HEADER:
+        raise AgreeError(f"{path}: not a table of codes")
+    rows = {}
+    for fields in lines[1:]:
+        if len(fields) != 7:
+            raise AgreeError(f"{path}: a row of {len(fields)} fields")
+        try:
+            rows[int(fields[0])] = tuple(float(field) for field in fields[1:])
+        except ValueError:
+            raise AgreeError(f"{path}: a non-numeric field")
+    if len(rows) < 1:
+        raise AgreeError(f"{path}: no codes")
+    return rows
+
+
+def corner_table(folder, corners, run):
+    """Markdown table of every code and corner, and the worst errors, from each corner's agree_codes.txt."""
+    tables = {corner: read_codes_file(Path(folder) / corner / "agree_codes.txt") for corner in corners}
+    codes = sorted(tables[corners[0]])
+    for corner in corners:
+        if sorted(tables[corner]) != codes:
+            raise AgreeError(f"{corner}: codes {sorted(tables[corner])}, not {codes}")
+    lines = [f"Model against the whole circuit on transistors, {run}.", "",
+             "| corner | code | transistors (V, deg) | model (V, deg) | gain error (dB) | phase error (deg) |",
+             "|---|---|---|---|---|---|"]
+    figures = []
+    for corner in corners:
+        for code in codes:
+            amplitude_t, phase_t, amplitude_m, phase_m, gain_db, phase_deg = tables[corner][code]
+            lines.append(f"| {corner} | {code} | {amplitude_t:.4f}, {phase_t:.2f} | {amplitude_m:.4f}, {phase_m:.2f} "
+                         f"| {gain_db:+.3f} | {phase_deg:+.2f} |")
+            figures += [(f"transistor_amplitude_{code}_v_{corner}", amplitude_t),
+                        (f"model_amplitude_{code}_v_{corner}", amplitude_m),
+                        (f"transistor_phase_{code}_deg_{corner}", phase_t),
+                        (f"model_phase_{code}_deg_{corner}", phase_m),
+                        (f"gain_error_{code}_db_{corner}", gain_db),
+                        (f"phase_error_{code}_deg_{corner}", phase_deg)]
+    lines += ["", "| corner | phase shift, code " + f"{codes[-1]} to {codes[0]}" + ", transistors (deg) | model (deg) |",
+              "|---|---|---|"]
+    for corner in corners:
+        rows = tables[corner]
+        shift_t = measure.wrap_degrees(rows[codes[0]][1] - rows[codes[-1]][1])
+        shift_m = measure.wrap_degrees(rows[codes[0]][3] - rows[codes[-1]][3])
+        lines.append(f"| {corner} | {shift_t:.2f} | {shift_m:.2f} |")
+    worst_gain = max(abs(row[4]) for table in tables.values() for row in table.values())
+    worst_phase = max(abs(row[5]) for table in tables.values() for row in table.values())
+    figures += [("worst_gain_error_db", worst_gain), ("worst_phase_error_deg", worst_phase)]
+    lines += ["", f"Worst over the codes and corners: {worst_gain:.3f} dB and {worst_phase:.2f} deg."]
+    return "\n".join(lines) + "\n", figures
+
+
 def parse_codes(text):
     """A comma-separated list of codes, or the specification's codes when empty."""
     if not text:
@@ -129,7 +212,13 @@ def main(argv=None):
     # signoff runs the bench with no arguments, so make agree-corners passes its codes in the environment
     parser.add_argument("--codes", default=os.environ.get("AGREE_CODES", ""),
                         help="codes, with commas between them (default 16,64,127)")
+    parser.add_argument("--collect", help="make the table over corners from this folder's CORNER/agree_codes.txt")
+    parser.add_argument("--corners", default="tt ss_cold ss_hot ff_hot", help="corners to collect, with spaces")
+    parser.add_argument("--output", help="the collected table's file")
+    parser.add_argument("--run", default="agree bench", help="what made the runs, for the table's first line")
     args = parser.parse_args(argv)
+    if args.collect:
+        return collect(args)
     if not args.out:
         print("agree: no --out and no SIGNOFF_DIR", file=sys.stderr)
         return 1
@@ -148,6 +237,7 @@ def main(argv=None):
         print(f"agree: {error}", file=sys.stderr)
         return 1
 
+    write_codes(folder / "agree_codes.txt", transistors, model, pairs)
     with open(folder / "agree_points.txt", "w") as handle:
         handle.write("# Whole circuit on transistors, as run by benches/agree.py\n")
         handle.write("code amplitude_v phase_deg\n")
@@ -163,6 +253,19 @@ def main(argv=None):
             print(f"phase_error_{code}_deg = {phase_deg:.4f}")
     print(f"gain_error_db = {gain:.4f}")
     print(f"phase_error_deg = {phase:.4f}")
+    return 0
+
+
+def collect(args):
+    try:
+        text, figures = corner_table(args.collect, args.corners.split(), args.run)
+    except AgreeError as error:
+        print(f"agree: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures:
+        print(f"{name} = {value:.4f}")
+    if args.output:
+        Path(args.output).write_text(text)
     return 0
 
 
