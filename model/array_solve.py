@@ -50,10 +50,14 @@ def alignment(point):
 class CellGrid:
     """Each quantity on the grid of swing, even-mode term and mean drop.
 
-    A fundamental current is split along the drain's fundamental u and across
-    it: I = c u + j w C |V| u. The part along u is the cell's own current (it
-    stays with the carrier when the drain's phase moves), the part across it
-    is a capacitance (it turns with the drain). The 2f0 current is kept whole.
+    A fundamental current is split into the cell's own current, at the phase
+    of its own gate, and a capacitance across the drain's fundamental u:
+    I = c u exp(j d) + j w C |V| u. The cell's own current stays with the
+    carrier when the drain's phase moves, the capacitance turns with the drain.
+    d is zero for the weight-4 cell on the P side, whose current sets u. The
+    other cells' gates switch a little apart from it (the binary cells' own
+    pre-drivers, the N side's CARN), and d is each one's phase from it in the
+    alignment run. The 2f0 current is kept whole.
     """
 
     def __init__(self, swings, evens, drops, vddpa, align, points, alignment_point):
@@ -74,12 +78,16 @@ class CellGrid:
 
         swing = self.swing[:, None, None]
 
-        def split(dc, first, second):
-            # Along and across at f0 with the capacitance, and the 2f0 current whole
+        def split(dc, first, second, delta=0.0):
+            # The cell's own current and the capacitance at f0, and the 2f0 current whole
             along1 = np.real(first / self.u1)
-            capacitance1 = np.imag(first / self.u1) / (OMEGA * swing)
-            return {"dc": np.real(dc), "along1": along1, "c1": capacitance1,
+            skew = along1 * np.tan(delta)
+            capacitance1 = (np.imag(first / self.u1) - skew) / (OMEGA * swing)
+            return {"dc": np.real(dc), "along1": along1, "skew1": skew, "c1": capacitance1,
                     "second_re": np.real(second), "second_im": np.imag(second)}
+
+        reference = alignment_point["i(vm4onp)"][1] - alignment_point["i(vm4offp)"][1]
+        self.skew = {}
 
         # Idle array: the buses and MIM, and every cell off, as copies of the
         # single cells. Differential and even parts of the two sides.
@@ -98,10 +106,12 @@ class CellGrid:
         for weight in WEIGHTS:
             for side, sign in (("p", 1), ("n", -1)):
                 on, off = f"i(vm{weight}on{side})", f"i(vm{weight}off{side})"
+                delta = float(np.angle(sign * (alignment_point[on][1] - alignment_point[off][1]) / reference))
+                self.skew[weight, side] = delta
                 dc = grid(lambda p: p[on][0] - p[off][0])
                 first = grid(lambda p: sign * (p[on][1] - p[off][1]))
                 second = grid(lambda p: p[on][2] - p[off][2])
-                self.quantities[weight, side] = split(dc, first, second)
+                self.quantities[weight, side] = split(dc, first, second, delta)
                 # The pre-driver's supply current, selected against not, from
                 # the alignment run, the only one with every pre-driver
                 supply = -(alignment_point[f"i(vvdd{weight}on{side})"][0]
@@ -110,13 +120,13 @@ class CellGrid:
 
         # Every quantity stacked on one last axis, so that one interpolation serves all
         self.names = list(self.quantities)
-        self.keys = ("dc", "along1", "c1", "second_re", "second_im")
+        self.keys = ("dc", "along1", "skew1", "c1", "second_re", "second_im")
         self.stack = np.stack([np.stack([np.real(self.quantities[name][key]) for key in self.keys], axis=-1)
                                for name in self.names], axis=-2)
 
     def at_all(self, swing, even, drop):
         """Every quantity at one point, or at arrays of points: {name: {key: value}}."""
-        values = trilinear(self.swing, self.even, self.drop, self.stack, swing, even, drop)
+        values = tricubic(self.swing, self.even, self.drop, self.stack, swing, even, drop)
         return {name: {key: values[..., index, column] for column, key in enumerate(self.keys)}
                 for index, name in enumerate(self.names)}
 
@@ -130,18 +140,37 @@ def interval(axis, value):
     return index, (value - axis[index]) / (axis[index + 1] - axis[index])
 
 
-def trilinear(axis_x, axis_y, axis_z, values, x, y, z):
-    """Linear in each of the three axes, held at the edges. x, y and z may be arrays of one shape."""
-    i, fx = interval(axis_x, np.asarray(x, dtype=float))
-    j, fy = interval(axis_y, np.asarray(y, dtype=float))
+def cubic_weights(axis, value):
+    """Indices and weights of the four samples around each value, for a cubic
+    Hermite curve whose slopes are the secants across each sample's two
+    neighbours (one-sided at the ends), held at the edges.
+    """
+    value = np.clip(np.asarray(value, dtype=float), axis[0], axis[-1])
+    last = len(axis) - 1
+    index = np.clip(np.searchsorted(axis, value) - 1, 0, last - 1)
+    indices = [np.clip(index + offset, 0, last) for offset in (-1, 0, 1, 2)]
+    x0, x1, x2, x3 = (axis[i] for i in indices)
+    h = x2 - x1
+    s = (value - x1) / h
+    h00, h10 = 2 * s**3 - 3 * s**2 + 1, s**3 - 2 * s**2 + s
+    h01, h11 = -2 * s**3 + 3 * s**2, s**3 - s**2
+    before, after = h / (x2 - x0), h / (x3 - x1)
+    weights = [-h10 * before, h00 - h11 * after, h01 + h10 * before, h11 * after]
+    return indices, weights
+
+
+def tricubic(axis_x, axis_y, axis_z, values, x, y, z):
+    """Cubic in the first two axes, linear in the third, held at the edges."""
+    ix, wx = cubic_weights(axis_x, x)
+    iy, wy = cubic_weights(axis_y, y)
     k, fz = interval(axis_z, np.asarray(z, dtype=float))
-    extra = (slice(None),) * (values.ndim - 3)
+    extra = (None,) * (values.ndim - 3)
     total = 0.0
-    for di, wx in ((0, 1 - fx), (1, fx)):
-        for dj, wy in ((0, 1 - fy), (1, fy)):
-            for dk, wz in ((0, 1 - fz), (1, fz)):
-                weight = (wx * wy * wz)[(...,) + (None,) * (values.ndim - 3)]
-                total = total + weight * values[(i + di, j + dj, k + dk) + extra]
+    for i, weight_x in zip(ix, wx):
+        for j, weight_y in zip(iy, wy):
+            for dk, weight_z in ((0, 1 - fz), (1, fz)):
+                weight = (weight_x * weight_y * weight_z)[(...,) + extra]
+                total = total + weight * values[(i, j, k + dk) + (slice(None),) * (values.ndim - 3)]
     return total
 
 
@@ -191,7 +220,7 @@ def code_stack(cells, share):
 
 def currents(cells, stack, swing, even, drop):
     """Differential-mode f0 and even-mode 2f0 parts, and DC, of one side's sink current."""
-    values = trilinear(cells.swing, cells.even, cells.drop, stack, swing, even, drop)
+    values = tricubic(cells.swing, cells.even, cells.drop, stack, swing, even, drop)
     total = {key: values[..., column] for column, key in enumerate(cells.keys)}
     total["second"] = total["second_re"] + 1j * total["second_im"]
     return total
@@ -253,7 +282,7 @@ def solve_code(cells, network, scale, code, vddpa, start_drop=0.0):
         z_even = network["z_even"]
         even_phasor = -z_even * source / (1 + z_even * admittance)
         z_f0 = network["z_f0"] / (1 + 1j * OMEGA * total["c1"] * network["z_f0"])
-        phasor = -total["along1"] * cells.u1 * z_f0
+        phasor = -(total["along1"] + 1j * total["skew1"]) * cells.u1 * z_f0
         return phasor, np.real(even_phasor / cells.u2), total
 
     def highest_even(returned):
@@ -311,12 +340,13 @@ def solve_codes(cells, network, driver, scale, vddpa):
         early = (driver["carrier_delay_ps"] - driver["carrier_delay_code0_ps"]) * (127 - code) / 127 * 1e-12
         load = network["transfer"] * 2 * drain * np.exp(1j * OMEGA * early)
         supply = predriver_supply(code)
+        ivdd = driver["ivdd_127_ma"] + (supply - supply_127) * 1e3
         rows.append({
             "code": code,
             "amplitude_v": abs(load),
             "phase_deg": float(np.degrees(np.angle(load / source))),
             "ivddpa_ma": 2 * float(total["dc"]) * 1e3,
-            "ivdd_ma": driver["ivdd_127_ma"] + (supply - supply_127) * 1e3,
+            "ivdd_ma": ivdd,
             "swing_v": abs(drain),
             "even_v": even,
             "drop_v": drop,

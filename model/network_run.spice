@@ -31,9 +31,12 @@ cdie vss 0 1p
 set num_threads=1
 
 * DIFFERENTIAL AT F0
-* Drain voltages against die ground, the load's against the board's.
+* Half the drains' difference, not a drain against die ground. The load's
+* current returns through die ground and moves both drains alike against
+* it, which turned Z by 1.5 degrees at tt, and the differential mode does
+* not see that. The load's voltage is against the board's ground.
 ac lin 1 2.44e9 2.44e9
-let zdiff_half = v(drainp) - v(vss)
+let zdiff_half = (v(drainp) - v(drainn)) / 2
 let transfer = v(load)/(v(drainp) - v(drainn))
 print real(zdiff_half) imag(zdiff_half) real(transfer) imag(transfer)
 

@@ -89,3 +89,59 @@ def test_code_line_spells_each_bit():
     assert agree.CODE_LINE == agree.code_line(16)
     with pytest.raises(agree.AgreeError):
         agree.code_line(128)
+
+
+def test_supply_line_takes_the_corners_supplies():
+    assert agree.supply_line("1.8", "1.5") == agree.SUPPLY_LINE
+    assert agree.supply_line("1.62", "1.425") == ".param vdd=1.62 vddpa=1.425"
+    assert agree.SUPPLY_LINE in (ROOT / "benches" / "agree.spice").read_text()
+    with pytest.raises(agree.AgreeError):
+        agree.supply_line(None, "1.5")
+    with pytest.raises(agree.AgreeError):
+        agree.supply_line("1.8", "high")
+
+
+def test_codes_default_to_the_specifications():
+    assert agree.parse_codes("") == agree.CODES
+    assert agree.parse_codes("127,16,64,32") == (16, 32, 64, 127)
+    with pytest.raises(agree.AgreeError):
+        agree.parse_codes("16,sixty")
+    with pytest.raises(agree.AgreeError):
+        agree.parse_codes("16,200")
+
+
+def write_corner(folder, corner, rows):
+    transistors = {code: (row[0], row[1]) for code, row in rows.items()}
+    model = {code: (row[2], row[3]) for code, row in rows.items()}
+    _, _, pairs = agree.errors(transistors, model)
+    (folder / corner).mkdir(parents=True)
+    agree.write_codes(folder / corner / "agree_codes.txt", transistors, model, pairs)
+
+
+def test_corner_table_picks_the_worst_code_and_corner(tmp_path):
+    # tt: model 1 deg behind at code 16; ss_hot: 0.4 dB high at code 127
+    write_corner(tmp_path, "tt", {16: (0.42, -126.0, 0.42, -127.0), 127: (1.9, -137.0, 1.9, -137.0)})
+    write_corner(tmp_path, "ss_hot", {16: (0.31, 170.0, 0.31, 170.5),
+                                      127: (1.2, 165.0, 1.2 * 10 ** (0.4 / 20), 165.0)})
+    text, figures = agree.corner_table(tmp_path, ["tt", "ss_hot"], "test")
+    values = dict(figures)
+    assert values["worst_gain_error_db"] == pytest.approx(0.4, abs=1e-3)
+    assert values["worst_phase_error_deg"] == pytest.approx(1.0, abs=1e-3)
+    assert values["phase_error_16_deg_tt"] == pytest.approx(-1.0, abs=1e-3)
+    assert values["phase_error_16_deg_ss_hot"] == pytest.approx(0.5, abs=1e-3)
+    assert "| tt | 11.00 | 10.00 |" in text
+    _, swapped = agree.corner_table(tmp_path, ["ss_hot", "tt"], "test")
+    assert dict(swapped)["worst_phase_error_deg"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_corner_table_refuses_a_missing_or_garbled_corner(tmp_path):
+    write_corner(tmp_path, "tt", {16: (0.42, -126.0, 0.42, -127.0)})
+    with pytest.raises(agree.AgreeError):
+        agree.corner_table(tmp_path, ["tt", "ff_hot"], "test")
+    (tmp_path / "ff_hot").mkdir()
+    (tmp_path / "ff_hot" / "agree_codes.txt").write_text(agree.CODES_HEADER + "\n16 0.4 -120.0 0.4\n")
+    with pytest.raises(agree.AgreeError):
+        agree.corner_table(tmp_path, ["tt", "ff_hot"], "test")
+    write_corner(tmp_path, "ss_hot", {32: (0.42, -126.0, 0.42, -127.0)})
+    with pytest.raises(agree.AgreeError):
+        agree.corner_table(tmp_path, ["tt", "ss_hot"], "test")

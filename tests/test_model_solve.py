@@ -36,13 +36,30 @@ def test_shares_sum_each_sides_scale_factors():
 
 # INTERPOLATION AND ROOTS
 
-def test_trilinear_is_exact_on_a_linear_function_and_holds_at_the_edges():
-    x, y, z = np.array([0.0, 1.0, 3.0]), np.array([0.0, 2.0]), np.array([0.0, 0.5])
+def test_tricubic_is_exact_on_a_linear_function_and_holds_at_the_edges():
+    x, y, z = np.array([0.0, 1.0, 3.0, 4.0]), np.array([0.0, 2.0, 3.0]), np.array([0.0, 0.5])
     grid = np.add.outer(np.add.outer(2 * x, -y), 4 * z)
-    assert array_solve.trilinear(x, y, z, grid, 2.0, 1.0, 0.25) == pytest.approx(4 - 1 + 1)
-    assert array_solve.trilinear(x, y, z, grid, 5.0, 1.0, 0.25) == pytest.approx(6 - 1 + 1)
-    values = array_solve.trilinear(x, y, z, grid, np.array([0.5, 2.0]), np.array([0.0, 2.0]), np.array([0.0, 0.5]))
-    assert values == pytest.approx([1.0, 4.0])
+    assert array_solve.tricubic(x, y, z, grid, 2.0, 1.0, 0.25) == pytest.approx(4 - 1 + 1)
+    assert array_solve.tricubic(x, y, z, grid, 5.0, 1.0, 0.25) == pytest.approx(8 - 1 + 1)
+    values = array_solve.tricubic(x, y, z, grid, np.array([0.5, 2.0]), np.array([0.0, 2.5]), np.array([0.0, 0.5]))
+    assert values == pytest.approx([1.0, 4.0 - 2.5 + 2.0])
+
+
+def test_tricubic_follows_a_curve_that_the_chords_miss():
+    # y = x**2 on an even grid: the Hermite curve with secant slopes is exact
+    # inside, where the chord is 0.25 high at the middle of an interval
+    x = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y, z = np.array([0.0, 1.0]), np.array([0.0, 1.0])
+    grid = np.broadcast_to((x**2)[:, None, None], (5, 2, 2)).copy()
+    assert array_solve.tricubic(x, y, z, grid, 2.5, 0.3, 0.7) == pytest.approx(6.25)
+    assert array_solve.tricubic(x, y, z, grid, 1.5, 0.0, 0.0) == pytest.approx(2.25)
+
+
+def test_cubic_weights_sum_to_one_and_pick_the_neighbours():
+    axis = np.array([0.02, 0.15, 0.3, 0.45])
+    indices, weights = array_solve.cubic_weights(axis, np.array([0.1, 0.2, 0.4]))
+    assert np.sum(weights, axis=0) == pytest.approx([1.0, 1.0, 1.0])
+    assert [int(index[1]) for index in zip(*indices)] == [0, 1, 2]
 
 
 class FlatGrid:
@@ -50,21 +67,22 @@ class FlatGrid:
 
     def __init__(self, values):
         self.names = list(values)
-        self.keys = ("dc", "along1", "c1", "second_re", "second_im")
+        self.keys = ("dc", "along1", "skew1", "c1", "second_re", "second_im")
         self.swing, self.even, self.drop = np.array([0.0, 1.0]), np.array([0.0, 1.0]), np.array([0.0, 0.1])
         rows = np.array([[values[name][key] for key in self.keys] for name in self.names])
         self.stack = np.broadcast_to(rows, (2, 2, 2, *rows.shape)).copy()
 
 
 def test_code_currents_add_each_cell_by_its_scale_and_half_the_mode():
-    values = {"array": dict(dc=1.0, along1=2.0, c1=3.0, second_re=4.0, second_im=5.0),
-              (4, "p"): dict(dc=10.0, along1=20.0, c1=30.0, second_re=40.0, second_im=-50.0),
-              (2, "n"): dict(dc=100.0, along1=200.0, c1=300.0, second_re=400.0, second_im=500.0)}
+    values = {"array": dict(dc=1.0, along1=2.0, skew1=0.0, c1=3.0, second_re=4.0, second_im=5.0),
+              (4, "p"): dict(dc=10.0, along1=20.0, skew1=1.0, c1=30.0, second_re=40.0, second_im=-50.0),
+              (2, "n"): dict(dc=100.0, along1=200.0, skew1=-3.0, c1=300.0, second_re=400.0, second_im=500.0)}
     cells = FlatGrid(values)
     share = {(4, "p"): (3, 2.7), (2, "n"): (1, 0.9)}
     total = array_solve.currents(cells, array_solve.code_stack(cells, share), 0.5, 0.2, 0.05)
     assert total["dc"] == pytest.approx(1.0 + 2.7 * 10.0 / 2 + 0.9 * 100.0 / 2)
     assert total["along1"] == pytest.approx(2.0 + 2.7 * 20.0 / 2 + 0.9 * 200.0 / 2)
+    assert total["skew1"] == pytest.approx(2.7 * 1.0 / 2 - 0.9 * 3.0 / 2)
     # The capacitance counts cells, not their scale factors
     assert total["c1"] == pytest.approx(3.0 + 3 * 30.0 / 2 + 1 * 300.0 / 2)
     assert total["second"] == pytest.approx(4.0 + 2.7 * 40.0 / 2 + 0.9 * 400.0 / 2
@@ -213,3 +231,34 @@ def test_simplified_waveform_stays_within_its_tolerance():
     keep = characterise.simplified(time, values, 0.01)
     assert len(keep) < 100
     assert np.max(np.abs(np.interp(time, time[keep], values[keep]) - values)) <= 0.01
+
+
+# CELL GRID
+
+def grid_point(currents):
+    """A cell-run point: every current zero but those given, as (dc, f0, 2f0)."""
+    names = ["i(vmbusp)", "i(vmbusn)"]
+    for weight in (4, 2, 1):
+        for state in ("on", "off"):
+            for side in ("p", "n"):
+                names += [f"i(vm{weight}{state}{side})", f"i(vvdd{weight}{state}{side})"]
+    point = {name: (0.0, 0j, 0j) for name in names}
+    point.update(currents)
+    return point
+
+
+def test_a_cell_switching_apart_from_the_reference_keeps_its_current_whole():
+    # The N side's weight-4 cell conducts 5 degrees after the P side's and
+    # has no capacitance. Its lag is its own current's, not a capacitance.
+    align, lag = 0.3, np.radians(-5.0)
+    reference = 1e-3 * np.exp(1j * align)
+    currents = {"i(vm4onp)": (1e-3, reference, 0j), "i(vm4onn)": (1e-3, -reference * np.exp(1j * lag), 0j)}
+    point = grid_point(currents)
+    cells = array_solve.CellGrid([0.1, 0.2], [0.0, 0.1], [0.0, 0.1], 1.5, align, [point] * 8, point)
+    assert cells.skew[4, "p"] == pytest.approx(0.0, abs=1e-12)
+    assert cells.skew[4, "n"] == pytest.approx(lag)
+    n_side = cells.at((4, "n"), 0.2, 0.0, 0.0)
+    assert n_side["c1"] == pytest.approx(0.0, abs=1e-18)
+    phasor = (n_side["along1"] + 1j * n_side["skew1"]) * cells.u1
+    assert np.angle(phasor / (reference * np.exp(1j * lag))) == pytest.approx(0.0, abs=1e-9)
+    assert cells.at((4, "p"), 0.2, 0.0, 0.0)["skew1"] == pytest.approx(0.0, abs=1e-15)
