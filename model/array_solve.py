@@ -323,6 +323,19 @@ def solve_code(cells, network, scale, code, vddpa, start_drop=0.0):
     raise SolveError(f"code {code}: the drains' mean did not settle")
 
 
+def carrier_early(driver, code, die_drop):
+    """How much earlier the carrier reaches the pre-drivers at a code than at
+    code 127 in the driver run, in seconds.
+
+    The selected pre-drivers load the carrier, so that delay is taken linear
+    in the code between the driver runs at codes 0 and 127. Those runs hold
+    die VDD at the board's, and the leads' resistance lowers it by die_drop
+    (volts) at the code's own currents, which delays the carrier further.
+    """
+    loading = (driver["carrier_delay_ps"] - driver["carrier_delay_code0_ps"]) * (127 - code) / 127
+    return (loading - driver["carrier_delay_per_v_ps"] * die_drop) * 1e-12
+
+
 def solve_codes(cells, network, driver, scale, vddpa):
     source = driver["source_phasor"]
     def predriver_supply(code):
@@ -334,19 +347,18 @@ def solve_codes(cells, network, driver, scale, vddpa):
     for code in range(1, 128):
         # Each code starts from the last one's mean drop
         drain, even, drop, total = solve_code(cells, network, scale, code, vddpa, drop)
-        # The carrier arrives earlier at lower codes, where fewer pre-drivers
-        # are selected: the delay is taken linear in the code between the
-        # driver runs at codes 0 and 127.
-        early = (driver["carrier_delay_ps"] - driver["carrier_delay_code0_ps"]) * (127 - code) / 127 * 1e-12
-        load = network["transfer"] * 2 * drain * np.exp(1j * OMEGA * early)
         supply = predriver_supply(code)
         ivdd = driver["ivdd_127_ma"] + (supply - supply_127) * 1e3
+        die_drop = network["r_die_core"] * ivdd * 1e-3 + network["r_die_pa"] * 2 * float(total["dc"])
+        early = carrier_early(driver, code, die_drop)
+        load = network["transfer"] * 2 * drain * np.exp(1j * OMEGA * early)
         rows.append({
             "code": code,
             "amplitude_v": abs(load),
             "phase_deg": float(np.degrees(np.angle(load / source))),
             "ivddpa_ma": 2 * float(total["dc"]) * 1e3,
             "ivdd_ma": ivdd,
+            "die_drop_v": die_drop,
             "swing_v": abs(drain),
             "even_v": even,
             "drop_v": drop,

@@ -38,6 +38,7 @@ MEAN_DROPS = (0.0, 0.12)
 WEIGHTS = (4, 2, 1)
 PREDRIVER_SIZES = {4: "wn=2 wp=4.5 wout=2.8", 2: "wn=1.333 wp=3 wout=1.4", 1: "wn=0.96 wp=2 wout=0.8"}
 CELL_INDEX = {4: 0, 2: 31, 1: 32}   # the array cell that each weight's single cell copies
+VDD_STEP = 0.02             # the driver run's lower VDD, below the corner's, for the carrier's delay per volt
 
 
 class CharacteriseError(Exception):
@@ -151,7 +152,7 @@ def single_cell_subckts(netlist_text):
 
 def driver_run(folder, env):
     deck = write_deck("driver_run.spice", folder, {"HEADER": env["header"], "NETLIST": env["netlist"],
-                                                  "ROOT": str(ROOT)})
+                                                  "ROOT": str(ROOT), "VDD_LOW": f"{env['vdd'] - VDD_STEP:.4f}"})
     ngspice(deck, folder)
     return driver_results(folder)
 
@@ -172,8 +173,15 @@ def driver_results(folder):
         "source_phasor": source * np.exp(2j * np.pi * F0 * start),
         "carrier_delay_ps": (delay % PERIOD) * 1e12,
         "carrier_delay_code0_ps": carrier_delay(folder / "carrier_code0.txt") * 1e12,
+        "carrier_delay_per_v_ps": delay_per_volt(folder / "carrier.txt", folder / "carrier_vdd_low.txt"),
         "ivdd_127_ma": measure.mean(window, window["ivdd"]) * 1e3,
     }
+
+
+def delay_per_volt(nominal, low, step=VDD_STEP):
+    """The carrier's extra delay at code 127 per volt that VDD falls, in ps."""
+    extra = (carrier_delay(low) - carrier_delay(nominal) + PERIOD / 2) % PERIOD - PERIOD / 2
+    return extra / step * 1e12
 
 
 def carrier_delay(path):
@@ -234,6 +242,8 @@ def network_results(text):
         "transfer": complex(value("real(transfer)"), value("imag(transfer)")),
         "z_even": complex(value("real(zeven)"), value("imag(zeven)")),
         "r_dc": value("rdc_side"),
+        "r_die_pa": value("rdie_pa"),
+        "r_die_core": value("rdie_core"),
     }
 
 
@@ -407,6 +417,7 @@ def write_table(path, env, driver, network, wake, table, scale):
              f"carrier_hz {F0}",
              f"carrier_delay_ps {driver['carrier_delay_ps']:.3f}",
              f"carrier_delay_code0_ps {driver['carrier_delay_code0_ps']:.3f}",
+             f"carrier_delay_per_v_ps {driver['carrier_delay_per_v_ps']:.2f}",
              f"vcas_v {wake['vcas_v']:.5f}",
              f"precharge_tau_ns {wake['precharge_tau_ns']:.4f}",
              f"wake_tau_ns {wake['wake_tau_ns']:.4f}",

@@ -21,7 +21,7 @@ RRFN RFNSRC RFN 50
 
 * CODE 127, THEN CODE 0, AWAKE
 * The selected pre-drivers load the carrier a little more, so the run is made
-* at both ends of the code range.
+* at both ends of the code range, and at code 127 once more at a lower VDD.
 VHIGH HIGH 0 {vdd}
 VLOW LOW 0 0
 VCODE CODE 0 {vdd}
@@ -51,5 +51,16 @@ let carp = v(xcore.carp)
 let carn = v(xcore.carn)
 let ivdd = -i(vvdd)
 wrdata carrier_code0.txt source carp carn ivdd
+destroy all
+
+* CODE 127 AT A LOWER VDD
+* The leads' resistance lowers die VDD as the code's current rises. This run
+* gives the carrier's delay per volt of that drop.
+alter vcode dc = @VDD_LOW@
+alter vvdd dc = @VDD_LOW@
+tran 1p 1.22951n 0 5p
+let source = v(rfpsrc) - v(rfnsrc)
+let carp = v(xcore.carp)
+wrdata carrier_vdd_low.txt source carp
 .endc
 .end

@@ -10,6 +10,7 @@ COIRA model characterisation: the output network in both modes
 * The array, MIM included, is not here: its current is in the cell runs.
 idrivep vss drainp dc 0 ac 1
 idriven vss drainn dc 0 ac 1 180
+isupply vdd vss dc 0
 
 * NETWORK, PACKAGE AND LOAD
 * As in the board include, with the supplies as ac ground. The load returns
@@ -47,11 +48,22 @@ let zeven = v(drainp) - v(vss)
 print real(zeven) imag(zeven)
 
 * DC PATH FROM VDDPA
-* 1 A sunk by each drain at once into die ground.
+* 1 A sunk by each drain at once into die ground. It lifts die ground against
+* die VDD too.
 alter idrivep dc = -1
 alter idriven dc = -1
 op
 let rdc_side = v(vss) - v(drainp)
-print rdc_side
+let rdie_pa = (v(vss) - v(vdd)) / 2
+print rdc_side rdie_pa
+
+* DIE SUPPLY FROM THE CORE'S VDD CURRENT
+* 1 A from die VDD into die ground, at DC.
+alter idrivep dc = 0
+alter idriven dc = 0
+alter isupply dc = 1
+op
+let rdie_core = v(vss) - v(vdd)
+print rdie_core
 .endc
 .end

@@ -262,3 +262,45 @@ def test_a_cell_switching_apart_from_the_reference_keeps_its_current_whole():
     phasor = (n_side["along1"] + 1j * n_side["skew1"]) * cells.u1
     assert np.angle(phasor / (reference * np.exp(1j * lag))) == pytest.approx(0.0, abs=1e-9)
     assert cells.at((4, "p"), 0.2, 0.0, 0.0)["skew1"] == pytest.approx(0.0, abs=1e-15)
+
+
+# CARRIER DELAY
+
+def test_carrier_early_adds_the_die_drop_to_the_pre_drivers_load():
+    driver = {"carrier_delay_ps": 202.8, "carrier_delay_code0_ps": 201.4, "carrier_delay_per_v_ps": 160.0}
+    assert array_solve.carrier_early(driver, 127, 0.0) == pytest.approx(0.0)
+    assert array_solve.carrier_early(driver, 0, 0.0) == pytest.approx(1.4e-12)
+    # 10 mV of drop delays the carrier by 1.6 ps, at any code
+    assert array_solve.carrier_early(driver, 127, 0.01) == pytest.approx(-1.6e-12)
+    assert array_solve.carrier_early(driver, 0, 0.01) == pytest.approx(-0.2e-12)
+
+
+def carrier_file(path, delay):
+    f0 = 2.44e9
+    time = np.arange(0, 3 / f0, 1e-12)
+    with open(path, "w") as handle:
+        handle.write("time source carp\n")
+        for moment in time:
+            handle.write(f"{moment:.6e} {np.cos(2 * np.pi * f0 * moment):.6e} "
+                         f"{np.cos(2 * np.pi * f0 * (moment - delay)):.6e}\n")
+
+
+def test_delay_per_volt_of_two_driver_runs(tmp_path):
+    carrier_file(tmp_path / "nominal.txt", 200e-12)
+    carrier_file(tmp_path / "low.txt", 203.2e-12)
+    assert characterise.delay_per_volt(tmp_path / "nominal.txt", tmp_path / "low.txt", 0.02) == pytest.approx(160.0, rel=1e-3)
+    # a faster run at the lower VDD reads as a negative figure, not a period late
+    assert characterise.delay_per_volt(tmp_path / "low.txt", tmp_path / "nominal.txt", 0.02) == pytest.approx(-160.0, rel=1e-3)
+    with pytest.raises(characterise.measure.MeasureError):
+        characterise.delay_per_volt(tmp_path / "nominal.txt", tmp_path / "missing.txt", 0.02)
+
+
+def test_network_results_need_the_die_resistances():
+    text = "\n".join(["real(zdiff_half) = 16.9", "imag(zdiff_half) = 29.98", "real(transfer) = 0.5",
+                      "imag(transfer) = -0.2", "real(zeven) = 3.0", "imag(zeven) = 38.4", "rdc_side = 0.25",
+                      "rdie_pa = 0.1", "rdie_core = 0.2"])
+    network = characterise.network_results(text)
+    assert network["z_f0"] == pytest.approx(16.9 + 29.98j)
+    assert network["r_die_core"] == pytest.approx(0.2) and network["r_die_pa"] == pytest.approx(0.1)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.network_results(text.replace("rdie_core = 0.2", ""))
