@@ -161,17 +161,17 @@ def cubic_weights(axis, value):
 
 def tricubic(axis_x, axis_y, axis_z, values, x, y, z):
     """Cubic in the first two axes, linear in the third, held at the edges."""
+    x, y, z = np.broadcast_arrays(*(np.asarray(value, dtype=float) for value in (x, y, z)))
     ix, wx = cubic_weights(axis_x, x)
     iy, wy = cubic_weights(axis_y, y)
     k, fz = interval(axis_z, np.asarray(z, dtype=float))
-    extra = (None,) * (values.ndim - 3)
-    total = 0.0
-    for i, weight_x in zip(ix, wx):
-        for j, weight_y in zip(iy, wy):
-            for dk, weight_z in ((0, 1 - fz), (1, fz)):
-                weight = (weight_x * weight_y * weight_z)[(...,) + extra]
-                total = total + weight * values[(i, j, k + dk) + (slice(None),) * (values.ndim - 3)]
-    return total
+    # All 32 corners in one gather, which the solve's many small calls need
+    index_x = np.stack([i for i in ix for _ in range(8)])
+    index_y = np.stack([j for _ in range(4) for j in iy for _ in range(2)])
+    index_z = np.stack([k + dk for _ in range(16) for dk in (0, 1)])
+    weight = np.stack([a * b * c for a in wx for b in wy for c in (1 - fz, fz)])
+    corners = values[index_x, index_y, index_z]
+    return np.sum(weight[(...,) + (None,) * (values.ndim - 3)] * corners, axis=0)
 
 
 # MISMATCH
