@@ -145,3 +145,50 @@ def test_corner_table_refuses_a_missing_or_garbled_corner(tmp_path):
     write_corner(tmp_path, "ss_hot", {32: (0.42, -126.0, 0.42, -127.0)})
     with pytest.raises(agree.AgreeError):
         agree.corner_table(tmp_path, ["tt", "ss_hot"], "test")
+
+
+LINEAR_TABLE = ROOT / "tests" / "cases" / "model_table_linear.table"
+
+
+def linear_table_code(code):
+    """Amplitude and phase of a code in tests/cases/model_table_linear.table."""
+    for line in LINEAR_TABLE.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == str(code):
+            return float(fields[1]), float(fields[2])
+    raise AssertionError(f"no code {code} in the table")
+
+
+def test_main_at_other_codes_prints_and_writes_each_code(tmp_path, capsys):
+    # the transistors 0.2 dB under the table at code 16 and 1 degree behind it at code 32
+    amplitude, phase = linear_table_code(16)
+    carrier_record(tmp_path / "records" / "code_016" / "agree.txt", amplitude * 10 ** (-0.2 / 20), phase)
+    amplitude, phase = linear_table_code(32)
+    carrier_record(tmp_path / "records" / "code_032" / "agree.txt", amplitude, phase - 1.0)
+    status = agree.main(["--out", str(tmp_path / "run"), "--records", str(tmp_path / "records"),
+                         "--table", str(LINEAR_TABLE), "--codes", "32,16"])
+    assert status == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["gain_error_16_db"]) == pytest.approx(0.2, abs=0.01)
+    assert float(printed["phase_error_32_deg"]) == pytest.approx(1.0, abs=0.1)
+    assert float(printed["phase_error_deg"]) == pytest.approx(1.0, abs=0.1)
+    rows = agree.read_codes_file(tmp_path / "run" / "agree_codes.txt")
+    assert sorted(rows) == [16, 32]
+    assert rows[16][4] == pytest.approx(0.2, abs=0.01)
+
+
+def test_main_at_the_specifications_codes_prints_the_rows_only(tmp_path, capsys):
+    for code in agree.CODES:
+        amplitude, phase = linear_table_code(code)
+        carrier_record(tmp_path / "records" / f"code_{code:03d}" / "agree.txt", amplitude, phase)
+    assert agree.main(["--out", str(tmp_path / "run"), "--records", str(tmp_path / "records"),
+                       "--table", str(LINEAR_TABLE)]) == 0
+    names = [line.split(" = ")[0] for line in capsys.readouterr().out.splitlines()]
+    assert "gain_error_db" in names and "phase_error_deg" in names
+    assert not any(name.startswith(("gain_error_1", "phase_error_1", "gain_error_6", "phase_error_6")) for name in names)
+
+
+def test_main_fails_on_a_missing_code_record(tmp_path):
+    carrier_record(tmp_path / "records" / "code_016" / "agree.txt", 0.5, 0.0)
+    assert agree.main(["--out", str(tmp_path / "run"), "--records", str(tmp_path / "records"),
+                       "--table", str(LINEAR_TABLE), "--codes", "16,32"]) == 1

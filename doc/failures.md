@@ -115,7 +115,7 @@ those after it simulate the extracted array.
 ### The model's phase 3.05 degrees off at code 16
 - Seen: the CI run of commit a987251 failed agree_phase at tt, 3.05 degrees against at most 3, at code 16. The model lagged the transistors by 3.05 degrees at code 16, 2.36 at code 64 and 0.00 at code 127.
 - Cause: the model took the carrier's delay from a driver run at code 127 for every code. A driver run at code 0 gave 1.40 ps less, because a pre-driver whose code line is low loads the carrier less.
-- Fix: the driver run is made at codes 0 and 127, and each code's phase is advanced by the delay that it saves, linear in the code. The CI run of commit 0a9c6a1 gave 1.98 degrees. The rest of the difference at low codes has not been found (doc/model.md).
+- Fix: the driver run is made at codes 0 and 127, and each code's phase is advanced by the delay that it saves, linear in the code. The CI run of commit 0a9c6a1 gave 1.98 degrees. The rest of the difference was found later (The model's phase shift short of the transistors' at every corner, below).
 
 ### The agreement bench's whole circuit never woke
 - Seen: the first run of the agree bench gave VCAS at 14 nV at 700 ns and no output, and ngspice printed "$root/build/logic/coira_logic.vvp: Unable to open input file".
@@ -154,3 +154,19 @@ those after it simulate the extracted array.
 - Seen: `make vswr` and `make band` started side by side both remade the layout. The second `make layout` removed build/extracted/coira_array_merged.spice while the first extraction still held the signoff folder, so its own extraction failed and all six band runs stopped with no extracted netlist (commit 29b6bfd).
 - Cause: every record target depends on the phony `layout`, which removes the merged netlist before it extracts.
 - Fix: the band sweep was rerun by hand once the layout existed, and the Makefile says to run one record target at a time.
+
+### The agreement bench ran every corner at tt's supplies
+- Seen: the agree bench at ss_hot with codes 16, 32, 64 and 127 (commit bb48931) gave the whole circuit 0.313 V at code 16 against the model's 0.212 V, and phases 54 degrees apart. The record's die VDD was 1.797 V, where the corner's is 1.62 V.
+- Cause: benches/agree.py writes its deck as the header, the netlist and then the bench deck, whose own `.param vdd=1.8 vddpa=1.5` came last and won. signoff puts a plain deck's corner supplies after the deck, but a command bench writes its own. At tt the values are the same, so the agree rows of CI were never touched.
+- Fix: agree.py puts the corner's SIGNOFF_VDD and SIGNOFF_VDDPA in place of the deck's supply line (commit be7a1e4). At tt the deck is unchanged.
+
+### Block runs by hand gave other figures than signoff's
+- Seen: the model's characterisation run by hand on the netlist and header of an agree run at tt gave every code's phase 0.36 to 0.39 degree away from the same characterisation inside the agree run.
+- Cause: ngspice ran without signoff's start-up file, whose `ngbehavior=hsa` and `numdgt=10` change how the kit's models read and how many digits the records keep.
+- Fix: runs by hand set SPICE_USERINIT_DIR to a copy of that start-up file. Every figure in doc/model.md but one, which says so, comes from runs made that way or through signoff.
+
+### The model's phase shift short of the transistors' at every corner
+- Seen: the CI run of commit 2ecef2b gave the model's phase shift from code 127 to 16 as 8.62, 2.89, 0.12 and 11.22 degrees at tt, ss_cold, ss_hot and ff_hot, against 10.6, 4.4, 4.5 and 14.9 from the pa bench on transistors, and the agree bench at tt 2.30 degrees.
+- Cause: three errors of the model, found by taking the whole circuit's CARP, gate, drain and load phases at tt and driving the cell copies with its own waveforms. The network run took Z as one drain against die ground, which the load's return current through die ground turns by 1.46 degrees at tt. The N side's cells and the binary cells switch a few degrees apart from the weight-4 P cell, and that lag was read as a capacitance growing as the swing falls. The carrier's delay was taken with die VDD at the board's, while the leads' resistance lowers it by 3 to 10 mV from code 16 to 127.
+- Fix: commits a845ccc and 21a74a6, with cubic interpolation in the grid. The phase shift is now 10.13, 4.79, 4.08 and 12.34 degrees (agree bench's model against its recorded transistors, doc/model.md). The 1 degree aimed at is met at ss_cold and ss_hot but not at tt (1.83 at code 64) or ff_hot (2.81 at code 127), and stands as out of reach after three attempts.
+

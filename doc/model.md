@@ -19,12 +19,13 @@ The parameter TABLE names the table file. The amplitude follows the cells select
 
 The array's output at each code solves the drain's fundamental V and its even-mode 2f0 term V2 together with the drains' mean.
 
-- Cell current at f0, split along the drain's fundamental u and across it: I1 = c(V) u + j w C(V) |V| u. The part along u is the selected cells' own current and stays with the carrier, the part across is capacitance and turns with the drain.
-- Fundamental: V = -c u Z / (1 + j w C Z), with Z the network's half differential impedance at f0.
+- Cell current at f0, split into the selected cells' own current and a capacitance: I1 = c(V) u exp(j d) + j w C(V) |V| u, with u the drain's fundamental. The own current stays with the carrier, the capacitance turns with the drain. d is zero for the weight-4 cell on the P side, whose current sets u. The N side's cells switch on CARN, about 4 degrees after CARP at tt, and the binary cells on their own pre-drivers, so each weight and side has its own d, its current's phase from the weight-4 P cell's in the alignment run (at tt, N side -4.2, weight 2 +0.6 and -3.7, weight 1 -4.4 and -8.7 degrees on the P and N sides).
+- Fundamental: V = -c u exp(j d) Z / (1 + j w C Z), summed over the selected cells, with Z the network's half differential impedance at f0, half the drains' difference per ampere driven into them in antiphase.
 - Even mode: the cells' 2f0 current is I0 + Y V2. I0, its value with no even-mode term, comes from the fundamental through the drains' nonlinear capacitance, and Y is the secant admittance to V2. Then V2 = -Ze I0 / (1 + Ze Y), with Ze the network's even-mode impedance per drain at 2f0.
 - Mean: each drain sits below VDDPA by the network's DC resistance times a side's DC current.
 - Output: the load's voltage is the network's transfer H times the differential drain voltage 2V. Its phase is taken against the carrier source, so the driver chain's delay is in it.
-- Carrier delay: the selected pre-drivers load the carrier a little more, so the carrier reaches them 1.4 ps later at code 127 than at code 0 (driver runs at tt). The cell runs use the carrier of code 127, and each code's phase is advanced by the delay that it saves, taken linear in the code.
+- Carrier delay: the selected pre-drivers load the carrier a little more, so the carrier reaches them 1.4 ps later at code 127 than at code 0 (driver runs at tt). Die VDD also sags at the higher codes, by the leads' resistance times the code's own currents: 0.2 ohm times the VDD current and 0.1 ohm times the VDDPA current, which shares the ground lead (3.3 mV at code 16 and 9.9 mV at code 127 at tt). A driver run at 20 mV below the corner's VDD gives the carrier's delay per volt, 138 ps/V at tt and 196 ps/V at ss_hot. The cell runs use the carrier of code 127 with die VDD at the board's, and each code's phase is advanced by the loading delay that it saves, taken linear in the code, and retarded by its die drop times the delay per volt.
+- Interpolation: every quantity is cubic in the swing and the even-mode term between the grid's points (Hermite curves with secant slopes) and linear in the mean drop. Linear interpolation put the cells' current 2 to 6% low and the phase up to 1 degree off between grid points at the higher codes.
 - Mismatch: each array cell's contribution is scaled by its DC current over that of the single cell whose curves it takes.
 
 The even-mode term is taken along the half-sine direction. Where the returned term crosses the assumed one more than once, the highest crossing where it falls through is kept, and the swing is the highest crossing of the returned swing with the assumed one.
@@ -37,8 +38,8 @@ All runs are plain ngspice decks in model/, filled in by characterise.py. Each i
 
 | run | deck | what it gives |
 |---|---|---|
-| driver | driver_run.spice | The core at code 127, then at code 0, with ideal supplies and the drains at VDDPA, three carrier periods each. The last period of CARP and CARN at code 127, the carrier's delay from the 50 ohm source at both codes, and the VDD current at code 127. |
-| network | network_run.spice | ac runs of the output network in the board's arrangement (leads, bond wire, load, die ground) with no array. Z at f0, Ze at 2f0, H, and the DC resistance from VDDPA. |
+| driver | driver_run.spice | The core at code 127, then at code 0, then at code 127 with VDD 20 mV lower, with ideal supplies and the drains at VDDPA, three carrier periods each. The last period of CARP and CARN at code 127, the carrier's delay from the 50 ohm source at both codes, its delay per volt of VDD, and the VDD current at code 127. |
+| network | network_run.spice | ac runs of the output network in the board's arrangement (leads, bond wire, load, die ground) with no array. Z at f0, Ze at 2f0, H, the DC resistance from VDDPA, and the drop of die VDD against die ground per ampere of the core's VDD current and of the VDDPA current. |
 | wake | wake_run.spice | The core with the carrier parked, BIAS_EN and PRECHARGE as the logic drives them. Final VCAS, the precharge and ladder time constants, the pull-down, and both supplies' sleep currents. |
 | cells | cells_run.spice | A copy of array cells 0, 31 and 32 (weights 4, 2 and 1) with their own wiring, on each side, selected and not selected. A selected cell is driven by its own pre-driver from the driver run's CARP or CARN; a cell not selected has its pre-driver in the alignment run and its gate at ground in the grid. Beside them the drain buses' capacitance and the MIM, from the netlist. The drains follow mean - V cos(wt + a) + V2 cos(2wt + 2a), with the trough where the selected weight-4 cell's current peaks, on a grid of 11 swings up to 1.5 VDDPA, 5 even-mode terms up to 0.8 VDDPA and 2 mean drops (110 transients of two periods at 4 ps steps, the second one measured). One more run at the smallest swing, with every pre-driver, finds the alignment a and the pre-drivers' supply currents. |
 | array DC | array_dc_run.spice | Each of the 66 cells' DC current, one at a time, at the drains' VDDPA. |
@@ -51,19 +52,64 @@ The model, evm and agree benches need the same table at the same corner. The fir
 
 ## Table
 
-Key and value lines, then a line starting with `code`, then 128 rows of code, amplitude (V), phase (deg), VDDPA current (mA) and VDD current (mA). The keys that the model reads are vcas_v, precharge_tau_ns, wake_tau_ns, sleep_tau_ns, ivdd_sleep_ua and ivddpa_sleep_ua. The others (corner, seed, supplies, carrier delay, network impedances, the range of the cell scale factors, the settling time of the wake run) are for the reader. Code 0 drives nothing. Its phase is that of code 1 and its currents those of the idle core. A table missing a code or one of those constants stops the model at time zero.
+Key and value lines, then a line starting with `code`, then 128 rows of code, amplitude (V), phase (deg), VDDPA current (mA) and VDD current (mA). The keys that the model reads are vcas_v, precharge_tau_ns, wake_tau_ns, sleep_tau_ns, ivdd_sleep_ua and ivddpa_sleep_ua. The others (corner, seed, supplies, carrier delay and its delay per volt of VDD, network impedances, the range of the cell scale factors, the settling time of the wake run) are for the reader. Code 0 drives nothing. Its phase is that of code 1 and its currents those of the idle core. A table missing a code or one of those constants stops the model at time zero.
 
 ## Benches
 
 | bench | what it does |
 |---|---|
 | model | Characterises at the corner and seed, runs the model in Icarus over every code after its wake, and prints nonmonotonic_codes, min_step_lsb (the smallest step over the average step), inl_lsb (largest distance from the line through codes 0 and 127), and the model's output, step, phase shift, drain efficiency and supply power. |
-| agree | At tt. The whole circuit with the extracted array runs codes 16, 64 and 127, one run a code, each taken on the first clock edge with the carrier parked and then run for 30 ns of carrier, and the model is characterised on the same netlist. It prints each code's amplitude and phase from both, gain_error_db and phase_error_deg, the worst of the three codes, and writes the transistor points for the datasheet's plot. |
+| agree | At tt in CI. The whole circuit with the extracted array runs codes 16, 64 and 127, one run a code, each taken on the first clock edge with the carrier parked and then run for 30 ns of carrier, and the model is characterised on the same netlist. It prints each code's amplitude and phase from both, gain_error_db and phase_error_deg, the worst of the three codes, and writes the transistor points for the datasheet's plot and agree_codes.txt. AGREE_CODES (or --codes) sets other codes. The deck's supplies are replaced by the corner's, so it runs at any corner. |
+| agree-corners | `make agree-corners`: the agree bench at codes 16, 32, 64 and 127 at tt, ss_cold, ss_hot and ff_hot, three corners at a time, and build/agree_corners/table.md with every code's figures, each corner's phase shift and the worst errors. |
 | evm | 64-QAM at 1 MSym/s through the model in Icarus at 10 samples a symbol, root-raised-cosine shaping of roll-off 0.5 and 16 symbols' span, 1,000 symbols from a named seed, with a static predistortion table made from the model's own table (amplitude inverse and AM-PM pre-rotation), and without one. |
 
 ## Limits of the model
 
-- The conductive part of a cell's current is held at the carrier's phase when the drain turns. The cell runs put the drain's trough where the current peaks, and the network turns the drain away from that by up to about 10 degrees over the codes.
-- The N side's cells are the P side's copies, driven by CARN. The driver run holds VDD ideal at the die, so the droop of VDD and the bounce of die ground at high codes are not in the carrier's delay.
-- The wake is first order, and the VCAS ripple at 2f0 is not modelled.
-- The transistors have been run at codes 16, 64 and 127 only. In the CI run of commit 0a9c6a1 at tt the model's output was 0.34, 0.16 and 0.14 dB below the transistors' at those codes, and its phase 1.98 and 1.75 degrees behind at codes 16 and 64 and equal at code 127. The model's phase shift from code 127 to 16 is 2 to 4 degrees smaller than the transistors' at every corner. We have not found what the model misses at the lower codes. The network's transfer H agrees with the transistors' ratio of load to drain voltage within 0.2 degree at all three codes, so the difference lies in the drains.
+- The drain is a fundamental and an even-mode 2f0 term, the same on both sides. The whole circuit's drains also carry 3f0 and a few percent of P and N asymmetry, and its even-mode term turns up to 36 degrees off the half-sine direction at code 32 (tt). These move the cells' current at f0 by 1 to 4%. The array's capacitance nearly tunes out the network's reactance, so that 1 + j w C Z is small, and a 2% error in the current turns the drain by about 1.5 degrees. This is what is left of the phase error at codes 64 and 127 (section Agreement at every corner).
+- The off cells' loss at large swings, where their cascodes conduct near the trough, is held at the carrier's phase with the selected cells' current, although it turns with the drain. Taking it as an admittance made the agreement worse at code 127 (attempt 3 below).
+- The die drop is taken at DC. The whole circuit's die VDD also ripples by 3 to 12 mV peak to peak at tt from code 16 to 127, and the carrier's delay is not taken against it.
+- The wake is first order, and the VCAS ripple at 2f0 is not modelled. The cell runs' VCAS carries 12 cells, not 66, so its 2f0 ripple is far smaller than the whole circuit's (20 mV at code 127 at tt). Cell runs driven by the whole circuit's own drain and carrier waveforms still reproduce its drains within 0.2 degree and 0.1 dB at codes 16 to 127 at tt, so that ripple does not move the f0 current much.
+- The transistors are themselves a reference of limited precision. The agree deck's time step (trtol=1) holds the output within 1 degree of a 2 ps fixed-step run.
+
+## Agreement at every corner
+
+`make agree-corners` compares the model with the whole circuit (extracted array, other blocks on their schematics) at codes 16, 32, 64 and 127 at the four corners of the specification. The aim is 1 degree and 0.2 dB at every code and corner, so that the model can choose the phase-compensation words. The last model bench of CI gave a phase shift from code 127 to 16 of 8.62, 2.89, 0.12 and 11.22 degrees at tt, ss_cold, ss_hot and ff_hot, against 10.6, 4.4, 4.5 and 14.9 from the pa bench on transistors.
+
+### Where the degrees were lost
+
+We saved CARP, CARN, a selected cell's gate, the drains and the load of the whole circuit at tt and took each one's phase against the carrier source (agree bench at tt, started at commit bb48931, whose deck is the same as be7a1e4's at tt). Against the model's own block runs (the agree run's characterisation, model of commit ab4383b), and with the cell copies driven by the whole circuit's own waveforms, the losses split as follows.
+
+| part | code 16 | code 32 | code 64 | code 127 |
+|---|---|---|---|---|
+| whole circuit: load phase (deg) | -126.68 | -127.97 | -131.36 | -137.28 |
+| model of ab4383b: load phase (deg) | -128.69 | -129.89 | -133.66 | -137.31 |
+| CARP, model minus transistors, die VDD ideal (deg) | +0.21 | +0.39 | +0.71 | +1.15 |
+| CARP, model minus transistors, with the die drop (deg) | -0.19 | -0.16 | -0.11 | -0.05 |
+| drain, cell copies on the transistors' own waveforms, model's Z (deg) | -1.23 | | | -1.27 |
+| the same with Z from half the drains' difference (deg) | +0.23 | +0.17 | +0.18 | +0.19 |
+
+- The network run took Z as one drain against die ground. The load's current returns through die ground and lifts both drains alike against it, which turned Z by 1.46 degrees at tt (59.12 against 60.58 degrees) and shortened it by 0.4%. A scratch copy of the agree deck at code 16 that saved the network's inductor currents gave 60.55 degrees for the whole circuit's own ratio of drain difference to drain current (run by hand without signoff's start-up file, so its figures are not exactly the bench's). H was already taken from the drains' difference, which is why it agreed.
+- The N side's cells and the binary cells switch a few degrees apart from the weight-4 P cell that sets u. Split along u, that lag read as a capacitance of I sin(d) / (w |V|), which grows as the swing falls and was interpolated linearly between grid points. It made the phase at low codes jump from one code to the next, by 2.6 degrees between codes 15 and 16 and 1.85 between 17 and 18 at ss_hot, and bent the phase at code 16.
+- The carrier's delay grows with the code faster than the pre-drivers' loading alone, because die VDD sags by the leads' resistance (1.797 V at code 16 and 1.790 V at code 127 at tt). The selected gate's own phase is not a good measure of this. Its fundamental moves with the gate's high level as well as its timing, and cell runs with the model's pre-drivers at ideal VDD, once CARP was aligned, reproduced the drains within 0.2 degree.
+- Evaluated at the whole circuit's own swing, even-mode term and mean, the cubic grid gives the drain 1.6 degrees late at code 32 and 2.3 at code 64 at tt, while cell runs at that same operating point with the drains as ideal tones predict it within 0.2 degree. The rest lies in how the model finds its operating point, which is the first limit above.
+
+### Attempts
+
+The transistor figures are the same for every attempt: the agree bench's whole-circuit runs at codes 16, 32, 64 and 127 (extracted array), tt started at commit bb48931 and the other corners at be7a1e4, since that commit's deck takes the corner's supplies. The model's side of each attempt is the agree bench's characterisation and model run against those records (`benches/agree.py --records`), each corner at the commit named. Errors are the model minus the transistors, gain in dB and phase in degrees, at codes 16, 32, 64 and 127.
+
+| run | tt | ss_cold | ss_hot | ff_hot | worst | phase shift 127 to 16, model (transistors 10.60, 4.40, 4.48, 14.98) |
+|---|---|---|---|---|---|---|
+| before, model of ab4383b, in the same agree runs | -0.37, -0.25, -0.21, -0.16 dB; -2.01, -1.91, -2.30, -0.03 deg | -0.33, -0.26, -0.24, -0.10; +0.48, +0.77, +0.17, +1.99 | -0.50, -0.30, -0.17, -0.27; -2.73, +0.24, +0.40, +1.62 | -0.20, -0.23, -0.23, -0.31; -2.44, -3.09, -3.07, +1.33 | 0.50 dB, 3.09 deg | 8.62, 2.89, 0.12, 11.22 |
+| attempt 1, commit a845ccc | +0.02, +0.14, +0.18, +0.06; -0.00, -0.15, -1.00, +1.27 | +0.14, +0.20, +0.16, +0.30; +1.53, +1.77, +0.86, +2.66 | +0.14, +0.21, +0.29, +0.19; +0.95, +1.48, +1.14, +2.29 | +0.10, +0.07, -0.01, -0.17; +0.42, -0.27, -1.61, +3.52 | 0.30 dB, 3.52 deg | 9.32, 3.27, 3.13, 11.88 |
+| attempt 2, commit 21a74a6 | +0.02, +0.14, +0.18, +0.06; -0.40, -0.70, -1.83, +0.07 | +0.14, +0.20, +0.16, +0.30; +0.87, +0.86, -0.52, +0.48 | +0.14, +0.21, +0.29, +0.19; +0.52, +0.90, +0.27, +0.91 | +0.10, +0.07, -0.01, -0.17; +0.17, -0.62, -2.13, +2.81 | 0.30 dB, 2.81 deg | 10.13, 4.79, 4.08, 12.34 |
+| attempt 3, patch on 21a74a6, solved again on attempt 2's block runs | +0.02, +0.15, +0.17, +0.04; -0.40, -0.66, -1.42, +0.83 | +0.14, +0.20, +0.16, +0.29; +0.88, +0.87, -0.43, +1.13 | +0.14, +0.21, +0.29, +0.18; +0.53, +0.91, +0.39, +2.04 | +0.11, +0.07, -0.01, -0.18; +0.14, -0.83, -1.69, +3.14 | 0.29 dB, 3.14 deg | 9.37, 4.16, 2.96, 11.98 |
+
+- Attempt 1: Z from half the drains' difference in the network run, each weight's and side's own phase d in the cell current, and cubic interpolation. It costs no simulation. The gain error fell from up to 0.50 dB to 0.30 dB. At ss_hot the step between codes 15 and 16 fell to 0.7 degree and that between 17 and 18 to 0.3 (attempt 2's table). What is left from code to code is the binary cells' own phase: odd codes, with the weight-1 cell, sit about 0.5 degree below even ones at ss_hot, and codes 1 to 3, which select binary cells only, spread over 7 degrees. No transistor run has checked an odd code. At the slow corners the model came out early, because the Z error had hidden an early carrier there.
+- Attempt 2: attempt 1 and the carrier's delay per volt of die VDD, with the die drop of each code. At tt CARP is then within 0.2 degree of the transistors' at all four codes. ss_cold and ss_hot are within 1 degree at every code. tt misses at code 64 (-1.83) and ff_hot at codes 64 and 127 (-2.13 and +2.81).
+- Attempt 3: attempt 2 with the idle array's in-phase current taken as a conductance that turns with the drain instead of a current held at the carrier. It is what the off cells do, but it moved code 127 early by 0.3 to 1.1 degrees at every corner and made the agreement worse, so it is not kept.
+
+Attempt 2 is kept, with the interpolation's corners gathered at once (commit d20494a, the same table to its last digit). It adds a third driver transient (2.3 s) and a slower solve (10 s, 19 s in all at tt) to a characterisation of about 139 s at tt, 9% more CPU.
+
+FINAL_RUN_PLACEHOLDER
+
+The target of 1 degree is out of reach with this model after three recorded attempts. The best figures are attempt 2's: within 0.30 dB at every code and corner, within 1 degree at ss_cold and ss_hot, and 1.83 degrees at tt (code 64), 2.81 at ff_hot (code 127). What is left comes from the drain waveform that the grid assumes, a fundamental and an even-mode term without 3f0 or asymmetry, which a finer grid would not remove. The phase bench will therefore correct its compensation words from transistor points at codes 16 and 64 at each corner, and use the model only between them.
