@@ -264,8 +264,8 @@ def solve_code(cells, network, scale, code, vddpa, start_drop=0.0):
 
     The even-mode term is taken along its half-sine direction, and the highest
     crossing where the returned term falls through the assumed one is kept.
-    The swing is the highest crossing of the returned swing with the assumed
-    one, and the mean drop is iterated around both.
+    The swing is the highest crossing of the returned drain's amplitude with
+    the assumed one, and the mean drop is iterated around both.
     """
     stack = code_stack(cells, shares(scale, code))
     evens = np.linspace(0.0, cells.even[-1], EVEN_STEPS)
@@ -296,7 +296,7 @@ def solve_code(cells, network, scale, code, vddpa, start_drop=0.0):
 
     def excess(swing, drop):
         even = even_at(swing, drop)
-        return float(np.real(drain(swing, even, drop)[0] / cells.u1)) - swing
+        return float(np.abs(drain(swing, even, drop)[0])) - swing
 
     def excess_scan(drop):
         # The whole swing by even-mode mesh in one evaluation
@@ -304,7 +304,7 @@ def solve_code(cells, network, scale, code, vddpa, start_drop=0.0):
         returned = drain(mesh_swing, mesh_even, np.full_like(mesh_swing, drop))[1]
         chosen = np.array([highest_even(row) for row in returned])
         phasor = drain(swings, chosen, np.full_like(swings, drop))[0]
-        return np.real(phasor / cells.u1) - swings
+        return np.abs(phasor) - swings
 
     swings = np.linspace(0.0, cells.swing[-1], SWING_STEPS)
     drop = start_drop
