@@ -28,7 +28,7 @@ The array's output at each code solves the drain's fundamental V and its even-mo
 - Interpolation: every quantity is cubic in the swing and the even-mode term between the grid's points (Hermite curves with secant slopes) and linear in the mean drop. Linear interpolation put the cells' current 2 to 6% low and the phase up to 1 degree off between grid points at the higher codes.
 - Mismatch: each array cell's contribution is scaled by its DC current over that of the single cell whose curves it takes.
 
-The even-mode term is taken along the half-sine direction. Where the returned term crosses the assumed one more than once, the highest crossing where it falls through is kept, and the swing is the highest crossing of the returned swing with the assumed one.
+The even-mode term is taken along the half-sine direction. Where the returned term crosses the assumed one more than once, the highest crossing where it falls through is kept, and the swing is the highest crossing of the returned drain's amplitude with the assumed one. The cell runs' swing is the drain's amplitude, whatever its phase, so the solve compares amplitudes and not the part of the drain along u.
 
 The model's wake is first order: VCAS approaches its final value through the precharge path while PRECHARGE is high, through the ladder after it, and falls through the pull-down when BIAS_EN drops. The amplitude is scaled by VCAS over its final value until it settles. In sleep the amplitude is zero and the currents are the sleep currents.
 
@@ -67,6 +67,7 @@ Key and value lines, then a line starting with `code`, then 128 rows of code, am
 
 - The drain is a fundamental and an even-mode 2f0 term, the same on both sides. The whole circuit's drains also carry 3f0 and a few percent of P and N asymmetry, and its even-mode term turns up to 36 degrees off the half-sine direction at code 32 (tt). These move the cells' current at f0 by 1 to 4%. The array's capacitance nearly tunes out the network's reactance, so that 1 + j w C Z is small, and a 2% error in the current turns the drain by about 1.5 degrees. This is what is left of the phase error at codes 64 and 127 (section Agreement at every corner).
 - The off cells' loss at large swings, where their cascodes conduct near the trough, is held at the carrier's phase with the selected cells' current, although it turns with the drain. Taking it as an admittance made the agreement worse at code 127 (attempt 3 below).
+- At ss_hot the whole circuit's drains carry an even-mode 2f0 term of 0.14 to 0.26 V at every code (0.14 V at code 16), where the model's is below 0.001 V up to code 64. Its source was not found. The core's 2f0 supply current through die ground and the VCAS ripple are candidates, and neither is in the cell runs.
 - The die drop is taken at DC. The whole circuit's die VDD also ripples by 3 to 12 mV peak to peak at tt from code 16 to 127, and the carrier's delay is not taken against it.
 - The wake is first order, and the VCAS ripple at 2f0 is not modelled. The cell runs' VCAS carries 12 cells, not 66, so its 2f0 ripple is far smaller than the whole circuit's (20 mV at code 127 at tt). Cell runs driven by the whole circuit's own drain and carrier waveforms still reproduce its drains within 0.2 degree and 0.1 dB at codes 16 to 127 at tt, so that ripple does not move the f0 current much.
 - The transistors are themselves a reference of limited precision. The agree deck's time step (trtol=1) holds the output within 1 degree of a 2 ps fixed-step run.
@@ -102,14 +103,16 @@ The transistor figures are the same for every attempt: the agree bench's whole-c
 | before, model of ab4383b, in the same agree runs | -0.37, -0.25, -0.21, -0.16 dB; -2.01, -1.91, -2.30, -0.03 deg | -0.33, -0.26, -0.24, -0.10; +0.48, +0.77, +0.17, +1.99 | -0.50, -0.30, -0.17, -0.27; -2.73, +0.24, +0.40, +1.62 | -0.20, -0.23, -0.23, -0.31; -2.44, -3.09, -3.07, +1.33 | 0.50 dB, 3.09 deg | 8.62, 2.89, 0.12, 11.22 |
 | attempt 1, commit a845ccc | +0.02, +0.14, +0.18, +0.06; -0.00, -0.15, -1.00, +1.27 | +0.14, +0.20, +0.16, +0.30; +1.53, +1.77, +0.86, +2.66 | +0.14, +0.21, +0.29, +0.19; +0.95, +1.48, +1.14, +2.29 | +0.10, +0.07, -0.01, -0.17; +0.42, -0.27, -1.61, +3.52 | 0.30 dB, 3.52 deg | 9.32, 3.27, 3.13, 11.88 |
 | attempt 2, commit 21a74a6 | +0.02, +0.14, +0.18, +0.06; -0.40, -0.70, -1.83, +0.07 | +0.14, +0.20, +0.16, +0.30; +0.87, +0.86, -0.52, +0.48 | +0.14, +0.21, +0.29, +0.19; +0.52, +0.90, +0.27, +0.91 | +0.10, +0.07, -0.01, -0.17; +0.17, -0.62, -2.13, +2.81 | 0.30 dB, 2.81 deg | 10.13, 4.79, 4.08, 12.34 |
-| attempt 3, patch on 21a74a6, solved again on attempt 2's block runs | +0.02, +0.15, +0.17, +0.04; -0.40, -0.66, -1.42, +0.83 | +0.14, +0.20, +0.16, +0.29; +0.88, +0.87, -0.43, +1.13 | +0.14, +0.21, +0.29, +0.18; +0.53, +0.91, +0.39, +2.04 | +0.11, +0.07, -0.01, -0.18; +0.14, -0.83, -1.69, +3.14 | 0.29 dB, 3.14 deg | 9.37, 4.16, 2.96, 11.98 |
+| attempt 3, patch on 21a74a6, solved again on attempt 2's block runs, not kept | +0.02, +0.15, +0.17, +0.04; -0.40, -0.66, -1.42, +0.83 | +0.14, +0.20, +0.16, +0.29; +0.88, +0.87, -0.43, +1.13 | +0.14, +0.21, +0.29, +0.18; +0.53, +0.91, +0.39, +2.04 | +0.11, +0.07, -0.01, -0.18; +0.14, -0.83, -1.69, +3.14 | 0.29 dB, 3.14 deg | 9.37, 4.16, 2.96, 11.98 |
 
+| attempt 4, commit 2c68bd7, solved again on attempt 2's block runs | +0.02, +0.14, +0.13, -0.09; -0.40, -0.72, -1.98, -0.07 | +0.13, +0.18, +0.09, +0.07; +0.87, +0.82, -0.61, +0.19 | +0.13, +0.19, +0.21, +0.04; +0.50, +0.84, +0.09, +0.61 | +0.10, +0.07, -0.03, -0.19; +0.15, -0.65, -2.18, +2.80 | 0.21 dB, 2.80 deg | 10.27, 5.08, 4.36, 12.34 |
 - Attempt 1: Z from half the drains' difference in the network run, each weight's and side's own phase d in the cell current, and cubic interpolation. It costs no simulation. The gain error fell from up to 0.50 dB to 0.30 dB. At ss_hot the step between codes 15 and 16 fell to 0.7 degree and that between 17 and 18 to 0.3 (attempt 2's table). What is left from code to code is the binary cells' own phase: odd codes, with the weight-1 cell, sit about 0.5 degree below even ones at ss_hot, and codes 1 to 3, which select binary cells only, spread over 7 degrees. No transistor run has checked an odd code. At the slow corners the model came out early, because the Z error had hidden an early carrier there.
 - Attempt 2: attempt 1 and the carrier's delay per volt of die VDD, with the die drop of each code. At tt CARP is then within 0.2 degree of the transistors' at all four codes. ss_cold and ss_hot are within 1 degree at every code. tt misses at code 64 (-1.83) and ff_hot at codes 64 and 127 (-2.13 and +2.81).
 - Attempt 3: attempt 2 with the idle array's in-phase current taken as a conductance that turns with the drain instead of a current held at the carrier. It is what the off cells do, but it moved code 127 early by 0.3 to 1.1 degrees at every corner and made the agreement worse, so it is not kept.
+- Attempt 4: attempt 2 with the swing found as the drain's amplitude. The solve had taken the part of the drain along u, which is shorter by the cosine of the drain's turn (up to 14 degrees at code 127), while the cell runs' swing is the whole amplitude. The gain error fell to 0.21 dB at worst, and the phase moved by 0.3 degree or less except at code 127 at the slow corners, which came 0.3 degree closer.
 
-Attempt 2 is kept, with the interpolation's corners gathered at once (commit d20494a, the same table to its last digit). It adds a third driver transient (2.3 s) and a slower solve (10 s, 19 s in all at tt) to a characterisation of about 139 s at tt, 9% more CPU.
+Attempts 2 and 4 are kept, with the interpolation's corners gathered at once (commit d20494a, the same table to its last digit). It adds a third driver transient (2.3 s) and a slower solve (10 s, 19 s in all at tt) to a characterisation of about 139 s at tt, 9% more CPU.
 
 FINAL_RUN_PLACEHOLDER
 
-The target of 1 degree is out of reach with this model after three recorded attempts. The best figures are attempt 2's: within 0.30 dB at every code and corner, within 1 degree at ss_cold and ss_hot, and 1.83 degrees at tt (code 64), 2.81 at ff_hot (code 127). What is left comes from the drain waveform that the grid assumes, a fundamental and an even-mode term without 3f0 or asymmetry, which a finer grid would not remove. The phase bench will therefore correct its compensation words from transistor points at codes 16 and 64 at each corner, and use the model only between them.
+The target of 1 degree is out of reach with this model after four recorded attempts. The best figures are attempt 4's: within 0.21 dB at every code and corner, within 1 degree at ss_cold and ss_hot, and 1.98 degrees at tt (code 64), 2.80 at ff_hot (code 127). What is left comes from the drain waveform that the grid assumes, a fundamental and an even-mode term without 3f0 or asymmetry, which a finer grid would not remove. The phase bench will therefore correct its compensation words from transistor points at codes 16 and 64 at each corner, and use the model only between them.
