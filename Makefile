@@ -75,7 +75,9 @@ agree: logic layout
 
 # The agree bench at codes 16, 32, 64 and 127 at every corner, three corners
 # at a time, and its table in build/agree_corners/table.md. The bench takes
-# the codes from AGREE_CODES, so the CI row keeps its three codes.
+# the codes from AGREE_CODES, so the CI row keeps its three codes. signoff
+# judges the agree rows at every corner given, so its status is ignored here,
+# and the table's script fails on a corner that gave no figures.
 AGREE_CORNERS := tt ss_cold ss_hot ff_hot
 AGREE_CODES := 16,32,64,127
 

@@ -19,13 +19,13 @@ The parameter TABLE names the table file. The amplitude follows the cells select
 
 The array's output at each code solves the drain's fundamental V and its even-mode 2f0 term V2 together with the drains' mean.
 
-- Cell current at f0, split into the selected cells' own current and a capacitance: I1 = c(V) u exp(j d) + j w C(V) |V| u, with u the drain's fundamental. The own current stays with the carrier, the capacitance turns with the drain. d is zero for the weight-4 cell on the P side, whose current sets u. The N side's cells switch on CARN, about 4 degrees after CARP at tt, and the binary cells on their own pre-drivers, so each weight and side has its own d, its current's phase from the weight-4 P cell's in the alignment run (at tt, N side -4.2, weight 2 +0.6 and -3.7, weight 1 -4.4 and -8.7 degrees on the P and N sides).
+- Cell current at f0, split into the selected cells' own current and a capacitance: I1 = c(V) u exp(j d) + j w C(V) |V| u, with u the direction in which the cell runs put the drain's fundamental, its trough where the weight-4 P cell's current peaks. The own current stays with the carrier, the capacitance turns with the drain. d is zero for the weight-4 cell on the P side, whose current sets u. The N side's cells switch on CARN, about 4 degrees after CARP at tt, and the binary cells on their own pre-drivers, so each weight and side has its own d, its current's phase from the weight-4 P cell's in the alignment run (at tt, N side -4.2, weight 2 +0.6 and -3.7, weight 1 -4.4 and -8.7 degrees on the P and N sides).
 - Fundamental: V = -c u exp(j d) Z / (1 + j w C Z), summed over the selected cells, with Z the network's half differential impedance at f0, half the drains' difference per ampere driven into them in antiphase.
 - Even mode: the cells' 2f0 current is I0 + Y V2. I0, its value with no even-mode term, comes from the fundamental through the drains' nonlinear capacitance, and Y is the secant admittance to V2. Then V2 = -Ze I0 / (1 + Ze Y), with Ze the network's even-mode impedance per drain at 2f0.
 - Mean: each drain sits below VDDPA by the network's DC resistance times a side's DC current.
 - Output: the load's voltage is the network's transfer H times the differential drain voltage 2V. Its phase is taken against the carrier source, so the driver chain's delay is in it.
 - Carrier delay: the selected pre-drivers load the carrier a little more, so the carrier reaches them 1.4 ps later at code 127 than at code 0 (driver runs at tt). Die VDD also sags at the higher codes, by the leads' resistance times the code's own currents: 0.2 ohm times the VDD current and 0.1 ohm times the VDDPA current, which shares the ground lead (3.3 mV at code 16 and 9.9 mV at code 127 at tt). A driver run at 20 mV below the corner's VDD gives the carrier's delay per volt, 138 ps/V at tt and 196 ps/V at ss_hot. The cell runs use the carrier of code 127 with die VDD at the board's, and each code's phase is advanced by the loading delay that it saves, taken linear in the code, and retarded by its die drop times the delay per volt.
-- Interpolation: every quantity is cubic in the swing and the even-mode term between the grid's points (Hermite curves with secant slopes) and linear in the mean drop. Linear interpolation put the cells' current 2 to 6% low and the phase up to 1 degree off between grid points at the higher codes.
+- Interpolation: every quantity is cubic in the swing and the even-mode term between the grid's points (Hermite curves with secant slopes) and linear in the mean drop. At the whole circuit's own operating points at tt, linear interpolation put the cells' current 2 to 6% low and the drain's phase up to 1 degree off at codes 64 and 127 against cell runs made at those exact points.
 - Mismatch: each array cell's contribution is scaled by its DC current over that of the single cell whose curves it takes.
 
 The even-mode term is taken along the half-sine direction. Where the returned term crosses the assumed one more than once, the highest crossing where it falls through is kept, and the swing is the highest crossing of the returned drain's amplitude with the assumed one. The cell runs' swing is the drain's amplitude, whatever its phase, so the solve compares amplitudes and not the part of the drain along u.
@@ -104,14 +104,14 @@ The transistor figures are the same for every attempt: the agree bench's whole-c
 | attempt 1, commit a845ccc | +0.02, +0.14, +0.18, +0.06; -0.00, -0.15, -1.00, +1.27 | +0.14, +0.20, +0.16, +0.30; +1.53, +1.77, +0.86, +2.66 | +0.14, +0.21, +0.29, +0.19; +0.95, +1.48, +1.14, +2.29 | +0.10, +0.07, -0.01, -0.17; +0.42, -0.27, -1.61, +3.52 | 0.30 dB, 3.52 deg | 9.32, 3.27, 3.13, 11.88 |
 | attempt 2, commit 21a74a6 | +0.02, +0.14, +0.18, +0.06; -0.40, -0.70, -1.83, +0.07 | +0.14, +0.20, +0.16, +0.30; +0.87, +0.86, -0.52, +0.48 | +0.14, +0.21, +0.29, +0.19; +0.52, +0.90, +0.27, +0.91 | +0.10, +0.07, -0.01, -0.17; +0.17, -0.62, -2.13, +2.81 | 0.30 dB, 2.81 deg | 10.13, 4.79, 4.08, 12.34 |
 | attempt 3, patch on 21a74a6, solved again on attempt 2's block runs, not kept | +0.02, +0.15, +0.17, +0.04; -0.40, -0.66, -1.42, +0.83 | +0.14, +0.20, +0.16, +0.29; +0.88, +0.87, -0.43, +1.13 | +0.14, +0.21, +0.29, +0.18; +0.53, +0.91, +0.39, +2.04 | +0.11, +0.07, -0.01, -0.18; +0.14, -0.83, -1.69, +3.14 | 0.29 dB, 3.14 deg | 9.37, 4.16, 2.96, 11.98 |
+| attempt 4, commit 2c68bd7, `make agree-corners` | +0.02, +0.14, +0.13, -0.09; -0.40, -0.72, -1.98, -0.07 | +0.13, +0.18, +0.09, +0.07; +0.87, +0.82, -0.61, +0.19 | +0.13, +0.19, +0.21, +0.04; +0.50, +0.84, +0.09, +0.61 | +0.10, +0.07, -0.03, -0.19; +0.15, -0.65, -2.18, +2.80 | 0.21 dB, 2.80 deg | 10.27, 5.08, 4.36, 12.34 |
 
-| attempt 4, commit 2c68bd7, solved again on attempt 2's block runs | +0.02, +0.14, +0.13, -0.09; -0.40, -0.72, -1.98, -0.07 | +0.13, +0.18, +0.09, +0.07; +0.87, +0.82, -0.61, +0.19 | +0.13, +0.19, +0.21, +0.04; +0.50, +0.84, +0.09, +0.61 | +0.10, +0.07, -0.03, -0.19; +0.15, -0.65, -2.18, +2.80 | 0.21 dB, 2.80 deg | 10.27, 5.08, 4.36, 12.34 |
-- Attempt 1: Z from half the drains' difference in the network run, each weight's and side's own phase d in the cell current, and cubic interpolation. It costs no simulation. The gain error fell from up to 0.50 dB to 0.30 dB. At ss_hot the step between codes 15 and 16 fell to 0.7 degree and that between 17 and 18 to 0.3 (attempt 2's table). What is left from code to code is the binary cells' own phase: odd codes, with the weight-1 cell, sit about 0.5 degree below even ones at ss_hot, and codes 1 to 3, which select binary cells only, spread over 7 degrees. No transistor run has checked an odd code. At the slow corners the model came out early, because the Z error had hidden an early carrier there.
+- Attempt 1: Z from half the drains' difference in the network run, each weight's and side's own phase d in the cell current, and cubic interpolation. It costs no simulation. The gain error fell from up to 0.50 dB to 0.30 dB. At ss_hot the step between codes 15 and 16 fell to 0.7 degree and that between 17 and 18 to 0.3. What is left from code to code is the binary cells' own phase: odd codes, with the weight-1 cell, sit about 0.5 degree below even ones at ss_hot, and codes 1 to 3, which select binary cells only, spread over 7 degrees. No transistor run has checked an odd code. At the slow corners the model came out early, because the Z error had hidden an early carrier there.
 - Attempt 2: attempt 1 and the carrier's delay per volt of die VDD, with the die drop of each code. At tt CARP is then within 0.2 degree of the transistors' at all four codes. ss_cold and ss_hot are within 1 degree at every code. tt misses at code 64 (-1.83) and ff_hot at codes 64 and 127 (-2.13 and +2.81).
 - Attempt 3: attempt 2 with the idle array's in-phase current taken as a conductance that turns with the drain instead of a current held at the carrier. It is what the off cells do, but it moved code 127 early by 0.3 to 1.1 degrees at every corner and made the agreement worse, so it is not kept.
 - Attempt 4: attempt 2 with the swing found as the drain's amplitude. The solve had taken the part of the drain along u, which is shorter by the cosine of the drain's turn (up to 14 degrees at code 127), while the cell runs' swing is the whole amplitude. The gain error fell to 0.21 dB at worst, and the phase moved by 0.3 degree or less except at code 127 at the slow corners, which came 0.3 degree closer.
 
-Attempts 2 and 4 are kept, with the interpolation's corners gathered at once (commit d20494a, the same table to its last digit). It adds a third driver transient (2.3 s) and a slower solve (10 s, 19 s in all at tt) to a characterisation of about 139 s at tt, 9% more CPU.
+Attempts 2 and 4 are kept, with the interpolation's corners gathered at once (commit d20494a, the same table to its last digit). They add a third driver transient (2.3 s) and a slower solve (10 s, 19 s in all at tt) to a characterisation of about 139 s at tt, 9% more CPU.
 
 FINAL_RUN_PLACEHOLDER
 
