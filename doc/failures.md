@@ -168,5 +168,5 @@ those after it simulate the extracted array.
 ### The model's phase shift short of the transistors' at every corner
 - Seen: the CI run of commit 2ecef2b gave the model's phase shift from code 127 to 16 as 8.62, 2.89, 0.12 and 11.22 degrees at tt, ss_cold, ss_hot and ff_hot, against 10.6, 4.4, 4.5 and 14.9 from the pa bench on transistors, and the agree bench at tt 2.30 degrees.
 - Cause: three errors of the model, found by taking the whole circuit's CARP, gate, drain and load phases at tt and driving the cell copies with its own waveforms. The network run took Z as one drain against die ground, which the load's return current through die ground turns by 1.46 degrees at tt. The N side's cells and the binary cells switch a few degrees apart from the weight-4 P cell, and that lag was read as a capacitance growing as the swing falls. The carrier's delay was taken with die VDD at the board's, while the leads' resistance lowers it by 3 to 10 mV from code 16 to 127.
-- Fix: commits a845ccc, 21a74a6 and 2c68bd7, with cubic interpolation in the grid and the swing solved as the drain's amplitude. `make agree-corners` at commit 2c68bd7 gives the model's phase shift as 10.27, 5.08, 4.36 and 12.34 degrees against the whole circuit's 10.60, 4.40, 4.48 and 14.98 (doc/model.md). The 1 degree aimed at is met at ss_cold and ss_hot but not at tt (1.98 at code 64) or ff_hot (2.80 at code 127), and stands as out of reach after four attempts.
+- Fix: commits a845ccc, 21a74a6 and 2c68bd7, with cubic interpolation in the grid and the swing solved as the drain's amplitude. `make agree-corners`, started at commit d20494a with the model of 2c68bd7, gives the model's phase shift as 10.27, 5.08, 4.36 and 12.34 degrees against the whole circuit's 10.60, 4.40, 4.48 and 14.98 (doc/model.md). The 1 degree aimed at is met at ss_cold and ss_hot but not at tt (1.98 at code 64) or ff_hot (2.80 at code 127), and stands as out of reach after four attempts.
 

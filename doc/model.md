@@ -113,6 +113,34 @@ The transistor figures are the same for every attempt: the agree bench's whole-c
 
 Attempts 2 and 4 are kept, with the interpolation's corners gathered at once (commit d20494a, the same table to its last digit). They add a third driver transient (2.3 s) and a slower solve (10 s, 19 s in all at tt) to a characterisation of about 139 s at tt, 9% more CPU.
 
-FINAL_RUN_PLACEHOLDER
+`make agree-corners` was started at commit d20494a, which its table names, and its characterisations ran after commit 2c68bd7 was made, so its model is attempt 4's. Its transistor figures equal the recorded runs' to the last digit, and its model figures equal attempt 4's solved on attempt 2's block runs. It took 40.7 minutes on three cores and 74.8 CPU-minutes in all (16 whole-circuit runs, four characterisations and the layout). Its table, extracted array, other blocks on their schematics:
 
-The target of 1 degree is out of reach with this model after four recorded attempts. The best figures are attempt 4's: within 0.21 dB at every code and corner, within 1 degree at ss_cold and ss_hot, and 1.98 degrees at tt (code 64), 2.80 at ff_hot (code 127). What is left comes from the drain waveform that the grid assumes, a fundamental and an even-mode term without 3f0 or asymmetry, which a finer grid would not remove. The phase bench will therefore correct its compensation words from transistor points at codes 16 and 64 at each corner, and use the model only between them.
+| corner | code | transistors (V, deg) | model (V, deg) | gain error (dB) | phase error (deg) |
+|---|---|---|---|---|---|
+| tt | 16 | 0.4203, -126.68 | 0.4214, -127.08 | +0.024 | -0.40 |
+| tt | 32 | 0.8004, -127.97 | 0.8133, -128.69 | +0.139 | -0.72 |
+| tt | 64 | 1.3969, -131.36 | 1.4187, -133.34 | +0.135 | -1.98 |
+| tt | 127 | 1.9214, -137.28 | 1.9018, -137.35 | -0.089 | -0.07 |
+| ss_cold | 16 | 0.2736, 128.62 | 0.2777, 129.49 | +0.131 | +0.87 |
+| ss_cold | 32 | 0.5320, 128.36 | 0.5431, 129.18 | +0.179 | +0.82 |
+| ss_cold | 64 | 0.9928, 127.42 | 1.0030, 126.81 | +0.088 | -0.61 |
+| ss_cold | 127 | 1.6388, 124.22 | 1.6516, 124.41 | +0.067 | +0.19 |
+| ss_hot | 16 | 0.2247, 120.55 | 0.2280, 121.04 | +0.128 | +0.50 |
+| ss_hot | 32 | 0.4360, 119.56 | 0.4459, 120.40 | +0.195 | +0.84 |
+| ss_hot | 64 | 0.8129, 118.44 | 0.8330, 118.53 | +0.212 | +0.09 |
+| ss_hot | 127 | 1.4001, 116.07 | 1.4061, 116.69 | +0.037 | +0.61 |
+| ff_hot | 16 | 0.5395, -65.24 | 0.5458, -65.08 | +0.101 | +0.15 |
+| ff_hot | 32 | 0.9964, -67.33 | 1.0042, -67.98 | +0.067 | -0.65 |
+| ff_hot | 64 | 1.6129, -75.62 | 1.6077, -77.80 | -0.028 | -2.18 |
+| ff_hot | 127 | 2.0738, -80.22 | 2.0285, -77.42 | -0.192 | +2.80 |
+
+| corner | phase shift, code 127 to 16, transistors (deg) | model (deg) |
+|---|---|---|
+| tt | 10.60 | 10.27 |
+| ss_cold | 4.40 | 5.08 |
+| ss_hot | 4.48 | 4.36 |
+| ff_hot | 14.98 | 12.34 |
+
+Worst over the codes and corners: 0.212 dB (ss_hot, code 64) and 2.80 degrees (ff_hot, code 127).
+
+The target of 1 degree is out of reach with this model after four recorded attempts. The best figures are attempt 4's: within 0.2 dB at every code and corner but ss_hot's code 64 (0.212 dB), within 1 degree at ss_cold and ss_hot, and 1.98 degrees at tt (code 64), 2.80 at ff_hot (code 127). What is left comes from the drain waveform that the grid assumes, a fundamental and an even-mode term without 3f0 or asymmetry, which a finer grid would not remove. The phase bench will therefore correct its compensation words from transistor points at codes 16 and 64 at each corner, and use the model only between them.
