@@ -22,6 +22,7 @@ WORDS = 16
 ENTRIES = 32                    # one word for each value of CODE[6:2], interpolated at CODE[1]
 BANK_RUN_WORDS = (0, 8, 15)     # the bank's delay is smooth in the word, so three runs stand for sixteen
 FIRST_CODE = 16                 # the codes held to code 127's phase
+TIE_DEG = 0.05
 TRANSISTOR_CODES = (16, 64, 127)
 # The transistor runs cost about 15 CPU-minutes a corner, so they are made at
 # the corners of least and most phase shift that the rows hold.
@@ -118,8 +119,10 @@ def choose_words(phase, delays_ps):
     Each entry's codes depend on that entry and the next one, so the table is
     found from entry 31 down, keeping for each word of an entry the least
     worst error of the entries above it. Every word of entry 31 (codes 124
-    to 127) is tried as the reference. The entries below code 16 follow the
-    same rule over codes 1 to 15 once the rest is fixed.
+    to 127) is tried as the reference, and a higher one is kept only if it
+    gains more than TIE_DEG, since it spends the bank's range. The entries
+    below code 16 follow the same rule over codes 1 to 15 once the rest is
+    fixed.
     """
     phase = np.asarray(phase, dtype=float)
     if phase.shape != (128,):
@@ -148,7 +151,7 @@ def choose_words(phase, delays_ps):
                 new_cost[word], choice[index, word] = min(options)
             cost = new_cost
         worst, word = min((value, key) for key, value in cost.items())
-        if best is None or worst < best[0] - 1e-9:
+        if best is None or worst < best[0] - TIE_DEG:
             table = [0] * ENTRIES
             table[first_entry] = word
             for index in range(first_entry, ENTRIES - 1):
@@ -280,7 +283,7 @@ def main(argv=None):
             executable = logic_with_table(words_file.resolve(), folder)
             transistors = agree.whole_circuit(folder, TRANSISTOR_CODES, edit=compensation_on(executable))
             for code in TRANSISTOR_CODES:
-                check_word(folder / f"code_{code:03d}" / "agree_run.log", word_of(code, words))
+                check_word(folder / f"code_{code:03d}" / "phase_logic.txt", word_of(code, words))
     except (PhaseError, agree.AgreeError, evm.EvmError, model_bench.BenchError, characterise.CharacteriseError,
             measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"phase: {error}", file=sys.stderr)

@@ -25,15 +25,22 @@ module coira_logic_loaded #(
 
   // BACKDOOR LOAD
   // The benches hold RST_N high, so the load waits well past time zero and
-  // ends long before READY.
+  // ends long before READY. The log goes to a file in the run's folder,
+  // because d_cosim does not pass the simulator's output on.
+  int log_file;
+
   initial begin
+    log_file = $fopen("phase_logic.txt", "w");
     #100;
     $readmemh(WORDS, logic_block.phase_table.words);
-    $display("phase table loaded from %s", WORDS);
+    $fdisplay(log_file, "phase table loaded from %s", WORDS);
+    $fflush(log_file);
   end
 
   // The bench checks the word that reached the bank against the table.
-  always @(PH)
-    $display("phase word %0d at %0t", $countones(PH), $time);
+  always @(PH) begin
+    $fdisplay(log_file, "phase word %0d at %0t", $countones(PH), $time);
+    $fflush(log_file);
+  end
 
 endmodule

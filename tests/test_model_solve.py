@@ -36,13 +36,30 @@ def test_shares_sum_each_sides_scale_factors():
 
 # INTERPOLATION AND ROOTS
 
-def test_trilinear_is_exact_on_a_linear_function_and_holds_at_the_edges():
-    x, y, z = np.array([0.0, 1.0, 3.0]), np.array([0.0, 2.0]), np.array([0.0, 0.5])
+def test_tricubic_is_exact_on_a_linear_function_and_holds_at_the_edges():
+    x, y, z = np.array([0.0, 1.0, 3.0, 4.0]), np.array([0.0, 2.0, 3.0]), np.array([0.0, 0.5])
     grid = np.add.outer(np.add.outer(2 * x, -y), 4 * z)
-    assert array_solve.trilinear(x, y, z, grid, 2.0, 1.0, 0.25) == pytest.approx(4 - 1 + 1)
-    assert array_solve.trilinear(x, y, z, grid, 5.0, 1.0, 0.25) == pytest.approx(6 - 1 + 1)
-    values = array_solve.trilinear(x, y, z, grid, np.array([0.5, 2.0]), np.array([0.0, 2.0]), np.array([0.0, 0.5]))
-    assert values == pytest.approx([1.0, 4.0])
+    assert array_solve.tricubic(x, y, z, grid, 2.0, 1.0, 0.25) == pytest.approx(4 - 1 + 1)
+    assert array_solve.tricubic(x, y, z, grid, 5.0, 1.0, 0.25) == pytest.approx(8 - 1 + 1)
+    values = array_solve.tricubic(x, y, z, grid, np.array([0.5, 2.0]), np.array([0.0, 2.5]), np.array([0.0, 0.5]))
+    assert values == pytest.approx([1.0, 4.0 - 2.5 + 2.0])
+
+
+def test_tricubic_follows_a_curve_that_the_chords_miss():
+    # y = x**2 on an even grid: the Hermite curve with secant slopes is exact
+    # inside, where the chord is 0.25 high at the middle of an interval
+    x = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    y, z = np.array([0.0, 1.0]), np.array([0.0, 1.0])
+    grid = np.broadcast_to((x**2)[:, None, None], (5, 2, 2)).copy()
+    assert array_solve.tricubic(x, y, z, grid, 2.5, 0.3, 0.7) == pytest.approx(6.25)
+    assert array_solve.tricubic(x, y, z, grid, 1.5, 0.0, 0.0) == pytest.approx(2.25)
+
+
+def test_cubic_weights_sum_to_one_and_pick_the_neighbours():
+    axis = np.array([0.02, 0.15, 0.3, 0.45])
+    indices, weights = array_solve.cubic_weights(axis, np.array([0.1, 0.2, 0.4]))
+    assert np.sum(weights, axis=0) == pytest.approx([1.0, 1.0, 1.0])
+    assert [int(index[1]) for index in zip(*indices)] == [0, 1, 2]
 
 
 class FlatGrid:
@@ -50,21 +67,22 @@ class FlatGrid:
 
     def __init__(self, values):
         self.names = list(values)
-        self.keys = ("dc", "along1", "c1", "second_re", "second_im")
+        self.keys = ("dc", "along1", "skew1", "c1", "second_re", "second_im")
         self.swing, self.even, self.drop = np.array([0.0, 1.0]), np.array([0.0, 1.0]), np.array([0.0, 0.1])
         rows = np.array([[values[name][key] for key in self.keys] for name in self.names])
         self.stack = np.broadcast_to(rows, (2, 2, 2, *rows.shape)).copy()
 
 
 def test_code_currents_add_each_cell_by_its_scale_and_half_the_mode():
-    values = {"array": dict(dc=1.0, along1=2.0, c1=3.0, second_re=4.0, second_im=5.0),
-              (4, "p"): dict(dc=10.0, along1=20.0, c1=30.0, second_re=40.0, second_im=-50.0),
-              (2, "n"): dict(dc=100.0, along1=200.0, c1=300.0, second_re=400.0, second_im=500.0)}
+    values = {"array": dict(dc=1.0, along1=2.0, skew1=0.0, c1=3.0, second_re=4.0, second_im=5.0),
+              (4, "p"): dict(dc=10.0, along1=20.0, skew1=1.0, c1=30.0, second_re=40.0, second_im=-50.0),
+              (2, "n"): dict(dc=100.0, along1=200.0, skew1=-3.0, c1=300.0, second_re=400.0, second_im=500.0)}
     cells = FlatGrid(values)
     share = {(4, "p"): (3, 2.7), (2, "n"): (1, 0.9)}
     total = array_solve.currents(cells, array_solve.code_stack(cells, share), 0.5, 0.2, 0.05)
     assert total["dc"] == pytest.approx(1.0 + 2.7 * 10.0 / 2 + 0.9 * 100.0 / 2)
     assert total["along1"] == pytest.approx(2.0 + 2.7 * 20.0 / 2 + 0.9 * 200.0 / 2)
+    assert total["skew1"] == pytest.approx(2.7 * 1.0 / 2 - 0.9 * 3.0 / 2)
     # The capacitance counts cells, not their scale factors
     assert total["c1"] == pytest.approx(3.0 + 3 * 30.0 / 2 + 1 * 300.0 / 2)
     assert total["second"] == pytest.approx(4.0 + 2.7 * 40.0 / 2 + 0.9 * 400.0 / 2
@@ -213,3 +231,76 @@ def test_simplified_waveform_stays_within_its_tolerance():
     keep = characterise.simplified(time, values, 0.01)
     assert len(keep) < 100
     assert np.max(np.abs(np.interp(time, time[keep], values[keep]) - values)) <= 0.01
+
+
+# CELL GRID
+
+def grid_point(currents):
+    """A cell-run point: every current zero but those given, as (dc, f0, 2f0)."""
+    names = ["i(vmbusp)", "i(vmbusn)"]
+    for weight in (4, 2, 1):
+        for state in ("on", "off"):
+            for side in ("p", "n"):
+                names += [f"i(vm{weight}{state}{side})", f"i(vvdd{weight}{state}{side})"]
+    point = {name: (0.0, 0j, 0j) for name in names}
+    point.update(currents)
+    return point
+
+
+def test_a_cell_switching_apart_from_the_reference_keeps_its_current_whole():
+    # The N side's weight-4 cell conducts 5 degrees after the P side's and
+    # has no capacitance. Its lag is its own current's, not a capacitance.
+    align, lag = 0.3, np.radians(-5.0)
+    reference = 1e-3 * np.exp(1j * align)
+    currents = {"i(vm4onp)": (1e-3, reference, 0j), "i(vm4onn)": (1e-3, -reference * np.exp(1j * lag), 0j)}
+    point = grid_point(currents)
+    cells = array_solve.CellGrid([0.1, 0.2], [0.0, 0.1], [0.0, 0.1], 1.5, align, [point] * 8, point)
+    assert cells.skew[4, "p"] == pytest.approx(0.0, abs=1e-12)
+    assert cells.skew[4, "n"] == pytest.approx(lag)
+    n_side = cells.at((4, "n"), 0.2, 0.0, 0.0)
+    assert n_side["c1"] == pytest.approx(0.0, abs=1e-18)
+    phasor = (n_side["along1"] + 1j * n_side["skew1"]) * cells.u1
+    assert np.angle(phasor / (reference * np.exp(1j * lag))) == pytest.approx(0.0, abs=1e-9)
+    assert cells.at((4, "p"), 0.2, 0.0, 0.0)["skew1"] == pytest.approx(0.0, abs=1e-15)
+
+
+# CARRIER DELAY
+
+def test_carrier_early_adds_the_die_drop_to_the_pre_drivers_load():
+    driver = {"carrier_delay_ps": 202.8, "carrier_delay_code0_ps": 201.4, "carrier_delay_per_v_ps": 160.0}
+    assert array_solve.carrier_early(driver, 127, 0.0) == pytest.approx(0.0)
+    assert array_solve.carrier_early(driver, 0, 0.0) == pytest.approx(1.4e-12)
+    # 10 mV of drop delays the carrier by 1.6 ps, at any code
+    assert array_solve.carrier_early(driver, 127, 0.01) == pytest.approx(-1.6e-12)
+    assert array_solve.carrier_early(driver, 0, 0.01) == pytest.approx(-0.2e-12)
+
+
+def carrier_file(path, delay):
+    f0 = 2.44e9
+    time = np.arange(0, 3 / f0, 1e-12)
+    with open(path, "w") as handle:
+        handle.write("time source carp\n")
+        for moment in time:
+            handle.write(f"{moment:.6e} {np.cos(2 * np.pi * f0 * moment):.6e} "
+                         f"{np.cos(2 * np.pi * f0 * (moment - delay)):.6e}\n")
+
+
+def test_delay_per_volt_of_two_driver_runs(tmp_path):
+    carrier_file(tmp_path / "nominal.txt", 200e-12)
+    carrier_file(tmp_path / "low.txt", 203.2e-12)
+    assert characterise.delay_per_volt(tmp_path / "nominal.txt", tmp_path / "low.txt", 0.02) == pytest.approx(160.0, rel=1e-3)
+    # a faster run at the lower VDD reads as a negative figure, not a period late
+    assert characterise.delay_per_volt(tmp_path / "low.txt", tmp_path / "nominal.txt", 0.02) == pytest.approx(-160.0, rel=1e-3)
+    with pytest.raises(characterise.measure.MeasureError):
+        characterise.delay_per_volt(tmp_path / "nominal.txt", tmp_path / "missing.txt", 0.02)
+
+
+def test_network_results_need_the_die_resistances():
+    text = "\n".join(["real(zdiff_half) = 16.9", "imag(zdiff_half) = 29.98", "real(transfer) = 0.5",
+                      "imag(transfer) = -0.2", "real(zeven) = 3.0", "imag(zeven) = 38.4", "rdc_side = 0.25",
+                      "rdie_pa = 0.1", "rdie_core = 0.2"])
+    network = characterise.network_results(text)
+    assert network["z_f0"] == pytest.approx(16.9 + 29.98j)
+    assert network["r_die_core"] == pytest.approx(0.2) and network["r_die_pa"] == pytest.approx(0.1)
+    with pytest.raises(characterise.CharacteriseError):
+        characterise.network_results(text.replace("rdie_core = 0.2", ""))

@@ -79,7 +79,7 @@ def test_a_code_lagging_past_code_127_raises_code_127s_word():
     assert curve[100] < curve[127] - 2.5
     delays = linear_bank()
     table = phase.choose_words(curve, delays)
-    assert table[31] >= 3
+    assert table[31] >= 2
     assert phase.residual_deg(phase.compensated(curve, delays, table)) < 1.0
 
 
