@@ -154,3 +154,18 @@ those after it simulate the extracted array.
 - Seen: `make vswr` and `make band` started side by side both remade the layout. The second `make layout` removed build/extracted/coira_array_merged.spice while the first extraction still held the signoff folder, so its own extraction failed and all six band runs stopped with no extracted netlist (commit 29b6bfd).
 - Cause: every record target depends on the phony `layout`, which removes the merged netlist before it extracts.
 - Fix: the band sweep was rerun by hand once the layout existed, and the Makefile says to run one record target at a time.
+
+### Phase bank stopped the N path at 1.5 V
+- Seen: with 15 cap_var_lvt units of W 1 and L 0.3 on each of S1P and S1N and the signed first stages, the N path stopped switching at word 15 at ss, -40 C and 1.5 V (CARN held between 0.28 and 1.67 V), and CARN's duty cycle was 57.9% at word 0 there (a reduced deck of the driver with 33 pre-drivers and cells a side as its load and ideal supplies, uncommitted, on commit 862fc12).
+- Cause: the NOR's pull-up is two equal pfets in series, and at -40 C and 1.5 V the stack loses much more drive than the P path's series nfets. The bank's added capacitance then makes S1N's rising edge late, the P and N paths drift apart, and the third stage's cross-coupled pair holds S3N down.
+- Fix: both first stages act as inverters, with the series sleep device three (P path) and four (N path) times the signal device and the parallel sleep device at 1 um, and cross-coupled pair 1 doubled (commit 2ecd3a3). The chain now switches at every word at 1.5 V at ss_cold (driver bench, schematic).
+
+### Stronger first-stage pull-ups pulled the duty cycle down at ss_hot
+- Seen: with the NOR's signal pfet at 27 um over a 108 um sleep pfet, the chain switched at 1.5 V, but CARN's duty cycle fell from 48.0% at word 0 to 44.7% at word 15 at ss_hot, and with the P path's pfet at 24 um the N path stopped at 1.5 V again (the same reduced deck, uncommitted).
+- Cause: the bank moves the duty cycle by its capacitance times the difference of the first stage's pull-up and pull-down resistance. The pfet is relatively strong at 85 C and weak at -40 C and 1.5 V, so the ratio that keeps ss_hot inside 47% and the one that keeps 1.5 V switching lie close together.
+- Fix: 22 um on the P path and 26 um over 104 um on the N path, between the two, with pair 1 doubled to hold the paths together (commit 2ecd3a3).
+
+### The phase range and the phase step cannot both be met
+- Seen: the driver bench gives a delay range of 18 ps or more at ff_hot only with steps above 1.2 ps: 1.57 ps at ff_hot for a range of 19.8 ps with units of L 0.5 (uncommitted), and 1.66 ps at ss_cold for 20.5 ps with L 0.46 (commit 2ecd3a3), schematic.
+- Cause: with 15 equal units the largest step is at least the range over 15, which is 1.2 ps for 18 ps, and the steps are not equal: each unit slows S1's edges a little more than the one before it, and the steps at the slow corners spread from 0.7 to 1.7 ps.
+- Fix: none yet. The rows phase_range and phase_step of signoff/coira.toml hold the two targets as given, and phase_step misses.
