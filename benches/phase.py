@@ -113,7 +113,7 @@ def residual_deg(phase, first=FIRST_CODE, last=127):
     return float(max(abs(measure.wrap_degrees(phase[code] - phase[last])) for code in range(first, last + 1)))
 
 
-def choose_words(phase, delays_ps):
+def choose_words(phase, delays_ps, top=None):
     """The table whose worst phase error over codes 16 to 127, against code 127, is smallest.
 
     Each entry's codes depend on that entry and the next one, so the table is
@@ -139,7 +139,7 @@ def choose_words(phase, delays_ps):
         return max(errors) if errors else 0.0
 
     best = None
-    for top in words:
+    for top in (words if top is None else [top]):
         target = phase[127] + shift[top]
         cost = {top: local(ENTRIES - 1, top, top, target, FIRST_CODE)}
         choice = {}
@@ -167,16 +167,41 @@ def write_words(path, table):
     path.write_text("".join(f"{word:x}\n" for word in table))
 
 
-def banked_table(table, delays_ps, path):
-    """A copy of the model's table with the bank's delay at each word."""
+def banked_table(table, delays_ps, path, phase=None):
+    """A copy of the model's table with the bank's delay at each word, and each code's phase if given."""
     text = Path(table).read_text()
     line = "bank_delay_ps " + " ".join(f"{delay:.4f}" for delay in delays_ps)
     lines = text.splitlines()
     at = next((index for index, row in enumerate(lines) if row.startswith("code ")), None)
     if at is None:
         raise PhaseError(f"{table}: no code line")
-    path.write_text("\n".join(lines[:at] + [line] + lines[at:]) + "\n")
+    rows = lines[at + 1:]
+    if phase is not None:
+        rows = []
+        for row in lines[at + 1:]:
+            fields = row.split()
+            if fields:
+                fields[2] = f"{phase[int(fields[0])]:.4f}"
+            rows.append(" ".join(fields))
+    path.write_text("\n".join(lines[:at] + [line, lines[at]] + rows) + "\n")
     return path
+
+
+# CORRECTION FROM THE TRANSISTORS
+# The model's phase is 2 to 3 degrees off at codes 64 and 127 at tt and
+# ff_hot (doc/model.md, section Agreement at every corner). Where the bench
+# runs transistors, it takes each code's phase against code 127 with the
+# model's words, and bends the model's curve by the error at codes 16 and 64,
+# linearly in the code, to none at code 127 and held below code 16.
+
+def correction(errors):
+    """Degrees to add to each code's phase, from the errors at the codes run."""
+    codes = sorted(errors) + [127]
+    return np.interp(np.arange(128), codes, [errors[code] for code in sorted(errors)] + [0.0])
+
+
+def residuals(transistors, codes=(16, 64)):
+    return {code: measure.wrap_degrees(transistors[code][1] - transistors[127][1]) for code in codes}
 
 
 # MODEL WITH THE TABLE
@@ -241,6 +266,20 @@ def check_word(log, word):
         raise PhaseError(f"{log}: the bank's last word is {words[-1] if words else 'never set'}, not {word}")
 
 
+def transistor_pass(folder, words, codes):
+    """The whole circuit at the codes, at once, with the table loaded and PT_EN high."""
+    folder.mkdir(parents=True, exist_ok=True)
+    words_file = folder / "phase_words.hex"
+    write_words(words_file, words)
+    executable = logic_with_table(words_file.resolve(), folder)
+    # The codes run side by side, one thread each, so that the corner's
+    # transistor runs take the time of one.
+    results = agree.whole_circuit(folder, codes, edit=compensation_on(executable), parallel=len(codes))
+    for code in codes:
+        check_word(folder / f"code_{code:03d}" / "phase_logic.txt", word_of(code, words))
+    return results
+
+
 # BENCH
 
 def main(argv=None):
@@ -257,13 +296,26 @@ def main(argv=None):
         env = characterise.environment()
         table = model_bench.model_table(args.table, folder)
         measured, delays = run_bank(folder, env)
-        base = np.array([row for row in table_rows(table)])
-        words = choose_words(base[:, 1], delays)
+        base = np.array(table_rows(table))
+        curve = base[:, 1]
+        words = choose_words(curve, delays)
+        first = None
+        if env["corner"] in TRANSISTOR_CORNERS:
+            first = transistor_pass(folder / "first", words, TRANSISTOR_CODES)
+            predicted = compensated(curve, delays, words)
+            errors = {code: value - measure.wrap_degrees(predicted[code] - predicted[127])
+                      for code, value in residuals(first).items()}
+            curve = curve + correction(errors)
+            final_words = choose_words(curve, delays, top=words[-1])
+            rerun = tuple(code for code in (16, 64) if word_of(code, final_words) != word_of(code, words))
+            second = transistor_pass(folder / "second", final_words, rerun) if rerun else {}
+            transistors = {code: second.get(code, first[code]) for code in TRANSISTOR_CODES}
+            words = final_words
         words_file = folder / "phase_words.hex"
         write_words(words_file, words)
-        banked = banked_table(table, delays, folder / "coira_pa_banked.table")
+        banked = banked_table(table, delays, folder / "coira_pa_banked.table", curve)
         rows = run_model(banked.resolve(), words_file.resolve(), folder)
-        expected = compensated(base[:, 1], delays, words)
+        expected = compensated(curve, delays, words)
         if np.max(np.abs(rows[1:, 1] - expected[1:])) > 0.01:
             raise PhaseError("the model's phase with its table loaded is not the words' phase")
         # 64-QAM with the table on and the amplitude inverse alone, beside
@@ -278,12 +330,6 @@ def main(argv=None):
                        "evm_predistorted_pct": table_off["predistorted"]["evm_pct"]}
         if not all(np.isfinite(value) for value in evm_figures.values()):
             raise PhaseError("an EVM is not finite")
-        transistors = None
-        if env["corner"] in TRANSISTOR_CORNERS:
-            executable = logic_with_table(words_file.resolve(), folder)
-            transistors = agree.whole_circuit(folder, TRANSISTOR_CODES, edit=compensation_on(executable))
-            for code in TRANSISTOR_CODES:
-                check_word(folder / f"code_{code:03d}" / "phase_logic.txt", word_of(code, words))
     except (PhaseError, agree.AgreeError, evm.EvmError, model_bench.BenchError, characterise.CharacteriseError,
             measure.MeasureError, OSError, subprocess.TimeoutExpired) as error:
         print(f"phase: {error}", file=sys.stderr)
@@ -299,14 +345,18 @@ def main(argv=None):
     print(f"bank_range_ps = {delays[-1]:.3f}")
     print(f"model_shift_off_deg = {residual_deg(base[:, 1]):.3f}")
     print(f"model_residual_deg = {residual_deg(rows[:, 1]):.3f}")
+    print(f"word_127 = {words[-1]}")
+    print(f"word_16 = {word_of(16, words)}")
     for name, value in evm_figures.items():
         print(f"{name} = {value:.4f}")
-    if transistors is not None:
+    if first is not None:
+        for code, value in errors.items():
+            print(f"model_correction_{code}_deg = {value:.3f}")
+        print(f"first_pass_residual_deg = {max(abs(value) for value in residuals(first).values()):.3f}")
         for code in TRANSISTOR_CODES:
             print(f"transistor_phase_{code}_deg = {transistors[code][1]:.3f}")
             print(f"transistor_amplitude_{code}_v = {transistors[code][0]:.5f}")
-        worst = max(abs(measure.wrap_degrees(transistors[code][1] - transistors[127][1])) for code in (16, 64))
-        print(f"residual_deg = {worst:.3f}")
+        print(f"residual_deg = {max(abs(value) for value in residuals(transistors).values()):.3f}")
     return 0
 
 

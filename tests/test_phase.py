@@ -159,3 +159,40 @@ def test_the_run_must_show_the_codes_word(tmp_path):
     log.write_text("phase table loaded from w.hex\n")
     with pytest.raises(phase.PhaseError):
         phase.check_word(log, 0)
+
+
+# CORRECTION FROM THE TRANSISTORS
+
+def test_correction_is_linear_between_the_codes_run_and_none_at_127():
+    curve = phase.correction({16: -2.0, 64: 1.0})
+    assert curve[16] == pytest.approx(-2.0)
+    assert curve[40] == pytest.approx(-0.5)
+    assert curve[64] == pytest.approx(1.0)
+    assert curve[127] == pytest.approx(0.0)
+    assert curve[0] == pytest.approx(-2.0)
+    assert curve[95] == pytest.approx(1.0 * (127 - 95) / 63)
+
+
+def test_residuals_take_each_code_against_127_across_the_wrap():
+    transistors = {16: (0.4, 179.0), 64: (1.4, -178.0), 127: (1.9, -179.5)}
+    found = phase.residuals(transistors)
+    assert found[16] == pytest.approx(-1.5)
+    assert found[64] == pytest.approx(1.5)
+
+
+def test_a_fixed_top_word_is_kept():
+    curve = s_curve(6.0)
+    table = phase.choose_words(curve, linear_bank(), top=5)
+    assert table[31] == 5
+    assert table[4] > 5
+
+
+def test_banked_table_takes_the_corrected_phase(tmp_path):
+    table = tmp_path / "coira_pa.table"
+    table.write_text("corner tt\ncode amplitude_v phase_deg ivddpa_ma ivdd_ma\n"
+                     + "".join(f"{code} 1.0 {code * 0.1} 40 20\n" for code in range(128)))
+    corrected = np.arange(128) * -0.2
+    banked = phase.banked_table(table, linear_bank(1.0), tmp_path / "banked.table", corrected)
+    rows = phase.table_rows(banked)
+    assert rows[100] == (1.0, pytest.approx(-20.0))
+    assert banked.read_text().splitlines()[-1].split()[3:] == ["40", "20"]
