@@ -36,8 +36,8 @@ XMP1P S1P RFP VDD VDD sky130_fd_pr__pfet_01v8 W=22 L=0.18 nf=2 ad=3.19 as=6.38 p
 XMP2P S1P SLEEP_B VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds S1P high in sleep only
 
 * FIRST STAGE, N PATH
-XMP1N S1N RFN NORMID VDD sky130_fd_pr__pfet_01v8 W=25 L=0.18 nf=3 ad=3.63 as=6.04 pd=25.58 ps=42.24
-XMP2N NORMID SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=100 L=0.18 nf=12 ad=14.5 as=16.9 pd=100.6 ps=117.1   $ four times the signal pfet, static gate, so the stack costs little at 1.5 V
+XMP1N S1N RFN NORMID VDD sky130_fd_pr__pfet_01v8 W=26 L=0.18 nf=3 ad=3.77 as=6.28 pd=26.58 ps=43.91
+XMP2N NORMID SLEEP VDD VDD sky130_fd_pr__pfet_01v8 W=104 L=0.18 nf=12 ad=15.1 as=17.6 pd=104.6 ps=121.9   $ four times the signal pfet, static gate, so the stack costs little at 1.5 V
 XMN1N S1N RFN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58 ps=9.58
 XMN2N S1N SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds S1N low in sleep only
 
