@@ -26,10 +26,10 @@
 * parallel one only holds the node in sleep. With the signed NAND and NOR (a
 * series pair of equal devices) and the bank in place, the N path stopped
 * at words 8 to 15 at ss, -40 C and 1.5 V, because the stacked pfets lost
-* most of their drive there. The pull-ups are sized so that the carrier's
-* duty cycle moves by less than 2.5% from word 0 to word 15 at every corner:
-* stronger ones pull the duty down with the word at ss and 85 C, weaker ones
-* stop the N path at 1.5 V.
+* most of their drive there. The bank pulls CARN's duty cycle down with the
+* word at ss and 85 C by as much as the N path's pfet is stronger than its
+* nfet, and 26 um is the narrowest that still switches at ss, -40 C and
+* 1.5 V (24 and 25 um did not).
 XMN1P S1P RFP NANDMID VSS sky130_fd_pr__nfet_01v8 W=6 L=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XMN2P NANDMID SLEEP_B VSS VSS sky130_fd_pr__nfet_01v8 W=18 L=0.15 nf=4 ad=2.61 as=3.92 pd=18.58 ps=27.58   $ three times the signal device, so the pair acts as one of about 4.5 um
 XMP1P S1P RFP VDD VDD sky130_fd_pr__pfet_01v8 W=22 L=0.18 nf=2 ad=3.19 as=6.38 pd=22.58 ps=44.58
@@ -43,11 +43,11 @@ XMN2N S1N SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.
 
 * PHASE BANK
 * Fifteen equal cap_var_lvt units on each of S1P and S1N, thermometer-coded.
-* PH[k] high puts the plates of unit k at VSS (accumulation, high
-* capacitance); PH[k] low, the word-0 and sleep state, puts them at VDD. Each
-* plate has its own inverter, so that the P and N units carry no current of
-* each other's path.
-XVP0 S1P PLP0 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+* PH[k] high puts the plates of unit k at VSS, where the unit accumulates
+* and its capacitance is high. PH[k] low, the word-0 and sleep state, puts
+* them at VDD. Each plate has its own inverter, so that the P and N units
+* carry no current of each other's path.
+XVP0 S1P PLP0 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46   $ L 0.46 gives 18 ps or more at ff_hot and stays near 1 mW at tt at word 15
 XVN0 S1N PLN0 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
 XMIPN0 PLP0 PH0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP0 PLP0 PH0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58

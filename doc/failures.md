@@ -158,14 +158,19 @@ those after it simulate the extracted array.
 ### Phase bank stopped the N path at 1.5 V
 - Seen: with 15 cap_var_lvt units of W 1 and L 0.3 on each of S1P and S1N and the signed first stages, the N path stopped switching at word 15 at ss, -40 C and 1.5 V (CARN held between 0.28 and 1.67 V), and CARN's duty cycle was 57.9% at word 0 there (a reduced deck of the driver with 33 pre-drivers and cells a side as its load and ideal supplies, uncommitted, on commit 862fc12).
 - Cause: the NOR's pull-up is two equal pfets in series, and at -40 C and 1.5 V the stack loses much more drive than the P path's series nfets. The bank's added capacitance then makes S1N's rising edge late, the P and N paths drift apart, and the third stage's cross-coupled pair holds S3N down.
-- Fix: both first stages act as inverters, with the series sleep device three (P path) and four (N path) times the signal device and the parallel sleep device at 1 um, and cross-coupled pair 1 doubled (commit 2ecd3a3). The chain now switches at every word at 1.5 V at ss_cold (driver bench, schematic).
+- Fix: both first stages act as inverters, with the series sleep device three (P path) and four (N path) times the signal device and the parallel sleep device at 1 um, and cross-coupled pair 1 doubled (commit 2ecd3a3). The chain now switches at every word at 1.5 V at ss_cold and stops at 1.45 V (driver bench, schematic).
 
-### Stronger first-stage pull-ups pulled the duty cycle down at ss_hot
-- Seen: with the NOR's signal pfet at 27 um over a 108 um sleep pfet, the chain switched at 1.5 V, but CARN's duty cycle fell from 48.0% at word 0 to 44.7% at word 15 at ss_hot, and with the P path's pfet at 24 um the N path stopped at 1.5 V again (the same reduced deck, uncommitted).
-- Cause: the bank moves the duty cycle by its capacitance times the difference of the first stage's pull-up and pull-down resistance. The pfet is relatively strong at 85 C and weak at -40 C and 1.5 V, so the ratio that keeps ss_hot inside 47% and the one that keeps 1.5 V switching lie close together.
-- Fix: 22 um on the P path and 26 um over 104 um on the N path, between the two, with pair 1 doubled to hold the paths together (commit 2ecd3a3).
+### CARN's duty cycle at ss_hot and switching at 1.5 V pull apart
+- Seen: with the NOR's signal pfet at 27 um over a 108 um sleep pfet, the chain switched at 1.5 V, but CARN's duty cycle fell from 48.0% at word 0 to 44.7% at word 15 at ss_hot (the reduced deck, uncommitted). In the driver bench, 26 um over 104 um switches at 1.5 V at ss_cold but gives CARN 46.29% at word 15 at ss_hot (commit 2ecd3a3), 24 um over 96 um gives 47.45% at worst at ss_hot but fails 8 checks at 1.5 V at ss_cold (commit 3f8e246), and 25 um over 100 um still fails one check there (commit 6e5595a), schematic.
+- Cause: the bank moves the duty cycle by its capacitance times the difference of the first stage's pull-up and pull-down resistance. The pfet is relatively strong at 85 C and weak at -40 C and 1.5 V, so no width of the NOR's pfet holds both ends with this chain.
+- Fix: not found. The design keeps 26 um over 104 um (commit 9b0225d, the circuit of 2ecd3a3), which meets the switching at 1.5 V that the plan requires and misses carrier_duty_low at ss_hot by 0.71%.
 
 ### The phase range and the phase step cannot both be met
 - Seen: the driver bench gives a delay range of 18 ps or more at ff_hot only with steps above 1.2 ps: 1.57 ps at ff_hot for a range of 19.8 ps with units of L 0.5 (uncommitted), and 1.66 ps at ss_cold for 20.5 ps with L 0.46 (commit 2ecd3a3), schematic.
-- Cause: with 15 equal units the largest step is at least the range over 15, which is 1.2 ps for 18 ps, and the steps are not equal: each unit slows S1's edges a little more than the one before it, and the steps at the slow corners spread from 0.7 to 1.7 ps.
+- Cause: with 15 equal units the largest step is at least the range over 15, which is 1.2 ps for 18 ps, and the range is larger at tt and ss_cold than at ff_hot. The steps are not equal either: they spread from 0.74 to 1.67 ps at ss_cold. We have not yet separated how much of that spread is the chain and how much is the sweep's single period a word.
 - Fix: none yet. The rows phase_range and phase_step of signoff/coira.toml hold the two targets as given, and phase_step misses.
+
+### The pa bench crashed with the bank in the core
+- Seen: with the bank's 30 cap_var_lvt units in the driver, ngspice stopped with a segmentation fault while loading the pa deck at tt, ss_cold and ff_hot (commit 2ecd3a3, each tried twice or more), and ran at ss_hot. A copy of the pa deck that runs straight to the end and cuts the code-16 record from the whole record ran at tt and ff_hot and still crashed at ss_cold (uncommitted copy, commit 2ecd3a3).
+- Cause: not found. The crash needs ngspice-45 with signoff's start-up file (it does not happen without `set ngbehavior=hsa`), the kit's varactor model, whose charge and well resistance are behavioral expressions, and the pa deck: with the units removed, or with a single unit, the deck loads, and the driver bench with 32 units runs at every corner.
+- Fix: none yet. The pa figures with the bank come from the copy of the deck without the breakpoint (tt, ff_hot) and from the pa bench itself (ss_hot); ss_cold has none.
