@@ -42,97 +42,99 @@ XMN1N S1N RFN VSS VSS sky130_fd_pr__nfet_01v8 W=4.5 L=0.15 ad=1.3 as=1.3 pd=9.58
 XMN2N S1N SLEEP VSS VSS sky130_fd_pr__nfet_01v8 W=1 L=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ holds S1N low in sleep only
 
 * PHASE BANK
-* Fifteen equal cap_var_lvt units on each of S1P and S1N, thermometer-coded.
+* Fifteen equal cap_var_hvt units on each of S1P and S1N, thermometer-coded.
+* The kit's cap_var_lvt made ngspice crash while setting up the whole
+* circuit at ss_cold (doc/failures.md), so the units are the hvt device.
 * PH[k] high puts the plates of unit k at VSS, where the unit accumulates
 * and its capacitance is high. PH[k] low, the word-0 and sleep state, puts
 * them at VDD. Each plate has its own inverter, so that the P and N units
 * carry no current of each other's path.
-XVP0 S1P PLP0 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46   $ L 0.46 gives 18 ps or more at ff_hot and stays near 1 mW at tt at word 15
-XVN0 S1N PLN0 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP0 S1P PLP0 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48   $ L 0.48 gives 18 ps or more at ff_hot with the hvt device, about 1 mW at tt at word 15
+XVN0 S1N PLN0 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN0 PLP0 PH0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP0 PLP0 PH0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN0 PLN0 PH0 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP0 PLN0 PH0 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP1 S1P PLP1 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN1 S1N PLN1 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP1 S1P PLP1 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN1 S1N PLN1 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN1 PLP1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP1 PLP1 PH1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN1 PLN1 PH1 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP1 PLN1 PH1 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP2 S1P PLP2 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN2 S1N PLN2 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP2 S1P PLP2 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN2 S1N PLN2 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN2 PLP2 PH2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP2 PLP2 PH2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN2 PLN2 PH2 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP2 PLN2 PH2 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP3 S1P PLP3 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN3 S1N PLN3 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP3 S1P PLP3 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN3 S1N PLN3 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN3 PLP3 PH3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP3 PLP3 PH3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN3 PLN3 PH3 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP3 PLN3 PH3 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP4 S1P PLP4 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN4 S1N PLN4 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP4 S1P PLP4 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN4 S1N PLN4 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN4 PLP4 PH4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP4 PLP4 PH4 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN4 PLN4 PH4 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP4 PLN4 PH4 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP5 S1P PLP5 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN5 S1N PLN5 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP5 S1P PLP5 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN5 S1N PLN5 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN5 PLP5 PH5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP5 PLP5 PH5 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN5 PLN5 PH5 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP5 PLN5 PH5 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP6 S1P PLP6 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN6 S1N PLN6 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP6 S1P PLP6 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN6 S1N PLN6 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN6 PLP6 PH6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP6 PLP6 PH6 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN6 PLN6 PH6 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP6 PLN6 PH6 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP7 S1P PLP7 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN7 S1N PLN7 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP7 S1P PLP7 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN7 S1N PLN7 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN7 PLP7 PH7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP7 PLP7 PH7 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN7 PLN7 PH7 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP7 PLN7 PH7 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP8 S1P PLP8 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN8 S1N PLN8 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP8 S1P PLP8 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN8 S1N PLN8 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN8 PLP8 PH8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP8 PLP8 PH8 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN8 PLN8 PH8 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP8 PLN8 PH8 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP9 S1P PLP9 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN9 S1N PLN9 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP9 S1P PLP9 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN9 S1N PLN9 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN9 PLP9 PH9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP9 PLP9 PH9 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN9 PLN9 PH9 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP9 PLN9 PH9 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP10 S1P PLP10 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN10 S1N PLN10 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP10 S1P PLP10 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN10 S1N PLN10 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN10 PLP10 PH10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP10 PLP10 PH10 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN10 PLN10 PH10 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP10 PLN10 PH10 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP11 S1P PLP11 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN11 S1N PLN11 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP11 S1P PLP11 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN11 S1N PLN11 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN11 PLP11 PH11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP11 PLP11 PH11 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN11 PLN11 PH11 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP11 PLN11 PH11 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP12 S1P PLP12 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN12 S1N PLN12 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP12 S1P PLP12 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN12 S1N PLN12 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN12 PLP12 PH12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP12 PLP12 PH12 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN12 PLN12 PH12 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP12 PLN12 PH12 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP13 S1P PLP13 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN13 S1N PLN13 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP13 S1P PLP13 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN13 S1N PLN13 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN13 PLP13 PH13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP13 PLP13 PH13 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN13 PLN13 PH13 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMINP13 PLN13 PH13 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XVP14 S1P PLP14 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
-XVN14 S1N PLN14 VSS sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XVP14 S1P PLP14 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
+XVN14 S1N PLN14 VSS sky130_fd_pr__cap_var_hvt w=1 l=0.48
 XMIPN14 PLP14 PH14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMIPP14 PLP14 PH14 VDD VDD sky130_fd_pr__pfet_01v8 W=1 L=0.18 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMINN14 PLN14 PH14 VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58

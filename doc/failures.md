@@ -199,3 +199,8 @@ those after it simulate the extracted array.
 - Seen: with the bank's 30 cap_var_lvt units in the driver, ngspice stopped with a segmentation fault while loading the pa deck at tt, ss_cold and ff_hot (commit 2ecd3a3, each tried twice or more), and ran at ss_hot. A copy of the pa deck that runs straight to the end and cuts the code-16 record from the whole record ran at tt and ff_hot and still crashed at ss_cold (uncommitted copy, commit 2ecd3a3).
 - Cause: not found. The crash needs ngspice-45 with signoff's start-up file (it does not happen without `set ngbehavior=hsa`), the kit's varactor model, whose charge and well resistance are behavioral expressions, and the pa deck: with the units removed, or with a single unit, the deck loads, and the driver bench with 32 units runs at every corner.
 - Fix: none yet. The pa figures with the bank come from the copy of the deck without the breakpoint (tt, ff_hot) and from the pa bench itself (ss_hot); ss_cold has none.
+
+### The kit's cap_var_lvt crashed ngspice at ss_cold
+- Seen: with the phase bank's 30 cap_var_lvt units in the driver, the pa bench at ss_cold ended with a segmentation fault while ngspice set up the circuit, before the operating point (pa bench, commit 02fcee7, and the same deck run by hand with signoff's start-up file, with and without Gear integration). The wake bench at ss_cold and the driver bench at every corner ran.
+- Cause: not found. The unit is a behavioural charge and resistor whose expressions hold log(cosh()) and tanh of the plate voltage. With the 30 units commented out, or with cap_var_hvt in their place, the same deck reached its transient.
+- Fix: the bank's units are cap_var_hvt, lengthened from 0.46 to 0.48 um to keep the delay range at ff_hot.
