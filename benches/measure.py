@@ -11,7 +11,6 @@ LOAD = 50.0  # ohm
 PA_PERIODS = 8
 SUBHARMONIC_PERIODS = 32
 SUBHARMONIC_LIMIT_DBC = -40.0
-SLEEP_PERIODS = 20
 PA_COLUMNS = ("out", "carrier", "drainp", "drainn", "vcas", "ivddpa", "ivdd", "vddpa_v", "vdd_v", "vdd_die")
 
 
@@ -250,32 +249,16 @@ def measure_wake(directory):
     return {"settle_us": 1e6 * max(settle, 0.0), "vcas_final_v": final}
 
 
-# SLEEP
-
-def measure_sleep(directory, periods=SLEEP_PERIODS, f0=F0):
-    path = directory / "sleep.txt"
-    record = read(path, ("ivdd", "ivddpa"))
-    earlier, last = windows(record, periods, f0)
-
-    total = [1e6 * mean(window, window["ivdd"] + window["ivddpa"]) for window in (earlier, last)]
-    require_settled(path, [("total current", total[1] - total[0], max(0.05 * abs(total[1]), 0.05), "uA")])
-    return {
-        "current_ua": total[1],
-        "vdd_ua": 1e6 * mean(last, last["ivdd"]),
-        "vddpa_ua": 1e6 * mean(last, last["ivddpa"]),
-    }
-
-
 # COMMAND LINE
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Figures from settled ngspice transients written by wrdata.")
-    parser.add_argument("kind", choices=("pa", "wake", "sleep"))
+    parser.add_argument("kind", choices=("pa", "wake"))
     parser.add_argument("directory", nargs="?", default=os.environ.get("SIGNOFF_DIR"))
     # A sweep of the bench's f0 (signoff sim --at f0=...) reaches the post as SIGNOFF_F0.
     parser.add_argument("--f0", type=float, default=float(os.environ.get("SIGNOFF_F0", F0)), help="carrier frequency in Hz")
     parser.add_argument("--load", type=float, default=LOAD, help="load resistance in ohm")
-    parser.add_argument("--periods", type=int, help=f"carrier periods per window (pa {PA_PERIODS}, sleep {SLEEP_PERIODS})")
+    parser.add_argument("--periods", type=int, help=f"carrier periods per window (pa {PA_PERIODS})")
     args = parser.parse_args(argv)
 
     try:
@@ -287,10 +270,8 @@ def main(argv=None):
         with np.errstate(all="ignore"):
             if args.kind == "pa":
                 figures = measure_pa(directory, args.periods or PA_PERIODS, args.f0, args.load)
-            elif args.kind == "wake":
-                figures = measure_wake(directory)
             else:
-                figures = measure_sleep(directory, args.periods or SLEEP_PERIODS, args.f0)
+                figures = measure_wake(directory)
         for name, value in figures.items():
             if not np.isfinite(value):
                 raise MeasureError(f"{directory}: {name} is not finite")

@@ -107,11 +107,6 @@ def write_wake(directory, tau, t_en=0.2e-6, stop=5e-6):
     write_wrdata(directory / "wake.txt", {"time": time, "en": en, "vcas": vcas})
 
 
-def write_sleep(directory, ivdd, ivddpa, periods=60):
-    time = sample_times(periods * PERIOD, 1e-12, 10e-12)
-    write_wrdata(directory / "sleep.txt", {"time": time, "ivdd": ivdd(time), "ivddpa": ivddpa(time)})
-
-
 def constant(value):
     return lambda time: np.full_like(time, value)
 
@@ -352,25 +347,3 @@ def test_wake_unsettled_fails(tmp_path):
     assert "wake.txt" in result.stderr and "not settled" in result.stderr
 
 
-# SLEEP
-
-def test_sleep_constant_currents(tmp_path):
-    write_sleep(tmp_path, constant(0.12e-6), constant(0.03e-6))
-    result = run("sleep", tmp_path)
-    assert result.returncode == 0, result.stderr
-    figures = parse(result.stdout)
-    assert figures == pytest.approx({"current_ua": 0.15, "vdd_ua": 0.12, "vddpa_ua": 0.03}, rel=1e-6)
-
-
-@pytest.mark.parametrize("start_ua, rise", [(0.02, 1.0), (20.0, 0.1)])
-def test_sleep_slow_ramp_within_limit_passes(tmp_path, start_ua, rise):
-    write_sleep(tmp_path, lambda time: 1e-6 * start_ua * (1 + rise * time / (60 * PERIOD)), constant(0.0))
-    assert measure.measure_sleep(tmp_path)["current_ua"] == pytest.approx(start_ua * (1 + rise * 50 / 60), rel=1e-3)
-
-
-def test_sleep_unsettled_fails(tmp_path):
-    write_sleep(tmp_path, lambda time: 2e-6 * (1 + np.exp(-time / 10e-9)), constant(0.03e-6))
-    result = run("sleep", tmp_path)
-    assert result.returncode != 0
-    assert result.stdout == ""
-    assert "sleep.txt" in result.stderr and "not settled" in result.stderr
