@@ -1,6 +1,6 @@
 # Phase table
 
-The phase table holds the 4-bit phase words that set the varactor bank in the driver chain, one word for every amplitude code. It sits in the logic beside the decoder (rtl/coira_phase_table.sv, instance `phase_table` of coira_logic) and is clocked by the same gated clock. We store 32 entries and interpolate between neighbours, rather than store 64, because the storage is flops and the sleep bench simulates every kit cell of the logic on transistors. Synthesized by `make logic-cells`, the logic with 32 entries is 679 kit cells and 9,238 transistors, and with 64 entries (no interpolation, a trial on a scratch copy) 808 cells and 14,713 transistors, against 134 cells and 1,719 transistors without a table (commit 862fc12).
+The phase table holds the 4-bit phase words that set the varactor bank in the driver chain, one word for every amplitude code. It sits in the logic beside the decoder (rtl/coira_phase_table.sv, instance `phase_table` of coira_logic) and is clocked by the same gated clock. We store 32 entries and interpolate between neighbours, rather than store 64, because the storage is flops and the sleep bench simulates every kit cell of the logic on transistors. Synthesized by `make logic-cells`, the logic with 32 entries is 679 kit cells and 9,472 transistors (185 flops, 128 of them the table's), and with 64 entries (no interpolation, a trial on a scratch copy) 808 cells and 14,713 transistors, against 134 cells and 1,719 transistors without a table (commit 862fc12).
 
 ## Ports
 
@@ -65,7 +65,7 @@ PH is also part of the existing checks of known outputs, the sleep state and the
 | `signoff sim signoff/coira.toml logic` | failures = 0, reset_unknowns = 0, 24 checks each run (130,276 samples of the outputs) | 6cbb173 |
 | benches/logic_run.sh with tests/faults/phase_table_previous_code.patch applied to a copy | failures = 4 (TABLE_READBACK, WORD_WITH_CODE, REGISTERED, LOAD_EN_FALL), reset_unknowns = 0 | 6cbb173 |
 
-The logic bench now takes about 6 CPU-seconds.
+The planted fault phase_table_previous_code in signoff/coira.toml applies that patch and must fail the row logic_bench. The logic bench now takes about 6 CPU-seconds.
 
 ## Flow
 
@@ -109,4 +109,6 @@ We profiled the first 20 ns of the sleep bench at ff_hot (the deck cut at 20 ns 
 | matrix load (s) | 54.7 (14.5 ms an iteration) | 754 (61 ms an iteration) |
 | whole run (s) | 131 | 1,457 |
 
-Each iteration costs 4.2 times as much, as the number of transistors (9,238 against 1,719) predicts, and the set-up 6.5 times. The time step is unchanged, since the carrier's edges still set it, but every time point now takes three times as many Newton iterations. Scaled by the run without the table, a whole run would take about 100 CPU-minutes, 13 times the 7.7 of today and two thirds of the 150 CPU-minutes that the plan allows for the whole CI. Device bypass did not bring it down to a usable figure.
+Each iteration costs 4.2 times as much, in line with the logic's transistors (9,472 against 1,719) added to the core's, and the set-up 6.5 times. The time step is unchanged, since the carrier's edges still set it, but every time point now takes three times as many Newton iterations. Scaled by the run without the table, a whole run would take about 100 CPU-minutes, 13 times the 7.7 of today and two thirds of the 150 CPU-minutes that the plan allows for the whole CI. Device bypass did not bring it down to a usable figure.
+
+The iterations come from the synthesized logic itself. The logic alone at ff_hot on an ideal 1.98 V supply, with the clock running and EN low (a deck of the logic's subcircuit only, scratch), took 80 s in all for 130 ns without the table (183 time points, 0.2075 uA), while with the table it had not reached 30 ns after ten CPU-minutes, with RST_N high and with RST_N held low alike, so the words held in the table are not the cause. Finding the cells that slow Newton down, and a netlist or solver setting that speeds them up without moving logic_ua, is not done.
