@@ -164,3 +164,8 @@ those after it simulate the extracted array.
 - Seen: flow/coira_logic.sdc gave input delays to RST_N, EN and CODE only, so the paths from PT_EN, PT_DATA and PT_SHIFT into the table were not timed (read before the first flow run with the table, commit 6cbb173).
 - Cause: the ports came into the logic after the SDC was written.
 - Fix: the three ports take the same 10 ns and 0 ns budgets as CODE (commit a9d3cdb).
+
+### Sleep bench past its time-out with the phase table
+- Seen: sleep bench at ff_hot with the table's 679-cell logic stopped at signoff's 45 minutes with no figure, after 44 CPU-minutes (RTL of commit 6cbb173). Without the table it takes 7.7 (scratch copy of commit 862fc12).
+- Cause: in a profile of the first 20 ns, each Newton iteration cost 4.2 times as much, the set-up 6.5 times, and every time point took 10.0 iterations against 3.3, so a whole run would take about 100 CPU-minutes. The logic alone with the table, clock running and EN low, is slow too, with RST_N high or low (doc/phase_table.md, section Sleep bench CPU).
+- Fix: none yet. Device bypass did not help. The cells that hold Newton back are still to be found.
