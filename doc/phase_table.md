@@ -111,4 +111,4 @@ We profiled the first 20 ns of the sleep bench at ff_hot (the deck cut at 20 ns 
 
 Each iteration costs 4.2 times as much, in line with the logic's transistors (9,472 against 1,719) added to the core's, and the set-up 6.5 times. The time step is unchanged, since the carrier's edges still set it, but every time point now takes three times as many Newton iterations. Scaled by the run without the table, a whole run would take about 100 CPU-minutes, 13 times the 7.7 of today and two thirds of the 150 CPU-minutes that the plan allows for the whole CI. Device bypass did not bring it down to a usable figure.
 
-The iterations come from the synthesized logic itself. The logic alone at ff_hot on an ideal 1.98 V supply, with the clock running and EN low (a deck of the logic's subcircuit only, scratch), took 80 s in all for 130 ns without the table (183 time points, 0.2075 uA), while with the table it had not reached 30 ns after ten CPU-minutes, with RST_N high and with RST_N held low alike, so the words held in the table are not the cause. Finding the cells that slow Newton down, and a netlist or solver setting that speeds them up without moving logic_ua, is not done.
+The iterations come from the synthesized logic itself. The logic alone at ff_hot on an ideal 1.98 V supply, with the clock running and EN low (a deck of the logic's subcircuit only, scratch), took 80 s in all for 130 ns without the table (183 time points, 0.2075 uA), while with the table it had not finished 30 ns with RST_N high, nor 130 ns with RST_N held low, after 17.7 CPU-minutes each, when we stopped both. The words held in the table are therefore not the cause. Finding the cells that slow Newton down, and a netlist or solver setting that speeds them up without moving logic_ua, is not done.
