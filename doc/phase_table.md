@@ -81,7 +81,7 @@ The stock OpenROAD flow (`sh flow/run.sh`) closes the larger logic with flow/con
 | utilization after routing | 48.0% | |
 | CPU (user and system) | 9.4 min, 6.8 min of wall time beside other runs | 3.1 min of wall time (CI of commit 090213f) |
 
-The flow ran on the tree of commit a9d3cdb before a comment was added to its SDC.
+The flow ran on the tree of commit a9d3cdb less the comment lines that the commit added to the SDC.
 
 ## Sleep current
 
@@ -93,7 +93,7 @@ The table's flops hold their words in sleep with RST_N high and the gated clock 
 | sleep bench, `signoff sim`, the table's RTL of commit 6cbb173 | ff_hot | 679 cells | no figure: ngspice had not finished after the bench's 45 minutes | 44 min, stopped by signoff |
 | sleep bench with its time-out raised to 150 minutes on a scratch copy | ff_hot | 679 cells | stopped by us once the profile below showed about 100 CPU-minutes | 32 min |
 | sleep bench with `bypass=1` added to its options, scratch copy | ff_hot | 679 cells | stopped by us, unfinished | 27 min |
-| operating point at t = 0 of the sleep deck, from the two runs above | ff_hot | 134 and 679 cells | current through VLOGIC 79.9 and 88.0 nA | |
+| operating point at t = 0 of the sleep deck, from the first two runs | ff_hot | 134 and 679 cells | current through VLOGIC 79.9 and 88.0 nA | |
 
 At the operating point the table adds 8.1 nA at ff_hot, about 0.4% of the 2 uA that the table and the bank may take together. That is an operating point, not the bench's settled transient averaged over whole clock periods, so it stands until the bench gives logic_ua with the table in. The clock's charge, which makes most of logic_ua, runs through the clock gate only, which the table does not change.
 
