@@ -204,3 +204,7 @@ those after it simulate the extracted array.
 - Seen: with the phase bank's 30 cap_var_lvt units in the driver, the pa bench at ss_cold ended with a segmentation fault while ngspice set up the circuit, before the operating point (pa bench, commit 02fcee7, and the same deck run by hand with signoff's start-up file, with and without Gear integration). The wake bench at ss_cold and the driver bench at every corner ran.
 - Cause: not found. The unit is a behavioural charge and resistor whose expressions hold log(cosh()) and tanh of the plate voltage. With the 30 units commented out, or with cap_var_hvt in their place, the same deck reached its transient.
 - Fix: the bank's units are cap_var_hvt, lengthened from 0.46 to 0.48 um to keep the delay range at ff_hot.
+### Sleep bench past its time-out with the phase table
+- Seen: sleep bench at ff_hot with the table's 679-cell logic stopped at signoff's 45 minutes with no figure, after 44 CPU-minutes (RTL of commit 6cbb173). Without the table it takes 7.7 (scratch copy of commit 862fc12).
+- Cause: in a profile of the first 20 ns, each Newton iteration cost 4.2 times as much, the set-up 6.5 times, and every time point took 10.0 iterations against 3.3, so a whole run would take about 100 CPU-minutes. Every time step that the carrier sets solved the logic's 9,472 transistors as well. A trial of the logic alone that looked slow too had run without signoff's start-up file and spent its time in set-up (doc/phase_table.md, section Sleep bench CPU).
+- Fix: benches/sleep.py runs the core with its carrier and the logic with its clock as two transients side by side and adds their currents (commit d4814b6). 0.4799 uA at ff_hot in 5.9 CPU-minutes. On the tree of commit 862fc12 the two transients read 0.018 uA above the one.
