@@ -198,12 +198,17 @@ those after it simulate the extracted array.
 ### The pa bench crashed with the bank in the core
 - Seen: with the bank's 30 cap_var_lvt units in the driver, ngspice stopped with a segmentation fault while loading the pa deck at tt, ss_cold and ff_hot (commit 2ecd3a3, each tried twice or more), and ran at ss_hot. A copy of the pa deck that runs straight to the end and cuts the code-16 record from the whole record ran at tt and ff_hot and still crashed at ss_cold (uncommitted copy, commit 2ecd3a3).
 - Cause: not found. The crash needs ngspice-45 with signoff's start-up file (it does not happen without `set ngbehavior=hsa`), the kit's varactor model, whose charge and well resistance are behavioral expressions, and the pa deck: with the units removed, or with a single unit, the deck loads, and the driver bench with 32 units runs at every corner.
-- Fix: none yet. The pa figures with the bank come from the copy of the deck without the breakpoint (tt, ff_hot) and from the pa bench itself (ss_hot); ss_cold has none.
+- Fix: the units are cap_var_hvt now (next note). The pa bench at tt ran with the lvt units on commit 02fcee7, and at ss_cold with the hvt units (commit d4814b6 less the lengthening), so the crash at tt was not seen again.
 
 ### The kit's cap_var_lvt crashed ngspice at ss_cold
-- Seen: with the phase bank's 30 cap_var_lvt units in the driver, the pa bench at ss_cold ended with a segmentation fault while ngspice set up the circuit, before the operating point (pa bench, commit 02fcee7, and the same deck run by hand with signoff's start-up file, with and without Gear integration). The wake bench at ss_cold and the driver bench at every corner ran.
+- Seen: the pa bench at ss_cold with the lvt units still ended with a segmentation fault while ngspice set up the circuit, before the operating point (pa bench, commit 02fcee7, and the same deck run by hand with signoff's start-up file, with and without Gear integration). The wake bench at ss_cold and the driver bench at every corner ran.
 - Cause: not found. The unit is a behavioural charge and resistor whose expressions hold log(cosh()) and tanh of the plate voltage. With the 30 units commented out, or with cap_var_hvt in their place, the same deck reached its transient.
-- Fix: the bank's units are cap_var_hvt, lengthened from 0.46 to 0.48 um to keep the delay range at ff_hot.
+- Fix: the bank's units are cap_var_hvt, lengthened from 0.46 to 0.48 um to keep the delay range at ff_hot (commit d4814b6). The pa bench at ss_cold then gave +14.01 dBm and a phase shift of 4.33 degrees (units of L 0.46).
+
+### The varactor model left its range under KLU
+- Seen: the one-transient sleep bench at ff_hot with the hvt units printed "out of range for cosh" from a unit's charge expression during the operating point, and signoff voids a run with any ngspice error (scratch tree of commit d4814b6 with the logic of commit 862fc12).
+- Cause: under KLU the first Newton steps of the operating point put some hundred volts across a unit.
+- Fix: the sleep bench's core transient uses Sparse 1.3, as every other bench of the core does. KLU was there for the logic's transistors, which now run in their own transient.
 ### Sleep bench past its time-out with the phase table
 - Seen: sleep bench at ff_hot with the table's 679-cell logic stopped at signoff's 45 minutes with no figure, after 44 CPU-minutes (RTL of commit 6cbb173). Without the table it takes 7.7 (scratch copy of commit 862fc12).
 - Cause: in a profile of the first 20 ns, each Newton iteration cost 4.2 times as much, the set-up 6.5 times, and every time point took 10.0 iterations against 3.3, so a whole run would take about 100 CPU-minutes. Every time step that the carrier sets solved the logic's 9,472 transistors as well. A trial of the logic alone that looked slow too had run without signoff's start-up file and spent its time in set-up (doc/phase_table.md, section Sleep bench CPU).
