@@ -1,6 +1,6 @@
 # Phase bank
 
-The driver chain carries a bank of 15 equal varactor units on each of the first stage's outputs, S1P and S1N. Each unit is a sky130_fd_pr__cap_var_lvt of W 1 and L 0.46 with its gate on S1 and its n-well (the control plate) driven by its own inverter (nfet 0.5 um, pfet 1 um) from PH[k]. The P and N units of index k switch together, so both paths always carry the same capacitance. The logic drives PH[k] high for k below the phase word (thermometer code, word 0 to 15).
+The driver chain carries a bank of 15 equal varactor units on each of the first stage's outputs, S1P and S1N. Each unit is a sky130_fd_pr__cap_var_hvt of W 1 and L 0.48 with its gate on S1 and its n-well (the control plate) driven by its own inverter (nfet 0.5 um, pfet 1 um) from PH[k]. The P and N units of index k switch together, so both paths always carry the same capacitance. The logic drives PH[k] high for k below the phase word (thermometer code, word 0 to 15).
 
 | PH[k] | plate | unit state |
 |---|---|---|
@@ -8,6 +8,17 @@ The driver chain carries a bank of 15 equal varactor units on each of the first 
 | high | VSS | accumulation, high capacitance |
 
 Word 0 is the bank's low-capacitance state, so PT_EN low adds the least delay. S1 was chosen because a fF there buys about ten times the delay it buys on CARP, and it costs the same switched charge.
+
+The bank was first built of cap_var_lvt units of L 0.46, and the figures below from commits 2ecd3a3 and 9b0225d are theirs. The lvt units crashed ngspice in the pa bench at ss_cold, and the units are now cap_var_hvt of L 0.48 (doc/failures.md). The driver bench on the hvt units (commit d4814b6, schematic with the extracted array) gives:
+
+| figure | tt (L 0.46) | ss_hot | ff_hot |
+|---|---|---|---|
+| delay range, word 15 less word 0, the smaller line (ps) | 19.90 | 18.34 | 18.47 |
+| largest and smallest step (ps) | 1.63, 1.07 | 1.72, 0.79 | 1.50, 1.13 |
+| lowest and highest duty cycle at words 0 and 15 (%) | 47.59, 50.28 | 46.03, 49.96 | 48.50, 51.08 |
+| lowest VDD switching at every word (V) | 1.45 | 1.45 | 1.45 |
+
+The tt column is from the hvt units at L 0.46, before they were lengthened. The CI run's driver rows give every corner on the present circuit.
 
 ## Unit capacitance
 
