@@ -291,9 +291,16 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
      - The model's phase error grows toward low codes, up to 2.66 deg below
        code 16 at tt, and it jumps up to 3 deg between neighbouring codes
        under 10.
-     - Not yet mended. It is the first part of the phase compensation's
-       work.
-     - An agreement run over more codes and corners: not run yet.
+     - Mended in part. The network's impedance is taken from half the
+       drains' difference, each cell weight and side keeps its own current
+       phase, the carrier's delay follows die VDD, and the swing is solved
+       as the drain's amplitude (doc/model.md). The jumps at low codes are
+       gone (0.3 deg between codes 17 and 18 at ss_hot). 1 deg at every
+       code and corner is out of reach after four attempts, and the phase
+       bench corrects its words from transistor points.
+     - ``make agree-corners`` at codes 16, 32, 64 and 127 at all four
+       corners (model of commit 2c68bd7): 2.80 deg and 0.212 dB at worst,
+       recorded in doc/model.md; the agreement rows at tt in CI: run.
    * - V6
      - minor
      - The third harmonic at the load was -22.0 dBc at ff_hot and the
@@ -311,16 +318,28 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        of the transistors' would miss the 2 deg target at ss_hot and
        ff_hot.
      - The model's phase to come within 1 deg at codes 16, 32, 64 and 127 at
-       every corner before the table is trusted.
-     - Agreement at four corners and four codes: not run yet.
+       every corner before the table is trusted. It does at ss_cold and
+       ss_hot but not at tt and ff_hot (1.98 and 2.80 deg), so at those
+       corners the phase bench runs the whole circuit with the model's
+       words, bends the model's curve by the errors it finds at codes 16
+       and 64, chooses the words again and reruns the codes whose word
+       moved.
+     - ``make agree-corners`` (doc/model.md): run. The phase bench prints
+       first_pass_residual_deg, the corrections at codes 16 and 64 and
+       residual_deg at tt and ff_hot in CI: runs.
    * - P2
      - major
      - A table indexed by the code's upper bits is too coarse, and a 16 ps
        range is used up at ff_hot.
-     - 64 entries or 32 interpolated, 18 ps of range at ff_hot, the table's
-       and the bank's sleep leakage budgeted at 2 uA.
-     - The phase bench's model sweep and the sleep bench with the table:
-       not built yet.
+     - 32 entries interpolated at CODE[1] (rtl/coira_phase_table.sv), 18 ps
+       of range at ff_hot (row phase_range), the table's and the bank's
+       sleep leakage budgeted at 2 uA. The sleep bench runs the core and
+       the 679-cell logic as two transients, since one transient of both
+       would take about 100 CPU-minutes.
+     - The phase bench's model over every code at every corner
+       (phase_model_residual) and the sleep bench with the table and the
+       bank (0.4799 uA at ff_hot, the two 0.07 uA of it, doc/phase_table.md):
+       run, in CI.
    * - P3
      - major
      - The CPU budget did not add up: the model's 24 runs and the
@@ -339,8 +358,17 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
      - major
      - A bank of 15 cap_var units on S1 stops the N path at words 8 to 15 at
        ss, -40 C and 1.5 V, and word 0 is not the signed chain.
-     - The chain to be resized with the bank in it.
-     - Driver bench at ss_cold and 1.5 V at words 0 to 15: not built yet.
+     - Both first stages act as inverters with their series sleep devices
+       three and four times the signal device, and cross-coupled pair 1 is
+       doubled (doc/phase_bank.md). The chain switches at every word at
+       1.5 V at every corner. CARN's duty cycle at word 15 at ss_hot is
+       46.0%, under the 47% set, and the step between words is above
+       1.2 ps, which 15 equal units cannot give with 18 ps of range: both
+       stand on the pending list.
+     - The driver bench sweeps every word at every corner and checks 1.5
+       and 1.45 V (rows phase_range, phase_step, carrier_duty_low,
+       carrier_duty_high, chain_low_vdd), and the pa bench holds PT_EN low
+       at every corner: runs, in CI.
    * - P5
      - major
      - An assembled core gets no DRC, LVS or extraction unless listed, and a
