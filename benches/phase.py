@@ -22,7 +22,7 @@ WORDS = 16
 ENTRIES = 32                    # one word for each value of CODE[6:2], interpolated at CODE[1]
 BANK_RUN_WORDS = (0, 8, 15)     # the bank's delay is smooth in the word, so three runs stand for sixteen
 FIRST_CODE = 16                 # the codes held to code 127's phase
-TIE_DEG = 0.05
+TIE_DEG = 0.2                  # a higher word for code 127 must gain more than this
 TRANSISTOR_CODES = (16, 64, 127)
 # The transistor runs cost about 15 CPU-minutes a corner, so they are made at
 # the corners of least and most phase shift that the rows hold.
