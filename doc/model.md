@@ -25,6 +25,7 @@ The array's output at each code solves the drain's fundamental V and its even-mo
 - Mean: each drain sits below VDDPA by the network's DC resistance times a side's DC current.
 - Output: the load's voltage is the network's transfer H times the differential drain voltage 2V. Its phase is taken against the carrier source, so the driver chain's delay is in it.
 - Carrier delay: the selected pre-drivers load the carrier a little more, so the carrier reaches them 1.4 ps later at code 127 than at code 0 (driver runs at tt). Die VDD also sags at the higher codes, by the leads' resistance times the code's own currents: 0.2 ohm times the VDD current and 0.1 ohm times the VDDPA current, which shares the ground lead (3.3 mV at code 16 and 9.9 mV at code 127 at tt). A driver run at 20 mV below the corner's VDD gives the carrier's delay per volt, 138 ps/V at tt and 196 ps/V at ss_hot. The cell runs use the carrier of code 127 with die VDD at the board's, and each code's phase is advanced by the loading delay that it saves, taken linear in the code, and retarded by its die drop times the delay per volt.
+- Phase bank: the varactor bank's word delays the carrier by d(w) from word 0, so the output turns by -360 f0 d(w). The model takes the word as the number of PH lines high, from its own logic, and d(w) from a `bank_delay_ps` line of its table, which the phase bench adds from driver runs at the corner (benches/phase.py). A word above 0 with no such line stops the model.
 - Interpolation: every quantity is cubic in the swing and the even-mode term between the grid's points (Hermite curves with secant slopes) and linear in the mean drop. At the whole circuit's own operating points at tt, linear interpolation put the cells' current 2 to 6% low and the drain's phase up to 1 degree off at codes 64 and 127 against cell runs made at those exact points.
 - Mismatch: each array cell's contribution is scaled by its DC current over that of the single cell whose curves it takes.
 
@@ -61,6 +62,7 @@ Key and value lines, then a line starting with `code`, then 128 rows of code, am
 | model | Characterises at the corner and seed, runs the model in Icarus over every code after its wake, and prints nonmonotonic_codes, min_step_lsb (the smallest step over the average step), inl_lsb (largest distance from the line through codes 0 and 127), and the model's output, step, phase shift, drain efficiency and supply power. |
 | agree | At tt in CI. The whole circuit with the extracted array runs codes 16, 64 and 127, one run a code, each taken on the first clock edge with the carrier parked and then run for 30 ns of carrier, and the model is characterised on the same netlist. It prints each code's amplitude and phase from both, gain_error_db and phase_error_deg, the worst of the three codes, and writes the transistor points for the datasheet's plot and agree_codes.txt. AGREE_CODES (or --codes) sets other codes. The deck's supplies are replaced by the corner's, so it runs at any corner. |
 | agree-corners | `make agree-corners`: the agree bench at codes 16, 32, 64 and 127 at tt, ss_cold, ss_hot and ff_hot, three corners at a time, and build/agree_corners/table.md with every code's figures, each corner's phase shift and the worst errors. |
+| phase | At each corner: the bank's delay from driver runs at words 0, 8 and 15 (the core at code 127 on ideal supplies, three carrier periods each), the sixteen words' delay from the quadratic through them, the 32 entries that bring every code from 16 to 127 nearest code 127's phase (found entry by entry from 31 down, with each candidate word of entry 31 as the reference), and the model over every code with the table loaded and PT_EN high. At tt and ff_hot it then runs the whole circuit at codes 16, 64 and 127 with the table preloaded into the logic and PT_EN high, bends the model's curve by the errors it finds at codes 16 and 64 (linear in the code, none at 127), chooses the words again with entry 31's word kept, and reruns the codes whose word moved. It prints residual_deg (transistors) and model_residual_deg (the model with the last table, on the bent curve where there are transistor points), and the EVM of 64-QAM with the table on and the amplitude inverse alone beside that of the full predistortion with the table off. |
 | evm | 64-QAM at 1 MSym/s through the model in Icarus at 10 samples a symbol, root-raised-cosine shaping of roll-off 0.5 and 16 symbols' span, 1,000 symbols from a named seed, with a static predistortion table made from the model's own table (amplitude inverse and AM-PM pre-rotation), and without one. |
 
 ## Limits of the model
