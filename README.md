@@ -92,17 +92,17 @@ We carry the segmented current-mode class-D^-1 polar PA of *A Highly Linear Dual
 
 - A single band, since the dual-band transformer would need EM models.
 - Each cell stacks a g5v0d10v5 cascode over an nfet_01v8 switch, since each drain peaks near pi times the drain supply (4.95 V at 1.575 V), which only the thick-oxide device stands.
-- A fixed cap_mim_m3_1 across the drains replaces varactor phase correction. It sets the differential tuning apart from the even-mode resonance at 2f0. It does not lower AM-PM, which follows the swing-dependent part of the drain capacitance whatever fixed capacitance sits beside it.
+- A fixed cap_mim_m3_1 across the drains sets the differential tuning apart from the even-mode resonance at 2f0. It does not lower AM-PM, which follows the swing-dependent part of the drain capacitance whatever fixed capacitance sits beside it. Varactor phase correction comes back as a mode of the driver chain, phase compensation, which is off (PT_EN low) unless a user loads its table and enables it.
 
 | block | file | notes |
 |---|---|---|
-| driver chain | cells/coira_driver.spice | Four tapered stages, back-to-back inverters between the paths after each stage, each pull-up matched to its pull-down at ss and -40 C. In sleep the first stage (NAND on the P path, NOR on the N path) parks the paths in opposite states. |
+| driver chain | cells/coira_driver.spice | Four tapered stages, back-to-back inverters between the paths after each stage, each pull-up matched to its pull-down at ss and -40 C. In sleep the first stage (NAND on the P path, NOR on the N path, each with its sleep device in series three to four times the signal device) parks the paths in opposite states. The phase bank, 15 cap_var_hvt units on each first-stage output with an inverter on each control plate, adds up to 18 ps or more of carrier delay at ff_hot (doc/phase_bank.md). |
 | AND pre-driver | cells/coira_predriver.spice | NAND and inverter, one per cell and side, the inverter sized with the cell's gate. Its pfet ratio sets the output at ss_hot against the supply power at tt. |
 | unit cells | cells/coira_cell.spice | Switch of 3.375 um and cascode of 9 um per unit weight, the width that the trade map chose (doc/trade.md). |
 | unit array | cells/coira_array.spice, layout/coira_array.py | 33 separate cells a side in a common-centroid order, the 0.40 pF MIM across the drains and 5.6 pF of VCAS decoupling along the mirror axis. Drawn by a klayout.db script and rated for 100 mA of stuck carrier a side (doc/layout.md). |
 | cascode bias | cells/coira_bias.spice | res_high_po ladder of 28 um units tapped at 0.947 VDD, 1.35 kohm at the tap and 0.11 mW at tt, 74 pF on VCAS, a precharge ladder of the same ratio, and a pull-down that grounds VCAS in sleep. The headers' enable pull-downs are weak, so the ladder and precharge turn on over about 20 ns and do not step the VDD lead current. |
 | core | cells/coira_core.spice | The level above, with 166 pF of VDD decoupling in 1 um fingers, the drawn VCAS routing's 0.70 ohm between the bias and the array, a 2.2 ohm and 664 pF snubber across die VDD (86,240 um2 of MOS gate) that damps the decoupling's ring with the leads, and a soft stop: a load from VDD to VSS that takes over the core's current when SLEEP rises and lets it decay over about 40 ns, so that the leads' current is not cut faster than their L/R (doc/die_vdd.md). |
-| logic | rtl/coira_logic.sv, rtl/coira_decoder.sv, rtl/coira_wake.sv, rtl/coira_clock_gate.sv | Code registered on the 20 MHz clock, decoded to T0..T30, B0 and B1, and the wake sequencer. |
+| logic | rtl/coira_logic.sv, rtl/coira_decoder.sv, rtl/coira_wake.sv, rtl/coira_clock_gate.sv, rtl/coira_phase_table.sv | Code registered on the 20 MHz clock, decoded to T0..T30, B0 and B1, the wake sequencer, and the phase table: 32 four-bit words loaded through a shift port, interpolated at CODE[1] and registered to PH0..PH14 with the segment lines (doc/phase_table.md). |
 | model | model/coira_pa.sv, model/characterise.py, model/array_solve.py | The real-number SystemVerilog model of the whole IP, logic included, and the block runs and solve that write its per-code table at each corner and seed (doc/model.md). |
 | flow | flow/ | The kit's stock OpenROAD flow (sky130hd) on the logic at 20 MHz, with slow and fast corners and a 5% derate. The clock tree is built on the gated clock only, because buffers on the free-running CLK would draw about 19 uA in sleep at ff_hot. |
 | output network | benches/network.spice | On the die and returned to die ground: coupled inductors of Q 12 and kit MIM capacitors, 140 ohm differential at 2.44 GHz. The feed, the leakage of the primary halves and the bypass resonate the drains at 4.88 GHz with no package lead in the loop, and a 7 ohm snubber damps the resonance of the bypass with the leads near f0/2. A series trap of 1 nH and a 0.47 pF MIM from the secondary to die ground takes the third harmonic down by 13 to 28 dB (doc/harmonics.md). The output pad reaches the load through an estimated 1 nH bond wire. At tt the network ac bench gives 140.0 ohm, a loaded Q of 2.50 and 83.8% efficiency, with an even-mode resonance at 4.88 GHz (`make network`, commit b4f2b97, before the trap, ideal inductors and kit MIM models). |
@@ -117,7 +117,9 @@ Every pfet is 0.18 um long: at 0.15 um the kit's pfet leaks about 40 nA/um at ff
 | CODE[6:0] | in | Amplitude code, registered on CLK |
 | CLK | in | 20 MHz amplitude clock |
 | EN | in | Wake when high, sleep when low |
-| RST_N | in | Power-on reset, active low |
+| RST_N | in | Power-on reset, active low, which also clears the phase table |
+| PT_EN | in | Phase compensation on, registered on CLK |
+| PT_DATA, PT_SHIFT | in | Phase table load, one bit a rising CLK edge while EN is high and PT_SHIFT is high, entry 0 first, each word's MSB first |
 | READY | out | High once VCAS has settled and codes pass |
 | DRAINP, DRAINN | out | Drains, to the output network |
 | VDD | supply | 1.62 to 1.98 V, drivers, bias and logic |
