@@ -16,7 +16,10 @@ CODE[6:0], EN, CLK 20 MHz ──► decoder and wake sequencer ─┘      BIAS_
 | CODE[6:0] | in | Amplitude code, registered on the rising edge of CLK |
 | CLK | in | 20 MHz amplitude clock |
 | EN | in | Wake when high, sleep when low |
-| RST_N | in | Reset, active low |
+| RST_N | in | Reset, active low. Also clears the phase table |
+| PT_EN | in | Phase compensation on when high, registered on CLK |
+| PT_DATA | in | Phase table data, one bit a clock |
+| PT_SHIFT | in | Shifts PT_DATA into the phase table on each rising CLK edge while EN is high |
 | READY | out | High once the bias has settled and codes pass |
 | OUT | out | Output pad of the on-die network, to the 50 ohm load through a bond wire |
 | VDD | supply | Drivers, bias and logic |
@@ -130,7 +133,7 @@ COIRA carries the segmented current-mode class-D^-1 polar PA of *A Highly Linear
 
 - A single band. The dual-band transformer needs EM models, which this flow does not have, so the network is one band of coupled inductors of Q 12 and kit MIM capacitors, tuned to 140 ohm differential at 2.44 GHz.
 - The cascode is a g5v0d10v5 device over an nfet_01v8 switch. Each drain peaks near pi times the drain supply, 4.95 V at 1.575 V, which only the thick-oxide device can stand. The thin switch's drain stays under 1.52 V over every record at ff_hot, into 50 ohm and into VSWR 3:1 (Ratings and stress, below).
-- A fixed cap_mim_m3_1 across the drains replaces varactor phase correction.
+- A fixed cap_mim_m3_1 across the drains replaces varactor phase correction in the signed design. Varactor phase compensation in the driver chain comes back as a mode, off unless PT_EN is high (Phase compensation, below).
 
 The fixed MIM (0.40 pF, 14 by 14 um) sets the differential tuning apart from the even-mode resonance at 2f0, which the feed inductance and the primary halves' leakage form with the drains' capacitance to ground. It does not lower AM-PM. At a drain tuned to a real impedance the phase moves by atan(omega R dC) with the swing-dependent part dC of the drain capacitance, whatever fixed capacitance sits beside it. The recorded run `make mim-doubled` shows this: with the MIM doubled and the network retuned to the same 140 ohm, the phase shift from code 127 to code 16 stays at 10.6 degrees on transistors, and the output falls by 0.07 dB. The model predicts the same direction.
 
