@@ -172,3 +172,7 @@ The driver, network and wake runs of the model's characterisation are now made o
 | 2 | 0.2869 and 0.2872 | 8.703 and 8.695 | 15.521 and 15.520 |
 
 A seed's run took 97 s of wall time with eleven runs on the eight cores, against 144 s in the CI, where its driver and wake runs took 24 and 33 s. A first trial that took the cell runs from the nominal devices too was not kept: the two seeds then gave a min_step_lsb of 0.2872 and 0.2882, so the spread between codes had gone with the cells' own mismatch.
+
+The sleep bench with the phase table's 679-cell logic in one transient with the core and its carrier would take about 100 CPU-minutes at ff_hot (doc/phase_table.md). It now runs the core with its carrier and the logic with its clock as two transients side by side and adds their currents: 5.9 CPU-minutes at ff_hot with the table (3.3 wall), where the one transient took 7.7 without it. On the tree of commit 862fc12, without the table, the two transients read 0.4114 uA against the one transient's 0.3932.
+
+The phase bench runs the whole circuit at tt and ff_hot only, with the model alone at ss_cold and ss_hot. At tt and ff_hot the model's words are corrected from a first pass of codes 16, 64 and 127, and a second pass reruns the codes whose word moved, so a corner takes three to five whole-circuit runs. The runs of a pass go side by side, one thread each, so that a corner's wall time is that of two runs.
