@@ -88,16 +88,19 @@ def parse_codes(text):
     return np.array([rows[code] for code in range(CODES)])
 
 
-def run_model(table, folder):
-    executable = folder / "model_codes.vvp"
+def run_model(table, folder, words=None):
+    """Every code's output from the model, with the phase table loaded from words and PT_EN high if given."""
+    name = "phase_codes" if words else "model_codes"
+    executable = folder / f"{name}.vvp"
     sources = [str(ROOT / "model" / "coira_pa.sv"), *sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")),
                str(ROOT / "benches" / "model_codes_tb.sv")]
+    loaded = [f"-Pmodel_codes_tb.WORDS=\"{words}\""] if words else []
     compile_run = subprocess.run(["iverilog", "-g2012", "-s", "model_codes_tb", f"-Pmodel_codes_tb.TABLE=\"{table}\"",
-                                  "-o", str(executable), *sources], capture_output=True, text=True)
+                                  *loaded, "-o", str(executable), *sources], capture_output=True, text=True)
     if compile_run.returncode != 0:
         raise BenchError(f"iverilog failed:\n{compile_run.stderr}")
     run = subprocess.run(["vvp", "-n", str(executable)], capture_output=True, text=True, timeout=600)
-    (folder / "model_codes.log").write_text(run.stdout + run.stderr)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
     if run.returncode != 0:
         raise BenchError(f"vvp failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
     return parse_codes(run.stdout)

@@ -204,25 +204,6 @@ def residuals(transistors, codes=(16, 64)):
     return {code: measure.wrap_degrees(transistors[code][1] - transistors[127][1]) for code in codes}
 
 
-# MODEL WITH THE TABLE
-
-def run_model(table, words, folder):
-    """Every code's amplitude and phase from the model with the table loaded and PT_EN high."""
-    executable = folder / "phase_codes.vvp"
-    sources = [str(ROOT / "model" / "coira_pa.sv"), *sorted(str(path) for path in (ROOT / "rtl").glob("*.sv")),
-               str(ROOT / "benches" / "phase_codes_tb.sv")]
-    compile_run = subprocess.run(["iverilog", "-g2012", "-s", "phase_codes_tb",
-                                  f"-Pphase_codes_tb.TABLE=\"{table}\"", f"-Pphase_codes_tb.WORDS=\"{words}\"",
-                                  "-o", str(executable), *sources], capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise PhaseError(f"iverilog failed:\n{compile_run.stderr}")
-    run = subprocess.run(["vvp", "-n", str(executable)], capture_output=True, text=True, timeout=600)
-    (folder / "phase_codes.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0:
-        raise PhaseError(f"vvp failed:\n{run.stdout[-2000:]}{run.stderr[-2000:]}")
-    return model_bench.parse_codes(run.stdout)
-
-
 # TRANSISTORS WITH THE TABLE
 
 def logic_with_table(words, folder):
@@ -314,7 +295,7 @@ def main(argv=None):
         words_file = folder / "phase_words.hex"
         write_words(words_file, words)
         banked = banked_table(table, delays, folder / "coira_pa_banked.table", curve)
-        rows = run_model(banked.resolve(), words_file.resolve(), folder)
+        rows = model_bench.run_model(banked.resolve(), folder, words_file.resolve())
         expected = compensated(curve, delays, words)
         if np.max(np.abs(rows[1:, 1] - expected[1:])) > 0.01:
             raise PhaseError("the model's phase with its table loaded is not the words' phase")
