@@ -138,16 +138,17 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | pa | Wakes with the carrier parked, takes code 16 on the first clock edge, starts the carrier 29 ns before the next edge and runs code 127 for 30 ns after it, and writes each record as it ends. Gear integration. |
 | en_fall | Wakes, starts the carrier straight into code 127, and lets EN fall 20 ns later with the carrier running. Prints the highest die VDD over the whole run, at 0.5 and 0.75 nH leads. |
 | wake | EN rises at t = 0 with the whole array loading VCAS, no carrier. |
-| sleep | EN low with the clock and the carrier running, 130 ns, currents from both supplies over two windows of one clock period after a 30 ns lead-in. The logic runs as its synthesized netlist of kit standard cells (Yosys, `make logic-cells`) on the die's VDD, so its leakage and the clock's charge are in the current, and it prints the logic's share apart (logic_ua). |
+| sleep | EN low, 130 ns, currents over two windows of one clock period after a 30 ns lead-in, as two transients side by side (benches/sleep.py): the core with the carrier running and the logic's sleep levels on the die's rails, and the logic as its synthesized netlist of kit standard cells (Yosys, `make logic-cells`) with the clock running on an ideal supply at the corner's VDD. current_ua is their sum, and logic_ua and core_ua the parts. |
 | model | The model's block runs at the corner and seed (doc/model.md), then the SystemVerilog model in Icarus over every code: nonmonotonic_codes, min_step_lsb, inl_lsb, and the model's output, step, phase shift, drain efficiency and supply power. 20 mismatch seeds at tt for the monotonic row, and every corner for inl and monotonic_nominal (tt only, no mismatch). |
-| agree | The whole circuit with the extracted array at codes 16, 64 and 127, one run a code (the code on the first clock edge with the carrier parked, then 30 ns of carrier), and the model's table at tt on the same netlist. |
+| agree | The whole circuit with the extracted array at codes 16, 64 and 127, one run a code (the code on the first clock edge with the carrier parked, then 30 ns of carrier), and the model's table at tt on the same netlist. `make agree-corners` runs it at codes 16, 32, 64 and 127 at every corner (doc/model.md). |
+| phase | The phase table at the corner: the bank's delay from driver runs at words 0, 8 and 15, the words that bring every code to code 127's phase in the model, and at tt and ff_hot the whole circuit at codes 16, 64 and 127 with the table preloaded and PT_EN high, in two passes, the second on words corrected from the first (doc/model.md). Prints residual_deg (transistors), model_residual_deg, and the EVM with the table on and the amplitude inverse alone. |
 | sleep_dc | The core alone in sleep at DC: operating point with the carrier parked and the logic's outputs forced to their sleep levels, current from both supplies (row sleep_core_dc, and the row that the ladder fault must fail). |
 | evm | 64-QAM at 1 MSym/s through the model in Icarus at 10x oversampling, with and without a static predistortion table made from the model's own table, at every corner. |
-| logic | The self-checking Icarus testbench around the model (every code decoded and registered, codes held at zero until READY, the wake sequence's timing, EN falling with CLK stopped, EN toggling in the wake; a check that never ran counts as failed) and the reset test (every output bit X or Z after RST_N asserted before any clock edge, in four cases). |
+| logic | The self-checking Icarus testbench around the model (every code decoded and registered, codes held at zero until READY, the wake sequence's timing, EN falling with CLK stopped, EN toggling in the wake, the phase table loaded through its port and read back at every code, PT_EN low giving word 0, reset clearing the table, EN falling during a load, a code and its word changing on the same edge; a check that never ran counts as failed) and the reset test (every output bit X or Z after RST_N asserted before any clock edge, in four cases). |
 | flow | The stock OpenROAD flow on the logic, then the routed slack at the slow and fast corners with a 5% derate: route violations and the worst of setup and hold at each corner. |
 | cell | DC unit current of one weight-4 cell at the corner (design check). |
 | network | ac bench of the output network in the board's arrangement, with 0.85 pF from each drain to die ground in place of the array (design check). |
-| driver | Duty cycle of the carrier at CARP and CARN and its delay from the source, with the whole core as the load at code 127 and ideal supplies at the die (design check). |
+| driver | Delay from the source and duty cycle of CARP and CARN at every phase word, with the whole core as the load at code 127 and ideal supplies at the die, and every word again at 1.5 and 1.45 V (rows phase_range, phase_step, carrier_duty_low, carrier_duty_high, chain_low_vdd). |
 | mismatch | DC current of one cell of each weight with mismatch, over 20 seeds at tt by `make mismatch` (design check). |
 | array | DC current of one side of the drawn unit array over the 128 codes, counting steps that do not rise, with the smallest step in LSB (the bench of signoff/unit_array.toml). |
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
