@@ -186,8 +186,11 @@ print vdd_w0_mw vdd_w8_mw vdd_w15_mw unit_high_ff unit_low_ff missing
 * Every word again, one carrier period each after two at word 0, with the
 * carrier and the PH lines scaled to the supply, and a coarser time step,
 * since only the swing is judged. A word passes when CARP
-* rises past 80% of VDD within its period and falls past 20% within the
-* next, and CARN does the same the other way round.
+* rises past 80% of VDD within one and a half periods of its period's start
+* and falls past 20% within a period after that, and CARN does the same the
+* other way round. The half period more is there because at 1.5 V and
+* -40 C the chain's own delay from the source is about one period, and an
+* edge that had switched came 9 ps past a window of one period.
 set failing = 0
 foreach supply_v 1.5 1.45
   if $failing = 0
@@ -213,7 +216,7 @@ foreach supply_v 1.5 1.45
       if lv_p_rise < start
         let stuck = stuck + 1
       end
-      if lv_p_rise > start + period
+      if lv_p_rise > start + 1.5*period
         let stuck = stuck + 1
       end
       if lv_p_fall < lv_p_rise
@@ -225,7 +228,7 @@ foreach supply_v 1.5 1.45
       if lv_n_fall < start
         let stuck = stuck + 1
       end
-      if lv_n_fall > start + period
+      if lv_n_fall > start + 1.5*period
         let stuck = stuck + 1
       end
       if lv_n_rise < lv_n_fall

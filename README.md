@@ -12,58 +12,65 @@ CODE[6:0], EN, CLK 20 MHz ──► decoder and wake sequencer ─┘      BIAS_
 
 ## Results
 
-All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone with an empty HOME at commit 2ecef2b. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa, wake, agree and en_fall benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The verdict is SIGNOFF OPEN: every row of the specification is met at its corners and seeds and every planted fault is caught, and the two rows of our own on die VDD miss at ff_hot by 1 to 4 mV, stand as out of reach after three attempts (doc/die_vdd.md) and are on the pending list. The stretch row inl is missed and printed.
+All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone with an empty HOME at commit @CI@. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa, wake, agree, phase and en_fall benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The locked rows are measured with PT_EN low, so the phase bank sits at word 0. The verdict is SIGNOFF OPEN: every row of the specification is met at its corners and seeds and every planted fault is caught. Of our own rows, the two on die VDD miss at ff_hot by 1 to 3 mV and stand as out of reach after three attempts (doc/die_vdd.md), and the phase bank's step between words and CARN's duty cycle at ss_hot miss (doc/phase_bank.md); all four are on the pending list. The stretch row inl is missed and printed.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | specification |
 |---|---|---|---|---|---|
-| output at code 127 (dBm), extracted | 15.67 | 14.29 | 12.92 | 16.33 | +12 or more |
-| drain efficiency at code 127 (%), extracted | 53.5 | 49.5 | 41.2 | 52.9 | 25 or more |
-| phase shift, code 127 to 16 (deg), extracted | 10.6 | 4.4 | 4.5 | 14.9 | 20 or less |
-| supply power at code 127 (mW) | 117.2 | 89.9 | 84.8 | 142.9 | 120 or less, at tt |
-| output step, code 127 over code 16 (dB) | 13.2 | 15.5 | 15.9 | 11.7 | 10 to 24 |
+| output at code 127 (dBm), extracted | 15.61 | 14.01 | 12.53 | 16.30 | +12 or more |
+| drain efficiency at code 127 (%), extracted | 54.0 | 48.9 | 40.2 | 53.3 | 25 or more |
+| phase shift, code 127 to 16 (deg), extracted | 9.9 | 4.3 | 4.8 | 14.4 | 20 or less |
+| supply power at code 127 (mW) | 115.9 | 87.3 | 81.8 | 142.1 | 120 or less, at tt |
+| output step, code 127 over code 16 (dB) | 13.2 | 15.4 | 15.6 | 11.7 | 10 to 24 |
 | wake, VCAS within 1% (us) | 0.170 | 0.188 | 0.196 | 0.158 | 2 or less |
-| sleep current, both supplies, logic as kit cells (uA) | | | | 0.391 | 5 or less, at ff_hot |
+| sleep current, both supplies, logic as kit cells (uA) | | | | 0.480 | 5 or less, at ff_hot |
 | model: codes that fail to rise, 20 mismatch seeds | 0 in every seed | | | | 0 |
-| model against the extracted whole circuit, codes 16, 64 and 127: gain (dB), phase (deg) | 0.36, 2.30 | | | | 0.5, 3 |
-| model: INL before predistortion (LSB), stretch | 27.8 | 11.7 | 10.7 | 36.5 | 1 or less (missed) |
-| model: EVM of 64-QAM with predistortion (%), stretch | 0.20 | 0.17 | 0.16 | 0.23 | 4 or less |
+| model against the extracted whole circuit, codes 16, 64 and 127: gain (dB), phase (deg) | 0.18, 2.13 | | | | 0.5, 3 |
+| model: INL before predistortion (LSB), stretch | 30.6 | 15.2 | 14.6 | 37.9 | 1 or less (missed) |
+| model: EVM of 64-QAM with predistortion (%), stretch | 0.21 | 0.17 | 0.17 | 0.24 | 4 or less |
 | logic bench: failed or missing checks; reset test: unknown outputs | 0; 0 | | | | 0; 0 |
-| flow: route violations; worst slack at the slow and fast corners (ns) | 0; 0.297, 0.110 | | | | 0; 0 or more |
+| flow: route violations; worst slack at the slow and fast corners (ns) | 0; 0.318, 0.102 | | | | 0; 0 or more |
 
 Rows of our own, from the same run:
 
 | row | tt | ss_cold | ss_hot | ff_hot | limit |
 |---|---|---|---|---|---|
 | die VDD over the pa record (V) | 1.801 | 1.621 | 1.621 | 1.981 (out of reach) | 1.98 or less |
-| die VDD over the en_fall record, 0.5 and 0.75 nH leads (V) | 1.802, 1.803 | 1.632, 1.629 | 1.631, 1.628 | 1.982, 1.984 (out of reach) | 1.98 or less |
-| thin-switch drain over the pa record (V) | 1.195 | 0.874 | 1.121 | 1.480 | 1.98 or less |
+| die VDD over the en_fall record, 0.5 and 0.75 nH leads (V) | 1.802, 1.803 | 1.632, 1.629 | 1.630, 1.627 | 1.981, 1.983 (out of reach) | 1.98 or less |
+| thin-switch drain over the pa record (V) | 1.195 | 0.893 | 1.127 | 1.479 | 1.98 or less |
 | model without mismatch: codes that fail to rise | 0 | | | | 0 |
-| core in sleep at DC, both supplies (uA) | 0.0010 | 0.0005 | 0.0048 | 0.184 | 2 or less |
+| core in sleep at DC, both supplies (uA) | 0.0010 | 0.0005 | 0.0049 | 0.185 | 2 or less |
+| phase compensation, transistors: worst of codes 16 and 64 against 127 with the table (deg) | 0.91 | | | 0.74 | 2 or less |
+| phase compensation, model: worst of codes 16 to 127 against 127 with the table (deg) | 0.86 | 0.90 | 0.75 | 0.88 | 2 or less |
+| phase bank: delay at word 15 less word 0 (ps) | 20.6 | 21.2 | 18.3 | 18.5 | 18 or more at ff_hot |
+| phase bank: largest step between words (ps) | 1.69 | 1.75 | 1.72 | 1.50 | 1.2 or less (missed) |
+| carrier duty cycle at words 0 and 15, lowest and highest (%) | 47.5, 50.3 | 48.2, 49.4 | 46.0, 50.0 | 48.5, 51.1 | 47 to 53 (missed at ss_hot) |
+| lowest VDD at which the chain switches at every word (V) | 1.45 | 1.5 | 1.45 | 1.45 | 1.5 or less |
 
 Design checks from the same run (extracted array, the model's rows from the model bench at each corner without mismatch):
 
 | check | tt | ss_cold | ss_hot | ff_hot |
 |---|---|---|---|---|
-| VDDPA power (mW) | 69.0 | 54.2 | 47.6 | 81.3 |
-| VDD power (mW) | 48.2 | 35.7 | 37.2 | 61.7 |
-| efficiency from both supplies at code 127 (%) | 31.5 | 29.8 | 23.1 | 30.1 |
-| lowest drain voltage (V) | 0.17 | 0.26 | 0.34 | 0.12 |
-| highest drain voltage over the record (V) | 4.17 | 3.24 | 2.88 | 4.77 |
-| even-mode 2f0 amplitude (V) | 0.77 | 0.41 | 0.26 | 0.97 |
-| second harmonic at the load (dBc) | -46.8 | -35.3 | -41.0 | -52.0 |
-| third harmonic at the load (dBc) | -58.5 | -39.6 | -38.7 | -39.4 |
-| largest component at k f0/8 (dBc) | -88.5 | -83.3 | -80.6 | -79.0 |
-| VCAS ripple behind the routing, peak to peak (%) | 3.1 | 1.4 | 1.4 | 4.3 |
-| VDD ripple at the die, peak to peak (mV) | 11.7 | 8.2 | 7.6 | 14.5 |
-| model: output at code 127 (dBm) | 15.52 | 14.19 | 12.66 | 16.03 |
-| model: phase shift, code 127 to 16 (deg) | 8.6 | 2.9 | 0.1 | 11.2 |
-| model: step, code 127 over 16 (dB) | 13.4 | 15.8 | 16.1 | 11.6 |
-| model: supply power at code 127 (mW) | 118.3 | 92.2 | 86.5 | 143.0 |
-| model: EVM without predistortion (%) | 8.0 | 3.4 | 3.6 | 11.1 |
+| VDDPA power (mW) | 67.4 | 51.5 | 44.5 | 80.0 |
+| VDD power (mW) | 48.5 | 35.8 | 37.3 | 62.1 |
+| efficiency from both supplies at code 127 (%) | 31.4 | 28.8 | 21.9 | 30.0 |
+| lowest drain voltage (V) | 0.18 | 0.24 | 0.30 | 0.13 |
+| highest drain voltage over the record (V) | 4.08 | 3.06 | 2.66 | 4.72 |
+| even-mode 2f0 amplitude (V) | 0.72 | 0.28 | 0.11 | 0.94 |
+| second harmonic at the load (dBc) | -46.6 | -43.9 | -39.0 | -46.6 |
+| third harmonic at the load (dBc) | -55.9 | -37.8 | -36.9 | -39.9 |
+| largest component at k f0/8 (dBc) | -87.0 | -82.5 | -83.5 | -79.3 |
+| VCAS ripple behind the routing, peak to peak (%) | 2.7 | 1.0 | 1.0 | 4.0 |
+| VDD ripple at the die, peak to peak (mV) | 11.4 | 8.1 | 7.3 | 14.2 |
+| model: output at code 127 (dBm) | 15.55 | 14.11 | 12.53 | 16.14 |
+| model: phase shift, code 127 to 16 (deg) | 10.3 | 5.2 | 4.6 | 12.1 |
+| model: step, code 127 over 16 (dB) | 13.1 | 15.3 | 15.4 | 11.4 |
+| model: supply power at code 127 (mW) | 114.6 | 87.9 | 82.3 | 140.0 |
+| model: EVM without predistortion (%) | 8.9 | 4.9 | 4.9 | 11.6 |
+| model: EVM with the phase table on and the amplitude inverse alone (%) | 0.32 | 0.34 | 0.27 | 0.42 |
 
-Over the 20 mismatch seeds the model's smallest step is 0.279 to 0.291 LSB, at the top codes, where the output compresses. The sleep current holds 0.196 uA of the logic, averaged over a clock period. The flow's setup slack is 11.97 ns at the slow corner and 13.87 ns at the fast one, and its hold slack sets both worst figures.
+Over the 20 mismatch seeds the model's smallest step is 0.266 to 0.278 LSB, at the top codes, where the output compresses. The sleep current holds 0.274 uA of the logic with its phase table, averaged over a clock period, of which the table takes about 0.07 (doc/phase_table.md). The flow's setup slack is 11.23 ns at the slow corner and 13.59 ns at the fast one, and its hold slack sets both worst figures.
 
-The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot, and a supply power of 110 mW at tt before anything is added. ss_hot gives +12.92 dBm and ff_hot 11.7 dB. The supply power is 117.2 mW. Ten trials on the driver chain, the pre-drivers, the bias ladder and the cross-coupled pairs each gave up the output at ss_hot or the phase shift or saved too little, and the kept one (a bias ladder of four times the resistance and the driver's third cross-coupled pair halved) saves 0.54 mW (doc/power.md). With every wire load not yet drawn doubled the supply power is 119.86 mW, inside the specification's 120 (doc/wire_margin.md). 110 mW stands on the pending list. The 3f0 trap of the output network lowers the third harmonic by 13 to 28 dB and adds 1.4 deg of phase shift at ff_hot (doc/harmonics.md). The VDD damping and the soft stop hold die VDD to the thin-oxide rating except for 1 to 4 mV at ff_hot, where the board's VDD is itself 1.98 V (doc/die_vdd.md). The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
+The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot, and a supply power of 110 mW at tt before anything is added. ss_hot gives +12.53 dBm, 0.39 dB less than before the phase bank, and ff_hot 11.7 dB. The supply power is 115.9 mW, 1.3 mW less than before the bank went in with the resized first stage of the driver chain. Ten trials on the driver chain, the pre-drivers, the bias ladder and the cross-coupled pairs each gave up the output at ss_hot or the phase shift or saved too little, and the kept one (a bias ladder of four times the resistance and the driver's third cross-coupled pair halved) saves 0.54 mW (doc/power.md). With every wire load not yet drawn doubled the supply power is 119.86 mW, inside the specification's 120 (doc/wire_margin.md). 110 mW stands on the pending list. The 3f0 trap of the output network lowers the third harmonic by 13 to 28 dB and adds 1.4 deg of phase shift at ff_hot (doc/harmonics.md). The VDD damping and the soft stop hold die VDD to the thin-oxide rating except for 1 to 4 mV at ff_hot, where the board's VDD is itself 1.98 V (doc/die_vdd.md). The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
 
 The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` (the same `.ci/run`, commit 2ecef2b), which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
 

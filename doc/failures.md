@@ -213,3 +213,8 @@ those after it simulate the extracted array.
 - Seen: sleep bench at ff_hot with the table's 679-cell logic stopped at signoff's 45 minutes with no figure, after 44 CPU-minutes (RTL of commit 6cbb173). Without the table it takes 7.7 (scratch copy of commit 862fc12).
 - Cause: in a profile of the first 20 ns, each Newton iteration cost 4.2 times as much, the set-up 6.5 times, and every time point took 10.0 iterations against 3.3, so a whole run would take about 100 CPU-minutes. Every time step that the carrier sets solved the logic's 9,472 transistors as well. A trial of the logic alone that looked slow too had run without signoff's start-up file and spent its time in set-up (doc/phase_table.md, section Sleep bench CPU).
 - Fix: benches/sleep.py runs the core with its carrier and the logic with its clock as two transients side by side and adds their currents (commit d4814b6). 0.4799 uA at ff_hot in 5.9 CPU-minutes. On the tree of commit 862fc12 the two transients read 0.018 uA above the one.
+
+### The driver bench called a late edge a stopped chain
+- Seen: the clean-clone CI run of commit 753eac0 gave chain_low_vdd 1.62 V at ss_cold, one failed check at 1.5 V, with the hvt units of L 0.48. Printed at that check (driver bench at ss_cold, scratch copy of the same commit): at word 13 CARN fell 419 ps after the start of the word's carrier period of 410 ps, and rose 173 ps later. CARP rose 394 ps after the start.
+- Cause: the check gave each word's first edge one carrier period from the start of the source's period, while at 1.5 V and -40 C the chain's own delay is about one period, and it grows by the bank's step with every word. The chain was switching.
+- Fix: the first edge of each word may come within one and a half periods of the period's start, and each next edge must still come within a period of the one before. The driver bench at ss_cold then gives 1.5 V, with every word switching at 1.5 V and failed checks at 1.45 V (uncommitted change on commit fdd2d18).
