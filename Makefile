@@ -12,7 +12,7 @@ CROSSED_CORNERS := ss_cold_lowrc ff_hot_lowsupply ff_cold sf fs tt_cold tt_hot
 CROSSED_BENCHES := driver cell wake network sleep pa
 RUN_COMMIT = $(shell git rev-parse --short HEAD)$(if $(shell git status --porcelain -- cells benches signoff corners scripts model rtl layout), with uncommitted changes)
 
-.PHONY: all check logic logic-cells flow pa wake sleep en-fall cell network model agree agree-corners leads layout layout-png trade carrier-stuck vswr band mismatch crossed mim-doubled power-split wire-margin plots test signoff pending lock clean
+.PHONY: all check logic logic-cells flow pa wake sleep en-fall cell network model agree agree-corners phase-plot leads layout layout-png trade carrier-stuck vswr band mismatch crossed mim-doubled power-split wire-margin plots test signoff pending lock clean
 
 all: check
 
@@ -196,6 +196,19 @@ plots: logic layout
 	$(PYTHON) scripts/plots/efficiency.py build/plots/evm/spec/evm/tt/characterise/coira_pa.table build/plots/pa/spec/pa/tt \
 		--run "model characterised in the evm bench at tt, points from the pa bench at tt, extracted array, other blocks on schematics, $(PLOTS_RUN)"
 	$(KLAYOUT_PYTHON) layout/plot_layout.py
+
+# The phase against code with the phase table off and on at tt and ff_hot,
+# doc/phase.png. PHASE_RUNS names a sign-off run's spec folder instead of
+# running the phase bench here (four whole-circuit passes, about 40 minutes).
+PHASE_RUNS ?=
+phase-plot: logic layout
+	$(if $(PHASE_RUNS),,signoff sim $(CONFIG) phase --corner tt --out build/plots/phase_tt)
+	$(if $(PHASE_RUNS),,signoff sim $(CONFIG) phase --corner ff_hot --out build/plots/phase_ff_hot)
+	$(PYTHON) scripts/plots/phase.py \
+		--run tt $(if $(PHASE_RUNS),$(PHASE_RUNS)/phase/tt,build/plots/phase_tt/spec/phase/tt) \
+		--run ff_hot $(if $(PHASE_RUNS),$(PHASE_RUNS)/phase/ff_hot,build/plots/phase_ff_hot/spec/phase/ff_hot) \
+		--caption "phase bench at tt and ff_hot, $(PLOTS_RUN), written by scripts/plots/phase.py: model and whole circuit with the extracted array" \
+		--out doc/phase.png
 
 mismatch:
 	signoff sim $(CONFIG) mismatch --corner tt --samples $(MISMATCH_SEEDS) -j 2 --out build/mismatch

@@ -46,7 +46,7 @@ def plot(runs, path, caption):
         colour = colours.get(corner, "black")
         axes.plot(codes[1:], run["off"][1:], color=colour, linestyle="--", linewidth=1.0,
                   label=f"{corner}, PT_EN low, model")
-        axes.plot(codes[1:], run["on"][1:], color=colour, linewidth=1.4, label=f"{corner}, PT_EN high, model")
+        axes.plot(codes[1:], run["on"][1:], color=colour, linewidth=1.4, label=f"{corner}, PT_EN high, model bent through the transistor points")
         if run["points"]:
             marked = sorted(run["points"])
             axes.plot(marked, [run["points"][code] for code in marked], "^", color=colour, markersize=7,
