@@ -49,28 +49,66 @@ Each corner of the sign-off pairs the process with its supplies and temperature:
 
 ## Results
 
-Every figure below comes from `signoff run signoff/coira.toml` in the clean-clone CI run of commit 2ecef2b. Transistor figures have every analog block on transistors, with the unit array extracted from its layout (capacitance only) and the driver, pre-drivers and bias on their schematics with estimated wire loads. Model figures come from the real-number model, characterised in the same run at the same corner (doc/model.md).
+Every figure below comes from `signoff run signoff/coira.toml` in the clean-clone CI check of commit 753eac0. Transistor figures have every analog block on transistors, with the unit array extracted from its layout (capacitance only) and the driver, pre-drivers and bias on their schematics with estimated wire loads. Model figures come from the real-number model, characterised in the same run at the same corner (doc/model.md). Every row is measured with PT_EN low, so the phase bank sits at word 0.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | limit | run |
 |---|---|---|---|---|---|---|
-| output at code 127 (dBm) | 15.67 | 14.29 | 12.92 | 16.33 | +12 or more | pa bench, transistors, extracted array |
-| drain efficiency at code 127 (%) | 53.5 | 49.5 | 41.2 | 52.9 | 25 or more | pa bench, transistors, extracted array |
-| efficiency from both supplies at code 127 (%) | 31.5 | 29.8 | 23.1 | 30.1 | | pa bench, transistors, extracted array |
-| phase shift, code 127 to 16 (deg) | 10.6 | 4.4 | 4.5 | 14.9 | 20 or less | pa bench, transistors, extracted array |
-| step, code 127 over 16 (dB) | 13.2 | 15.5 | 15.9 | 11.7 | 10 to 24 | pa bench, transistors, extracted array |
-| supply power at code 127 (mW) | 117.2 | 89.9 | 84.8 | 142.9 | 120 or less at tt | pa bench, transistors, extracted array |
+| output at code 127 (dBm) | 15.61 | 14.01 | 12.53 | 16.30 | +12 or more | pa bench, transistors, extracted array |
+| drain efficiency at code 127 (%) | 54.0 | 48.9 | 40.2 | 53.3 | 25 or more | pa bench, transistors, extracted array |
+| efficiency from both supplies at code 127 (%) | 31.4 | 28.8 | 21.9 | 30.0 | | pa bench, transistors, extracted array |
+| phase shift, code 127 to 16 (deg) | 9.9 | 4.3 | 4.8 | 14.4 | 20 or less | pa bench, transistors, extracted array |
+| step, code 127 over 16 (dB) | 13.2 | 15.4 | 15.6 | 11.7 | 10 to 24 | pa bench, transistors, extracted array |
+| supply power at code 127 (mW) | 115.9 | 87.3 | 81.8 | 142.1 | 120 or less at tt | pa bench, transistors, extracted array |
 | VCAS within 1%, from EN (us) | 0.170 | 0.188 | 0.196 | 0.158 | 2 or less | wake bench, transistors, extracted array |
-| sleep current, both supplies (uA) | | | | 0.391 | 5 or less at ff_hot | sleep bench, transistors, logic as its synthesized kit cells |
+| sleep current, both supplies (uA) | | | | 0.480 | 5 or less at ff_hot | sleep bench, transistors, logic as its synthesized kit cells |
 | codes that fail to rise, 20 mismatch seeds | 0 | | | | 0 | model bench, model |
-| INL before predistortion (LSB) | 27.8 | 11.7 | 10.7 | 36.5 | 1 or less, stretch, missed | model bench, model |
-| EVM, 64-QAM at 1 MSym/s, with predistortion (%) | 0.20 | 0.17 | 0.16 | 0.23 | 4 or less, stretch | evm bench, model |
-| EVM without predistortion (%) | 8.0 | 3.4 | 3.6 | 11.1 | | evm bench, model |
-| model against transistors, codes 16, 64, 127: gain (dB), phase (deg) | 0.36, 2.30 | | | | 0.5, 3 | agree bench, model and extracted transistors |
+| INL before predistortion (LSB) | 30.6 | 15.2 | 14.6 | 37.9 | 1 or less, stretch, missed | model bench, model |
+| EVM, 64-QAM at 1 MSym/s, with predistortion (%) | 0.21 | 0.17 | 0.17 | 0.24 | 4 or less, stretch | evm bench, model |
+| EVM without predistortion (%) | 8.9 | 4.9 | 4.9 | 11.6 | | evm bench, model |
+| model against transistors, codes 16, 64, 127: gain (dB), phase (deg) | 0.18, 2.13 | | | | 0.5, 3 | agree bench, model and extracted transistors |
 | logic: failed checks, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic bench, Icarus |
-| logic routed: violations; slack slow, fast (ns) | 0; 0.297, 0.110 | | | | 0; 0 or more | flow bench, stock OpenROAD flow, sky130hd |
+| logic routed: violations; slack slow, fast (ns) | 0; 0.318, 0.102 | | | | 0; 0 or more | flow bench, stock OpenROAD flow, sky130hd |
 
-The output compresses toward code 127, so the amplitude is far from a straight line in the code (the INL row). A static predistortion table, made from the model's own table at the corner, inverts the amplitude and pre-rotates the AM-PM, and brings the EVM under 0.3% at every corner. The model's phase shift from code 127 to 16 is 1.5 to 4.4 degrees smaller than the transistors' at every corner (8.6 against 10.6 degrees at tt), so a predistortion table made from the model leaves some of the transistors' AM-PM in place.
+The output compresses toward code 127, so the amplitude is far from a straight line in the code (the INL row). A static predistortion table, made from the model's own table at the corner, inverts the amplitude and pre-rotates the AM-PM, and brings the EVM under 0.3% at every corner. The model's phase shift from code 127 to 16 is within 0.7 degree of the transistors' at tt, ss_cold and ss_hot and 2.3 degrees short at ff_hot (12.1 against 14.4 degrees), so a predistortion table made from the model leaves some of the transistors' AM-PM in place at ff_hot.
 
+## Phase compensation
+
+With PT_EN low the output's phase follows the code: code 127 lags code 16 by 9.9 degrees at tt and 14.4 at ff_hot (Results, above). The 65 nm original measured 32 degrees of AM-PM uncompensated and took it out with varactors in its driver chain. COIRA's mode does the same. With PT_EN high, the phase table gives each code a 4-bit word, and a bank of 15 varactor units on each first-stage output of the driver chain delays the carrier by the word, by 18.5 ps at ff_hot and up to 21.2 ps at ss_cold at word 15, so that every code leaves the array near code 127's phase. The mode needs no predistortion of the phase, and the amplitude predistortion alone gives an EVM of 0.27 to 0.42% with the table on, against 0.17 to 0.24% for the full predistortion with the table off.
+
+The table is loaded while EN is high:
+
+| step | action |
+|---|---|
+| 1 | Hold PT_EN low and raise EN. The amplitude clock must run. |
+| 2 | Raise PT_SHIFT and present 128 bits on PT_DATA, one on each rising CLK edge: entry 0 first, each word's most significant bit first. Written as 32 hex digits, entry 0 first, the table is sent left to right. |
+| 3 | Drop PT_SHIFT and raise PT_EN. Each code then takes its word on the clock edge that registers it. |
+
+Entry i serves codes 4i to 4i+3. Codes with CODE[1] high take the mean of entries i and i+1, rounded half up, and codes 126 and 127 take entry 31. RST_N clears the table, sleep keeps it, and EN falling during a load keeps the bits already shifted (doc/phase_table.md).
+
+The words depend on the corner, so a product loads the table for its process and temperature, for example from a trim at test. The phase bench finds them at each corner from the model's table and the bank's delay from three driver runs. At tt and ff_hot, where the model's phase is 2 to 3 degrees off at code 64 or 127 (doc/model.md), it runs the whole circuit with the model's words, bends the model's curve by the errors at codes 16 and 64, and runs the codes whose word moved again.
+
+| corner | table, entry 0 first | model, worst of codes 16 to 127 (deg) | transistors, worst of codes 16 and 64 (deg) | transistors with the model's words alone (deg) |
+|---|---|---|---|---|
+| tt | 78887777766666554433222111110000 | 0.86 | 0.91 | 2.08 |
+| ss_cold | 03444444433332222111111111100000 | 0.90 | | |
+| ss_hot | 03444443333322222211111000000000 | 0.75 | | |
+| ff_hot | efeedddcca9876655443332222211111 | 0.88 | 0.74 | 5.63 |
+
+Phase bench, clean-clone CI check of commit 753eac0: model at every corner, whole circuit with the extracted array at tt and ff_hot, each against code 127's phase with the same table. The limit we set is 2 degrees. The whole circuit has been run with the table at codes 16, 64 and 127 only.
+
+![Phase against code with the table off and on](phase.png)
+
+What the mode costs, with PT_EN low unless named:
+
+| cost | figure | run |
+|---|---|---|
+| output at ss_hot | +12.53 dBm, 0.39 dB below the chain without the bank | pa bench, CI check of commit 753eac0, against the CI run of commit 2ecef2b |
+| supply power at code 127, tt | 115.9 mW, 1.3 mW below the chain without the bank, with its first stage resized | the same |
+| the bank's own VDD power, tt | 0.37, 0.61 and 0.96 mW at words 0, 8 and 15 | driver bench against the chain with the units removed, lvt units of L 0.46 (doc/phase_bank.md) |
+| sleep current, ff_hot | 0.480 uA, of which the table about 0.07 uA and the bank none that the core's figure shows | sleep bench, CI check of commit 753eac0 (doc/phase_table.md) |
+| delay added at word 0 | about 13 ps | driver bench, tt (doc/phase_bank.md) |
+
+Two of our targets for the bank are missed. The largest delay step between words is 1.50 to 1.75 ps, against 1.2 ps, which 15 equal units cannot give together with 18 ps of range at ff_hot. CARN's duty cycle at word 15 at ss_hot is 46.0%, against 47 to 53% (driver bench, doc/phase_bank.md). Both stand on the pending list.
 
 ## Ratings and stress
 
