@@ -69,11 +69,11 @@ Every figure below comes from `signoff run signoff/coira.toml` in the clean-clon
 | logic: failed checks, unknown outputs after reset | 0, 0 | | | | 0, 0 | logic bench, Icarus |
 | logic routed: violations; slack slow, fast (ns) | 0; 0.318, 0.102 | | | | 0; 0 or more | flow bench, stock OpenROAD flow, sky130hd |
 
-The output compresses toward code 127, so the amplitude is far from a straight line in the code (the INL row). A static predistortion table, made from the model's own table at the corner, inverts the amplitude and pre-rotates the AM-PM, and brings the EVM under 0.3% at every corner. The model's phase shift from code 127 to 16 is within 0.7 degree of the transistors' at tt, ss_cold and ss_hot and 2.3 degrees short at ff_hot (12.1 against 14.4 degrees), so a predistortion table made from the model leaves some of the transistors' AM-PM in place at ff_hot.
+The output compresses toward code 127, so the amplitude is far from a straight line in the code (the INL row). A static predistortion table, made from the model's own table at the corner, inverts the amplitude and pre-rotates the AM-PM, and brings the EVM under 0.3% at every corner. The model's phase shift from code 127 to 16 is within 0.9 degree of the transistors' at tt, ss_cold and ss_hot and 2.3 degrees short at ff_hot (12.1 against 14.4 degrees), so a predistortion table made from the model leaves some of the transistors' AM-PM in place at ff_hot.
 
 ## Phase compensation
 
-With PT_EN low the output's phase follows the code: code 127 lags code 16 by 9.9 degrees at tt and 14.4 at ff_hot (Results, above). The 65 nm original measured 32 degrees of AM-PM uncompensated and took it out with varactors in its driver chain. COIRA's mode does the same. With PT_EN high, the phase table gives each code a 4-bit word, and a bank of 15 varactor units on each first-stage output of the driver chain delays the carrier by the word, by 18.5 ps at ff_hot and up to 21.2 ps at ss_cold at word 15, so that every code leaves the array near code 127's phase. The mode needs no predistortion of the phase, and the amplitude predistortion alone gives an EVM of 0.27 to 0.42% with the table on, against 0.17 to 0.24% for the full predistortion with the table off.
+With PT_EN low the output's phase follows the code: code 127 lags code 16 by 9.9 degrees at tt and 14.4 at ff_hot (Results, above). The 65 nm original measured up to 32 degrees of AM-PM at 2.35 GHz without compensation and took most of it out with two stages of differential varactors in each driver chain under analog control (Park, Hu, Wang and Wang, Sections II-B and III). COIRA's mode switches digital varactor units instead, from a table registered with the code. With PT_EN high, the phase table gives each code a 4-bit word, and a bank of 15 varactor units on each first-stage output of the driver chain delays the carrier by the word, by 18.5 ps at ff_hot and up to 21.2 ps at ss_cold at word 15, so that every code leaves the array near code 127's phase. The mode needs no predistortion of the phase, and the amplitude predistortion alone gives an EVM of 0.27 to 0.42% with the table on, against 0.17 to 0.24% for the full predistortion with the table off.
 
 The table is loaded while EN is high:
 
