@@ -352,8 +352,11 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        agree records shortened, tables shared between benches, the ladder
        fault aimed at a DC row), 29.2 minutes and 168 CPU-minutes at commit
        2ecef2b, and 31.1 minutes and 188 CPU-minutes in a second run of
-       the same design: at the 30 minutes, over the 120 CPU-minutes, and
-       pending.
+       the same design. With the phase compensation in and a third round
+       of cuts (the seeds share the model's driver, network and wake runs,
+       the sleep bench runs two transients), 49.0 minutes and 314
+       CPU-minutes at commit 753eac0: over the 30 minutes and the 150
+       CPU-minutes, and pending.
    * - P4
      - major
      - A bank of 15 cap_var units on S1 stops the N path at words 8 to 15 at

@@ -176,3 +176,9 @@ A seed's run took 97 s of wall time with eleven runs on the eight cores, against
 The sleep bench with the phase table's 679-cell logic in one transient with the core and its carrier would take about 100 CPU-minutes at ff_hot (doc/phase_table.md). It now runs the core with its carrier and the logic with its clock as two transients side by side and adds their currents: 5.9 CPU-minutes at ff_hot with the table (3.3 wall), where the one transient took 7.7 without it. On the tree of commit 862fc12, without the table, the two transients read 0.4114 uA against the one transient's 0.3932.
 
 The phase bench runs the whole circuit at tt and ff_hot only, with the model alone at ss_cold and ss_hot. At tt and ff_hot the model's words are corrected from a first pass of codes 16, 64 and 127, and a second pass reruns the codes whose word moved, so a corner takes three to five whole-circuit runs. The runs of a pass go side by side, one thread each, so that a corner's wall time is that of two runs.
+
+## Measured in CI, third round
+
+The clean-clone check of commit 753eac0, with the phase compensation in, took 49.0 minutes and 314 CPU-minutes (310.0 user and 3.7 system, from `time`). Against commit 090213f the model's 24 runs fell from 57.9 to 46.4 run-minutes and the sleep bench from 9.4 to 4.0 with twice the logic, while the new benches added 34.9 (phase), 17.3 (driver) and 4.2 (flow). The runs that did not change took 1.5 to 1.6 times as long (pa 58.9 against 39.3, en_fall 73.4 against 46.7, agree 23.1 against 15.3), since the phase bench's passes run three whole-circuit decks at a time in one of the eight slots. signoff started the phase bench's tt and ff_hot runs last, 25.6 and 28.7 minutes in, and their two serial passes set the end of the rows at 45.3 minutes. The check ended in SIGNOFF FAIL on the row chain_low_vdd at ss_cold, which the driver bench then measured wrong (doc/failures.md); the figures above are unchanged by that fix.
+
+The 30 minutes and the 150 CPU-minutes stand missed on the pending list. What is left is large on both counts: en_fall's eight runs, the pa bench's four, the phase bench's two corners of three to five whole-circuit runs each, the agreement bench's three, and the driver bench's sweeps at 4 minutes a corner.
