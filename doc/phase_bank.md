@@ -101,3 +101,9 @@ The pa bench holds PT_EN low, so the bank sits at word 0. The pa bench itself cr
 | CPU (s) | | 749 | | 622 | | 874 | |
 
 Every locked row that was run holds. The output at ss_hot falls by 0.35 dB to 12.57 dBm, under the plan's margin of 12.9 dBm. The carrier's duty cycle at word 0 is about 1% lower than the signed chain's, so the two sides' gate on-times overlap less, which also lowers the VDDPA power (67.58 against 68.98 mW at tt) and the phase shift at tt and ff_hot. The sleep_dc bench at ff_hot gives 0.1845 uA for the core with the bank (commit 9b0225d) against 0.184 as signed, so the bank's inverters add well under 0.01 uA in sleep.
+
+With the hvt units of L 0.48 the pa bench runs at every corner. In the clean-clone CI check of commit 753eac0 it gave +15.61, +14.01, +12.53 and +16.30 dBm at tt, ss_cold, ss_hot and ff_hot, phase shifts of 9.9, 4.3, 4.8 and 14.4 degrees, and 115.9 mW at tt, and every locked row held at every corner with PT_EN low. The ss_hot output is 0.39 dB under the signed design's.
+
+## Phase bench
+
+The phase bench takes the bank's delay at the corner from three driver runs (words 0, 8 and 15) and the quadratic through them. In the CI check of commit 753eac0 the bank's range from word 0 to 15 there was 21.2, 22.0, 18.8 and 18.8 ps at tt, ss_cold, ss_hot and ff_hot, against 20.6, 21.2, 18.3 and 18.5 ps from the driver bench's sweep, whose core carries its own wiring estimates and whose words last one carrier period each.
