@@ -367,7 +367,8 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        1.5 V at every corner. CARN's duty cycle at word 15 at ss_hot is
        46.0%, under the 47% set, and the step between words is above
        1.2 ps, which 15 equal units cannot give with 18 ps of range: both
-       stand on the pending list.
+       stand as out of reach after three recorded attempts each
+       (doc/phase_step/, doc/carrier_duty/).
      - The driver bench sweeps every word at every corner and checks 1.5
        and 1.45 V (rows phase_range, phase_step, carrier_duty_low,
        carrier_duty_high, chain_low_vdd), and the pa bench holds PT_EN low

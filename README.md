@@ -12,7 +12,7 @@ CODE[6:0], EN, CLK 20 MHz ──► decoder and wake sequencer ─┘      BIAS_
 
 ## Results
 
-All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone with an empty HOME at commit @CI@. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa, wake, agree, phase and en_fall benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The locked rows are measured with PT_EN low, so the phase bank sits at word 0. The verdict is SIGNOFF OPEN: every row of the specification is met at its corners and seeds and every planted fault is caught. Of our own rows, the two on die VDD miss at ff_hot by 1 to 3 mV and stand as out of reach after three attempts (doc/die_vdd.md), and the phase bank's step between words and CARN's duty cycle at ss_hot miss (doc/phase_bank.md); all four are on the pending list. The stretch row inl is missed and printed.
+All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone with an empty HOME at commit @CI@. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa, wake, agree, phase and en_fall benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The locked rows are measured with PT_EN low, so the phase bank sits at word 0. The verdict is SIGNOFF OPEN: every row of the specification is met at its corners and seeds and every planted fault is caught. Of our own rows, the two on die VDD miss at ff_hot by 1 to 3 mV (doc/die_vdd.md), and the phase bank's step between words and CARN's duty cycle at ss_hot miss (doc/phase_step/, doc/carrier_duty/). All four stand as out of reach after three recorded attempts each and are on the pending list. The stretch row inl is missed and printed.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | specification |
 |---|---|---|---|---|---|
@@ -42,8 +42,8 @@ Rows of our own, from the same run:
 | phase compensation, transistors: worst of codes 16 and 64 against 127 with the table (deg) | 0.91 | | | 0.74 | 2 or less |
 | phase compensation, model: worst of codes 16 to 127 against 127 with the table (deg) | 0.86 | 0.90 | 0.75 | 0.88 | 2 or less |
 | phase bank: delay at word 15 less word 0 (ps) | 20.6 | 21.2 | 18.3 | 18.5 | 18 or more at ff_hot |
-| phase bank: largest step between words (ps) | 1.69 | 1.75 | 1.72 | 1.50 | 1.2 or less (missed) |
-| carrier duty cycle at words 0 and 15, lowest and highest (%) | 47.5, 50.3 | 48.2, 49.4 | 46.0, 50.0 | 48.5, 51.1 | 47 to 53 (missed at ss_hot) |
+| phase bank: largest step between words (ps) | 1.69 | 1.75 | 1.72 | 1.50 | 1.2 or less (out of reach) |
+| carrier duty cycle at words 0 and 15, lowest and highest (%) | 47.5, 50.3 | 48.2, 49.4 | 46.0, 50.0 | 48.5, 51.1 | 47 to 53 (out of reach at ss_hot) |
 | lowest VDD at which the chain switches at every word (V) | 1.45 | 1.5 | 1.45 | 1.45 | 1.5 or less |
 
 Design checks from the same run (extracted array, the model's rows from the model bench at each corner without mismatch):

@@ -108,7 +108,7 @@ What the mode costs, with PT_EN low unless named:
 | sleep current, ff_hot | 0.480 uA, of which the table about 0.07 uA and the bank none that the core's figure shows | sleep bench, CI check of commit 753eac0 (doc/phase_table.md) |
 | delay added at word 0 | about 13 ps | driver bench, tt (doc/phase_bank.md) |
 
-Two of our targets for the bank are missed. The largest delay step between words is 1.50 to 1.75 ps, against 1.2 ps, which 15 equal units cannot give together with 18 ps of range at ff_hot. CARN's duty cycle at word 15 at ss_hot is 46.0%, against 47 to 53% (driver bench, doc/phase_bank.md). Both stand on the pending list.
+Two of our targets for the bank are missed. The largest delay step between words is 1.50 to 1.75 ps, against 1.2 ps, which 15 equal units cannot give together with 18 ps of range at ff_hot. CARN's duty cycle at word 15 at ss_hot is 46.0%, against 47 to 53% (driver bench, doc/phase_bank.md), and a narrower first-stage pfet that keeps it there stops the chain at 1.5 V at ss_cold. Both stand as out of reach after three recorded attempts each (doc/phase_step/, doc/carrier_duty/).
 
 ## Ratings and stress
 
