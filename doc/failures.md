@@ -188,7 +188,7 @@ those after it simulate the extracted array.
 ### CARN's duty cycle at ss_hot and switching at 1.5 V pull apart
 - Seen: with the NOR's signal pfet at 27 um over a 108 um sleep pfet, the chain switched at 1.5 V, but CARN's duty cycle fell from 48.0% at word 0 to 44.7% at word 15 at ss_hot (the reduced deck, uncommitted). In the driver bench, 26 um over 104 um switches at 1.5 V at ss_cold but gives CARN 46.29% at word 15 at ss_hot (commit 2ecd3a3), 24 um over 96 um gives 47.45% at worst at ss_hot but fails 8 checks at 1.5 V at ss_cold (commit 3f8e246), and 25 um over 100 um still fails one check there (commit 6e5595a), schematic.
 - Cause: the bank moves the duty cycle by its capacitance times the difference of the first stage's pull-up and pull-down resistance. The pfet is relatively strong at 85 C and weak at -40 C and 1.5 V, so no width of the NOR's pfet holds both ends with this chain.
-- Fix: not found. The design keeps 26 um over 104 um (commit 9b0225d, the circuit of 2ecd3a3), which meets the switching at 1.5 V that the plan requires and misses carrier_duty_low at ss_hot by 0.71%.
+- Fix: not found. The design keeps 26 um over 104 um (commit 9b0225d, the circuit of 2ecd3a3), which meets the switching at 1.5 V that the plan requires and misses carrier_duty_low at ss_hot by 0.71%. With the hvt units and the corrected low-VDD check of the driver bench, 25 and 24 um still fail 6 and 12 checks at 1.5 V at ss_cold, and 26 um gives 46.03% at ss_hot (doc/carrier_duty/).
 
 ### The phase range and the phase step cannot both be met
 - Seen: the driver bench gives a delay range of 18 ps or more at ff_hot only with steps above 1.2 ps: 1.57 ps at ff_hot for a range of 19.8 ps with units of L 0.5 (uncommitted), and 1.66 ps at ss_cold for 20.5 ps with L 0.46 (commit 2ecd3a3), schematic.
