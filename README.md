@@ -103,7 +103,7 @@ We carry the segmented current-mode class-D^-1 polar PA of *A Highly Linear Dual
 
 | block | file | notes |
 |---|---|---|
-| driver chain | cells/coira_driver.spice | Four tapered stages, back-to-back inverters between the paths after each stage, each pull-up matched to its pull-down at ss and -40 C. In sleep the first stage (NAND on the P path, NOR on the N path, each with its sleep device in series three to four times the signal device) parks the paths in opposite states. The phase bank, 15 cap_var_hvt units on each first-stage output with an inverter on each control plate, adds up to 18 ps or more of carrier delay at ff_hot (doc/phase_bank.md). |
+| driver chain | cells/coira_driver.spice | Four tapered stages, back-to-back inverters between the paths after each stage, each pull-up matched to its pull-down at ss and -40 C. In sleep the first stage (NAND on the P path, NOR on the N path, each with its sleep device in series three to four times the signal device) parks the paths in opposite states. The phase bank, 15 cap_var_hvt units on each first-stage output with an inverter on each control plate, delays the carrier by 18.5 ps at ff_hot at word 15, and by 13 ps at word 0 (doc/phase_bank.md). |
 | AND pre-driver | cells/coira_predriver.spice | NAND and inverter, one per cell and side, the inverter sized with the cell's gate. Its pfet ratio sets the output at ss_hot against the supply power at tt. |
 | unit cells | cells/coira_cell.spice | Switch of 3.375 um and cascode of 9 um per unit weight, the width that the trade map chose (doc/trade.md). |
 | unit array | cells/coira_array.spice, layout/coira_array.py | 33 separate cells a side in a common-centroid order, the 0.40 pF MIM across the drains and 5.6 pF of VCAS decoupling along the mirror axis. Drawn by a klayout.db script and rated for 100 mA of stuck carrier a side (doc/layout.md). |
