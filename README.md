@@ -12,7 +12,7 @@ CODE[6:0], EN, CLK 20 MHz ──► decoder and wake sequencer ─┘      BIAS_
 
 ## Results
 
-All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone with an empty HOME at commit @CI@. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa, wake, agree, phase and en_fall benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The locked rows are measured with PT_EN low, so the phase bank sits at word 0. The verdict is SIGNOFF OPEN: every row of the specification is met at its corners and seeds and every planted fault is caught. Of our own rows, the two on die VDD miss at ff_hot by 1 to 3 mV (doc/die_vdd.md), and the phase bank's step between words and CARN's duty cycle at ss_hot miss (doc/phase_step/, doc/carrier_duty/). All four stand as out of reach after three recorded attempts each and are on the pending list. The stretch row inl is missed and printed.
+All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run` in a fresh clone with an empty HOME at commit 753eac0, whose figures the check of commit a2db5db repeated to the last digit with the driver bench's low-VDD check mended. Every analog block is on transistors, the unit array extracted from its layout (capacitance only, fingers merged) and the other blocks on their schematics with estimated wire loads. The logic runs in d_cosim in the pa, wake, agree, phase and en_fall benches and as its synthesized netlist of kit cells in the sleep bench. signoff labels these rows "met on the schematic", since three blocks have no layout. The locked rows are measured with PT_EN low, so the phase bank sits at word 0. The verdict is SIGNOFF OPEN: every row of the specification is met at its corners and seeds and every planted fault is caught. Of our own rows, the two on die VDD miss at ff_hot by 1 to 3 mV (doc/die_vdd.md), and the phase bank's step between words and CARN's duty cycle at ss_hot miss (doc/phase_step/, doc/carrier_duty/). All four stand as out of reach after three recorded attempts each and are on the pending list. The stretch row inl is missed and printed.
 
 | figure | tt | ss_cold | ss_hot | ff_hot | specification |
 |---|---|---|---|---|---|
@@ -161,23 +161,23 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
 | vswr | Code 127 into a load of VSWR 3:1, the reflection's phase set by `load_phase`: output into the load, settling, the largest k f0/8 component, and drain, cascode, thin-switch drain and die VDD maxima over the whole record (`make vswr`, outside CI). |
 
-The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 49.0 minutes of wall time and 314 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit 753eac0, the last clean-clone check. Before the phase compensation, at commit 090213f, it took 31.1 minutes and 188 CPU-minutes. `make check` runs the tests and the unit array's sign-off beside the whole circuit's. The rows of coira ended 45.3 minutes after their first run started. The phase bench at tt and ff_hot started last, 25.6 and 28.7 minutes in, and its two passes ran for 16 minutes. Both the 30 minutes and the 150 CPU-minutes aimed at are missed, and stand on the pending list (doc/signoff_cost.md). Each bench's runs below are timed from the files of their run folders in that check, one run a core and eight or more at a time (the phase bench's whole-circuit runs three at a time within a run), so a run's minutes are its wall time under that load. The pa and en_fall runs, whose decks did not change, took 1.5 and 1.6 times their minutes of the run before, so that load shows in every figure.
+The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 51.4 minutes of wall time and 311 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit a2db5db, the last clean-clone check, and 49.0 minutes and 314 CPU-minutes at commit 753eac0 before it. Before the phase compensation, at commit 090213f, it took 31.1 minutes and 188 CPU-minutes. `make check` runs the tests and the unit array's sign-off beside the whole circuit's. The rows of coira ended 47.4 minutes after their first run started. signoff started the phase bench at tt and ff_hot last, and its two passes ran for 17 minutes. Both the 30 minutes and the 150 CPU-minutes aimed at are missed, and stand on the pending list (doc/signoff_cost.md). Each bench's runs below are timed from the files of their run folders in the check of commit a2db5db, one run a core and eight or more at a time (the phase bench's whole-circuit runs three at a time within a run), so a run's minutes are its wall time under that load. The pa and en_fall runs, whose decks did not change, took 1.5 and 1.6 times their minutes of the run of commit 090213f, so that load shows in every figure.
 
 | bench | runs in CI | minutes a run | minutes in all | the plan's budget a run |
 |---|---|---|---|---|
-| pa | 4 | 12.6 (ss_hot) to 17.5 (ff_hot) | 58.9 | 6 |
-| wake | 4 | 2.9 to 3.1 | 11.9 | 1 |
-| sleep | 1, two transients side by side | 4.0 | 4.0 | 4 |
+| pa | 4 | 13.4 to 17.3 | 60.6 | 6 |
+| wake | 4 | 3.8 to 3.9 | 15.2 | 1 |
+| sleep | 1, two transients side by side | 5.1 | 5.1 | 4 |
 | sleep_dc | 4, and 4 under ladder_header_on | 0.2 | 0.8 | |
-| model | 24 (20 seeds and 4 corners), and 1 under binary_weight_doubled | 1.5 to 2.9, mean 1.9 | 46.4 | 1.2 |
-| agree | 1 | 23.1 | 23.1 | 10 |
-| evm | 4, each copying the model bench's table | 0.2 to 2.0 | 4.4 | 1.5 |
-| phase | 4: ss_cold and ss_hot in the model, tt and ff_hot with two passes of whole-circuit runs, three at a time | 0.9, 1.2; 16.2, 16.6 | 34.9 | 10 on transistors, 2 in the model |
-| driver | 4 | 3.4 to 4.8 | 17.3 | |
-| en_fall | 8 (4 corners, 2 leads) | 7.8 to 11.1, mean 9.2 | 73.4 | |
+| model | 24 (20 seeds and 4 corners), and 1 under binary_weight_doubled | 1.4 to 4.0, mean 2.0 | 46.9 | 1.2 |
+| agree | 1 | 23.6 | 23.6 | 10 |
+| evm | 4, each copying the model bench's table | 0.3 to 1.6 | 4.7 | 1.5 |
+| phase | 4: ss_cold and ss_hot in the model, tt and ff_hot with two passes of whole-circuit runs, three at a time | about 1.0; up to 17.2 | 35.6 | 10 on transistors, 2 in the model |
+| driver | 4 | 4.4 to 4.8 | 18.6 | |
+| en_fall | 8 (4 corners, 2 leads) | 7.6 to 11.4, mean 9.1 | 73.1 | |
 | logic, and 2 under decoder_off_by_one and phase_table_previous_code | 3 | 0.1 | 0.1 | 0.1 |
-| flow | 1 | 7.3 | 7.3 | 2.1 |
-| tests; the unit array's sign-off | 1; 1 | 3.1; wall time beside the rows | | |
+| flow | 1 | 7.5 | 7.5 | 2.1 |
+| tests; the unit array's sign-off | 1; 1 | 4.0; wall time beside the rows | | |
 
 The second round of cuts (doc/signoff_cost.md) starts the pa bench's carrier 29 ns before code 127's edge, runs the agreement bench one code a run, lets the evm and agree benches copy the table that the model bench makes at the same corner, and aims the ladder fault at a row that takes an operating point. CI fell from 44.9 to 29.2 minutes and from 206 to 168 CPU-minutes (31.1 and 188 in the second run). The model's 20 seeds and the eight en_fall runs are now the largest parts. The third round shares the model's driver, network and wake runs between the seeds, splits the sleep bench into two transients, and runs the phase bench's whole-circuit codes side by side. `signoff run` does not run the design checks with no row (cell, network, mismatch). The longer records (trade map, leads, crossed corners, mismatch, stuck carrier, VSWR, band, power split, wire margin) are make targets outside CI.
 

@@ -182,3 +182,5 @@ The phase bench runs the whole circuit at tt and ff_hot only, with the model alo
 The clean-clone check of commit 753eac0, with the phase compensation in, took 49.0 minutes and 314 CPU-minutes (310.0 user and 3.7 system, from `time`). Against commit 090213f the model's 24 runs fell from 57.9 to 46.4 run-minutes and the sleep bench from 9.4 to 4.0 with twice the logic, while the new benches added 34.9 (phase), 17.3 (driver) and 4.2 (flow). The runs that did not change took 1.5 to 1.6 times as long (pa 58.9 against 39.3, en_fall 73.4 against 46.7, agree 23.1 against 15.3), since the phase bench's passes run three whole-circuit decks at a time in one of the eight slots. signoff started the phase bench's tt and ff_hot runs last, 25.6 and 28.7 minutes in, and their two serial passes set the end of the rows at 45.3 minutes. The check ended in SIGNOFF FAIL on the row chain_low_vdd at ss_cold, which the driver bench then measured wrong (doc/failures.md); the figures above are unchanged by that fix.
 
 The 30 minutes and the 150 CPU-minutes stand missed on the pending list. What is left is large on both counts: en_fall's eight runs, the pa bench's four, the phase bench's two corners of three to five whole-circuit runs each, the agreement bench's three, and the driver bench's sweeps at 4 minutes a corner.
+
+The check of commit a2db5db, with the driver bench's low-VDD check mended, took 51.4 minutes and 311 CPU-minutes (307.1 user and 3.7 system) and printed every figure of the check before it to the last digit, but for the chain's lowest VDD at ss_cold (1.5 V). It ended in SIGNOFF OPEN on the four rows of our own on the pending list, with SIGNOFF PASS for the unit array.
