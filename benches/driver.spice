@@ -57,9 +57,9 @@ XCORE RFP RFN
 * Driven by the ideal carrier source; the charge of one rising edge over VDD
 * is the unit's capacitance for a full swing.
 VUNITHIGH RFPSRC UNITHIGH 0
-XUNITHIGH UNITHIGH 0 0 sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XUNITHIGH UNITHIGH 0 0 sky130_fd_pr__cap_var_hvt w=1 l=0.48
 VUNITLOW RFPSRC UNITLOW 0
-XUNITLOW UNITLOW VDD 0 sky130_fd_pr__cap_var_lvt w=1 l=0.46
+XUNITLOW UNITLOW VDD 0 sky130_fd_pr__cap_var_hvt w=1 l=0.48
 
 .control
 save v(vdd) v(rfpsrc) v(rfnsrc) v(xcore.carp) v(xcore.carn) i(vvdd) i(vunithigh) i(vunitlow)

@@ -18,7 +18,7 @@ The bank was first built of cap_var_lvt units of L 0.46, and the figures below f
 | lowest and highest duty cycle at words 0 and 15 (%) | 47.59, 50.28 | 46.03, 49.96 | 48.50, 51.08 |
 | lowest VDD switching at every word (V) | 1.45 | 1.45 | 1.45 |
 
-The tt column is from the hvt units at L 0.46, before they were lengthened. The CI run's driver rows give every corner on the present circuit.
+The tt column is from the hvt units at L 0.46, before they were lengthened. The driver bench's probe of one hvt unit of L 0.48 gives 4.69 fF with its plate at VSS and 1.96 fF at VDD at tt (driver bench, commit with this sentence, schematic); until then the probe was still an lvt unit of L 0.46. The CI run's driver rows give every corner on the present circuit.
 
 ## Unit capacitance
 
