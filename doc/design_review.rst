@@ -242,9 +242,11 @@ runs in CI now. Items that do not run yet stand in ``signoff/pending``.
        20 ns, and a soft stop takes over the core's current as EN falls and
        lets it decay over about 40 ns (cells/coira_core.spice,
        cells/coira_bias.spice). At ff_hot the board's VDD is itself 1.98 V,
-       and 1.4 to 3.2 mV of ring after the carrier starts is left. Three
-       attempts (doc/die_vdd.md) leave both rows out of reach and printed
-       as unmet.
+       and 1.4 to 3.2 mV of ring after the carrier starts is left on the
+       en_fall record. A code step down with the carrier running, which no
+       bench makes, goes further over (datasheet, Ratings and stress).
+       Three attempts (doc/die_vdd.md) leave both rows out of reach and
+       printed as unmet.
      - en_fall bench at every corner with 0.5 and 0.75 nH leads (row
        vdd_die_en_fall), and die VDD over the whole pa record (row
        vdd_die_code_step): run in CI, 1.9832 and 1.981 V at ff_hot, out of

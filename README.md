@@ -21,7 +21,7 @@ All figures below come from `signoff run signoff/coira.toml` as run by `.ci/run`
 | phase shift, code 127 to 16 (deg), extracted | 9.9 | 4.3 | 4.8 | 14.4 | 20 or less |
 | supply power at code 127 (mW) | 115.9 | 87.3 | 81.8 | 142.1 | 120 or less, at tt |
 | output step, code 127 over code 16 (dB) | 13.2 | 15.4 | 15.6 | 11.7 | 10 to 24 |
-| wake, VCAS within 1% (us) | 0.170 | 0.188 | 0.196 | 0.158 | 2 or less |
+| wake, VCAS within 1%, EN just before a rising CLK edge (us) | 0.170 | 0.188 | 0.196 | 0.158 | 2 or less |
 | sleep current, both supplies, logic as kit cells (uA) | | | | 0.480 | 5 or less, at ff_hot |
 | model: codes that fail to rise, 20 mismatch seeds | 0 in every seed | | | | 0 |
 | model against the extracted whole circuit, codes 16, 64 and 127: gain (dB), phase (deg) | 0.18, 2.13 | | | | 0.5, 3 |
@@ -70,7 +70,7 @@ Design checks from the same run (extracted array, the model's rows from the mode
 
 Over the 20 mismatch seeds the model's smallest step is 0.266 to 0.278 LSB, at the top codes, where the output compresses. The sleep current holds 0.274 uA of the logic with its phase table, averaged over a clock period, of which the table takes about 0.07 (doc/phase_table.md). The flow's setup slack is 11.23 ns at the slow corner and 13.59 ns at the fast one, and its hold slack sets both worst figures.
 
-The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot, and a supply power of 110 mW at tt before anything is added. ss_hot gives +12.53 dBm, 0.39 dB less than before the phase bank, and ff_hot 11.7 dB. The supply power is 115.9 mW, 1.3 mW less than before the bank went in with the resized first stage of the driver chain. Ten trials on the driver chain, the pre-drivers, the bias ladder and the cross-coupled pairs each gave up the output at ss_hot or the phase shift or saved too little, and the kept one (a bias ladder of four times the resistance and the driver's third cross-coupled pair halved) saves 0.54 mW (doc/power.md). With every wire load not yet drawn doubled the supply power is 119.86 mW, inside the specification's 120 (doc/wire_margin.md). 110 mW stands on the pending list. The 3f0 trap of the output network lowers the third harmonic by 13 to 28 dB and adds 1.4 deg of phase shift at ff_hot (doc/harmonics.md). The VDD damping and the soft stop hold die VDD to the thin-oxide rating except for 1 to 4 mV at ff_hot, where the board's VDD is itself 1.98 V (doc/die_vdd.md). The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
+The plan's margins were +13 dBm at the weakest corner and 11.5 dB of step at ff_hot, and a supply power of 110 mW at tt before anything is added. ss_hot gives +12.53 dBm, 0.39 dB less than before the phase bank, and ff_hot 11.7 dB. The supply power is 115.9 mW, 1.3 mW less than before the bank went in with the resized first stage of the driver chain. Ten trials on the driver chain, the pre-drivers, the bias ladder and the cross-coupled pairs each gave up the output at ss_hot or the phase shift or saved too little, and the kept one (a bias ladder of four times the resistance and the driver's third cross-coupled pair halved) saves 0.54 mW (doc/power.md). With every wire load not yet drawn doubled the supply power is 119.86 mW, inside the specification's 120 (doc/wire_margin.md). 110 mW stands on the pending list. The 3f0 trap of the output network lowers the third harmonic by 13 to 28 dB and adds 1.4 deg of phase shift at ff_hot (doc/harmonics.md). On the pa and en_fall records, the VDD damping and the soft stop hold die VDD to the thin-oxide rating except for 1 to 4 mV at ff_hot, where the board's VDD is itself 1.98 V (doc/die_vdd.md). A code step down with the carrier running, which neither bench makes, lifts die VDD well above the board's VDD, and at ff_hot over the rating at every lead in the operating range (datasheet, Ratings and stress). The VCAS ripple is above our 1% budget. It is a design check, not a row of the specification, and it stands on the pending list.
 
 The drawn unit array has its own sign-off, `signoff run signoff/unit_array.toml` (the same `.ci/run`, commit 2ecef2b), which ends in SIGNOFF PASS: KLayout's DRC deck and Magic's full rules clean, LVS matched by netgen, extraction done, the row array_monotonic met over 20 mismatch seeds at tt (no step that fails to rise), and the planted layout fault caught by LVS. The array measures 295.8 by 81.1 um (23,981 um2).
 
@@ -132,7 +132,7 @@ Every pfet is 0.18 um long: at 0.15 um the kit's pfet leaks about 40 nA/um at ff
 | VDD | supply | 1.62 to 1.98 V, drivers, bias and logic |
 | VDDPA | supply | 1.425 to 1.575 V, to the network's centre tap |
 
-EN rises and opens the clock gate. Two flops synchronise EN, then BIAS_EN connects the ladder and PRECHARGE is high for four clocks. READY rises 12 clocks after BIAS_EN, and codes are held at zero until then. When EN falls, the codes, BIAS_EN and READY clear at once and SLEEP rises, with no clock edge needed, so CLK may stop with EN.
+EN rises and opens the clock gate. Two flops synchronise EN, then BIAS_EN connects the ladder and PRECHARGE is high for four clocks. READY rises 12 clocks after BIAS_EN, and codes are held at zero until then. The wake starts on the first rising CLK edge after EN, so EN's synchroniser adds up to one clock period (50 ns at 20 MHz) to every wake time from EN; the wake figure under Results is for EN 10 ns before a rising edge. When EN falls, the codes, BIAS_EN and READY clear at once and SLEEP rises, with no clock edge needed, so CLK may stop with EN.
 
 The carrier must run whenever EN is high and a code is set. A carrier stuck high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot (`make carrier-stuck` at commit 9d6bc19, extracted array). Every drawn part of the array carries that within the kit's DC figures, the worst at 93% of its rating.
 

@@ -42,7 +42,7 @@ Each corner of the sign-off pairs the process with its supplies and temperature:
 
 ## Sequences
 
-- Wake. EN rises and opens the logic's clock gate. Two flops synchronise EN, then BIAS_EN connects the bias ladder and PRECHARGE pulls VCAS through a low-resistance path for four clocks. READY rises 12 clocks after BIAS_EN, 0.71 us after EN at 20 MHz (the pa bench's timeline, logic in d_cosim), and codes are held at zero until then. VCAS is within 1% of its final value 0.158 to 0.196 us after EN (wake bench, transistors, extracted array, CI run of commit 2ecef2b), well before READY. The ladder and precharge headers turn on over about 20 ns, so that the VDD lead current does not step.
+- Wake. EN rises and opens the logic's clock gate. Two flops synchronise EN, then BIAS_EN connects the bias ladder and PRECHARGE pulls VCAS through a low-resistance path for four clocks. READY rises 12 clocks after BIAS_EN, 0.71 us after EN at 20 MHz (the pa bench's timeline, logic in d_cosim), and codes are held at zero until then. VCAS is within 1% of its final value 0.158 to 0.196 us after EN (wake bench, transistors, extracted array, CI run of commit 2ecef2b), well before READY. These times are for EN rising just before a rising CLK edge: the wake and pa benches raise it 10 ns before their first. EN passes the clock gate's latch, which is transparent only while CLK is low, and then the two flops, so the wake starts on the first rising CLK edge after EN, and EN's synchroniser adds up to one clock period (50 ns at 20 MHz) to each of these times. Time the first code from READY, not from EN. The ladder and precharge headers turn on over about 20 ns, so that the VDD lead current does not step.
 - Transmit. Each code is registered on CLK, decoded to T0..T30, B0 and B1, and gates the carrier in the pre-drivers. The output follows the code from the clock edge that registers it.
 - Sleep. When EN falls, every code line, BIAS_EN and READY clear and SLEEP rises at once, with no clock edge needed, so CLK and the carrier may stop with EN. The carrier is parked, the ladder is disconnected from VDD and VCAS is pulled to ground. No flop toggles in sleep. As SLEEP rises, an on-die soft-stop load takes over the core's supply current and lets it die away over about 40 ns, so that the package leads' current is not cut faster than their L/R.
 - The carrier must run whenever EN is high and a code is set. A carrier stopped high at code 127 puts 92.7 mA of DC into one drain bus at ff_hot, which the drawn buses carry within the kit's DC ratings, the most used part at 92.7% (`make carrier-stuck` at commit 9d6bc19, transistors, extracted array).
@@ -59,7 +59,7 @@ Every figure below comes from `signoff run signoff/coira.toml` in the clean-clon
 | phase shift, code 127 to 16 (deg) | 9.9 | 4.3 | 4.8 | 14.4 | 20 or less | pa bench, transistors, extracted array |
 | step, code 127 over 16 (dB) | 13.2 | 15.4 | 15.6 | 11.7 | 10 to 24 | pa bench, transistors, extracted array |
 | supply power at code 127 (mW) | 115.9 | 87.3 | 81.8 | 142.1 | 120 or less at tt | pa bench, transistors, extracted array |
-| VCAS within 1%, from EN (us) | 0.170 | 0.188 | 0.196 | 0.158 | 2 or less | wake bench, transistors, extracted array |
+| VCAS within 1%, from EN just before a rising CLK edge; EN's synchroniser adds up to one clock period, 50 ns at 20 MHz (us) | 0.170 | 0.188 | 0.196 | 0.158 | 2 or less | wake bench, transistors, extracted array, EN 10 ns before the first rising CLK edge |
 | sleep current, both supplies (uA) | | | | 0.480 | 5 or less at ff_hot | sleep bench, transistors, logic as its synthesized kit cells |
 | codes that fail to rise, 20 mismatch seeds | 0 | | | | 0 | model bench, model |
 | INL before predistortion (LSB) | 30.6 | 15.2 | 14.6 | 37.9 | 1 or less, stretch, missed | model bench, model |
@@ -122,7 +122,11 @@ Stress figures are maxima over the whole record of each run, wake and carrier st
 | die VDD, en_fall record, 0.5 nH leads (V) | 1.802 | 1.632 | 1.631 | 1.982 | 1.98 |
 | die VDD, en_fall record, 0.75 nH leads (V) | 1.803 | 1.629 | 1.628 | 1.984 | 1.98 |
 
-At ff_hot the board's VDD is itself 1.98 V, so die VDD sits on the thin-oxide rating whenever the core draws no current, and the ring after the carrier starts straight into code 127 takes it 1.7 to 3.5 mV over for about a nanosecond (doc/die_vdd.md). The 664 pF snubber across die VDD and the soft stop, which lets the core's current die away over about 40 ns when EN falls, keep every other event within 0.5 mV of the rating (the soft stop's decay reached 1.9805 V with 0.75 nH leads in an en_fall record run to 835 ns at ff_hot on the design before the power trial of doc/power.md). The peaks sit at most 4 mV over the board's VDD, so a product that holds VDD at 1.97 V or less would keep die VDD under the rating; that supply was not run. Die VDD is held to 1.98 V by rows of our own at every corner, and the miss at ff_hot stands as out of reach after three attempts and on the pending list.
+At ff_hot the board's VDD is itself 1.98 V, so die VDD sits on the thin-oxide rating whenever the core draws no current. On the pa and en_fall records, the ring after the carrier starts straight into code 127 takes it 1.7 to 3.5 mV over for about a nanosecond (doc/die_vdd.md).
+
+A code step down with the carrier running, which a polar transmitter makes on every falling amplitude sample, is worse, and neither bench makes one: the pa bench steps the code up, from 16 to 127, and the en_fall bench clears it as EN falls, through the soft stop. The pre-drivers of the cells that the step turns off stop drawing within a carrier period. At tt they take 31.16 mW of VDD at code 127 and 3.86 mW at code 16 (`make power-split`, commit e24aeae before the phase bank, transistors, extracted array; doc/power.md). The leads' current cannot fall faster than their L/R, so it charges the die's decoupling, and the soft stop, which takes over the core's current only when SLEEP rises, does not act. A code step down thus lifts die VDD well above the board's VDD. At ff_hot it takes die VDD over the 1.98 V of the die VDD rows at every lead in the operating range, 0.25 to 0.75 nH, and by more than the carrier start does. The table above holds no figure for it.
+
+Die VDD is held to 1.98 V by rows of our own at every corner. The miss at ff_hot stands as out of reach after three attempts and on the pending list.
 
 ## Harmonics
 

@@ -67,8 +67,9 @@ The pa, wake and sleep runs were made at commit ec6d963, before the share gate g
 
 - The carrier start and the record's start are rings of a current step up. More damping capacitance would cost another 43,000 um2 of gate for each doubling.
 - The end of the precharge pulse cuts about 1 mA at the footer in well under a nanosecond.
+- A code step down with the carrier running. Neither bench makes one: the pa bench steps the code up, and the en_fall bench clears it as EN falls, through the soft stop. The pre-drivers of the cells that the step turns off stop within a carrier period, the soft stop does not act, and die VDD rises well above the board's VDD. At ff_hot this goes over the rating at every lead in the operating range, by more than the carrier start does (datasheet, Ratings and stress).
 - The soft stop's decay. The en_fall record first ended 15 ns after EN fell, while the load still drew current (die VDD 1.977 V and rising at 795 ns), and missed the top of the decay. With the record run to 835 ns (en_fall at ff_hot, both leads, uncommitted change of commit c6b1f1a that is now the bench), die VDD after EN falls peaks at 1.9802 V at 812.6 ns with 0.5 nH and 1.9805 V at 809.7 ns with 0.75 nH, 0.2 and 0.5 mV over the rating, and is 1.9799 V at 835 ns, so the bench now ends at 820 ns. The record's highest point stays at the carrier start (1.9814 and 1.9832 V).
 
 ## Where the rows stand
 
-After three attempts the rows vdd_die_en_fall and vdd_die_code_step stand as out of reach, with their attempts listed in signoff/coira.toml, and stay printed as unmet on the pending list. At ff_hot the board's VDD is the rating itself, so any ring left after a current step up shows as an excess. What is left is 1.7 to 3.5 mV at the carrier start (1.9817 and 1.9835 V with the ladder and pair of commit cfce5d1), and another halving of it would cost some 43,000 um2 of gate for each doubling of the damping capacitance. The pa bench now takes code 16 with the carrier parked and starts the carrier at 780 ns, and its highest die VDD at ff_hot is still 1.981 V (pa, ff_hot, commit 085aa22's bench).
+After three attempts the rows vdd_die_en_fall and vdd_die_code_step stand as out of reach, with their attempts listed in signoff/coira.toml, and stay printed as unmet on the pending list. At ff_hot the board's VDD is the rating itself, so any ring left after a current step up shows as an excess. What is left on the en_fall record is 1.7 to 3.5 mV at the carrier start (1.9817 and 1.9835 V with the ladder and pair of commit cfce5d1), and another halving of it would cost some 43,000 um2 of gate for each doubling of the damping capacitance. The pa bench now takes code 16 with the carrier parked and starts the carrier at 780 ns, and its highest die VDD at ff_hot is still 1.981 V (pa, ff_hot, commit 085aa22's bench).
