@@ -161,7 +161,7 @@ The benches are plain ngspice decks that `signoff` runs at each corner with the 
 | carrier_stuck | The pa deck at ff_hot with the carrier held high at code 127, DC current of each side and its density in every drawn part (`make carrier-stuck`, outside CI). |
 | vswr | Code 127 into a load of VSWR 3:1, the reflection's phase set by `load_phase`: output into the load, settling, the largest k f0/8 component, and drain, cascode, thin-switch drain and die VDD maxima over the whole record (`make vswr`, outside CI). |
 
-The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 51.4 minutes of wall time and 311 CPU-minutes (user and system time of its processes and their children, from `time`) in a fresh clone with an empty HOME on 8 cores, at commit a2db5db, the last clean-clone check, and 49.0 minutes and 314 CPU-minutes at commit 753eac0 before it. Before the phase compensation, at commit 090213f, it took 31.1 minutes and 188 CPU-minutes. `make check` runs the tests and the unit array's sign-off beside the whole circuit's. The rows of coira ended 47.4 minutes after their first run started. signoff started the phase bench at tt and ff_hot last, and its two passes ran for 17 minutes. Both the 30 minutes and the 150 CPU-minutes aimed at are missed, and stand on the pending list (doc/signoff_cost.md). Each bench's runs below are timed from the files of their run folders in the check of commit a2db5db, one run a core and eight or more at a time (the phase bench's whole-circuit runs three at a time within a run), so a run's minutes are its wall time under that load. The pa and en_fall runs, whose decks did not change, took 1.5 and 1.6 times their minutes of the run of commit 090213f, so that load shows in every figure.
+The whole `.ci/run` (tests, layout, both sign-off runs with their planted faults) took 48.2 minutes of wall time and 315 CPU-minutes (311.7 user and 3.5 system, from `time`) in a fresh clone with an empty HOME on 8 cores at commit 54b2d97, the last clean-clone check, which changed documents only, 51.4 minutes and 311 CPU-minutes at commit a2db5db, and 49.0 minutes and 314 CPU-minutes at commit 753eac0. Before the phase compensation, at commit 090213f, it took 31.1 minutes and 188 CPU-minutes. `make check` runs the tests and the unit array's sign-off beside the whole circuit's. The rows of coira ended 47.4 minutes after their first run started. signoff started the phase bench at tt and ff_hot last, and its two passes ran for 17 minutes. Both the 30 minutes and the 150 CPU-minutes aimed at are missed, and stand on the pending list (doc/signoff_cost.md). Each bench's runs below are timed from the files of their run folders in the check of commit a2db5db, one run a core and eight or more at a time (the phase bench's whole-circuit runs three at a time within a run), so a run's minutes are its wall time under that load. The pa and en_fall runs, whose decks did not change, took 1.5 and 1.6 times their minutes of the run of commit 090213f, so that load shows in every figure.
 
 | bench | runs in CI | minutes a run | minutes in all | the plan's budget a run |
 |---|---|---|---|---|

@@ -67,7 +67,7 @@ The pa, wake and sleep runs were made at commit ec6d963, before the share gate g
 
 - The carrier start and the record's start are rings of a current step up. More damping capacitance would cost another 43,000 um2 of gate for each doubling.
 - The end of the precharge pulse cuts about 1 mA at the footer in well under a nanosecond.
-- A code step down with the carrier running. Neither bench makes one: the pa bench steps the code up, and the en_fall bench clears it as EN falls, through the soft stop. The pre-drivers of the cells that the step turns off stop within a carrier period, the soft stop does not act, and die VDD rises well above the board's VDD. At ff_hot this goes over the rating at every lead in the operating range, by more than the carrier start does (datasheet, Ratings and stress).
+- A code step down with the carrier running, which neither bench makes, takes die VDD at ff_hot over the rating by more than the carrier start does; its cause is in the datasheet, section Ratings and stress.
 - The soft stop's decay. The en_fall record first ended 15 ns after EN fell, while the load still drew current (die VDD 1.977 V and rising at 795 ns), and missed the top of the decay. With the record run to 835 ns (en_fall at ff_hot, both leads, uncommitted change of commit c6b1f1a that is now the bench), die VDD after EN falls peaks at 1.9802 V at 812.6 ns with 0.5 nH and 1.9805 V at 809.7 ns with 0.75 nH, 0.2 and 0.5 mV over the rating, and is 1.9799 V at 835 ns, so the bench now ends at 820 ns. The record's highest point stays at the carrier start (1.9814 and 1.9832 V).
 
 ## Where the rows stand
